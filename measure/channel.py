@@ -1,0 +1,251 @@
+import argparse
+import math
+import os
+import sys
+import warnings
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+TABLE = "channel.txt"
+BITS = 5
+LAST_CODE = 2**BITS - 1
+STEPS = 128  # LSB = (vrefh - vrefl) / 128
+READ_BEFORE = 1e-9  # code read this long before t(n+4)
+STANDBY_WINDOW = 200e-9
+CODE_BITS = [f"v(code{bit})" for bit in reversed(range(BITS))]
+SUPPLIES = ["i(vsupa)", "i(vsupd)", "i(vsrefh)", "i(vsrefl)"]
+INPUTS = ["v(vinp)", "v(vinn)", "v(vrefh)", "v(vrefl)"]
+MODES = {
+    "staircase": ["v(clk)", *INPUTS, *CODE_BITS, *SUPPLIES],
+    "staircase_25": ["v(clk)", *INPUTS, *CODE_BITS, *SUPPLIES],
+    "wake": ["v(clk)", "v(en)", *INPUTS, *CODE_BITS],
+    "standby": SUPPLIES,
+}
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass
+class Conversion:
+    cycle: int
+    start: float  # t(n)
+    sample: float  # falling edge of cycle n
+    registered: float  # t(n+3)
+    read: float
+    delta: float
+    lsb: float
+    ideal: int
+    code: int
+
+    @property
+    def error(self):
+        return abs(self.code - self.ideal)
+
+
+def column_name(name):
+    """ngspice writes a source's current as i(NAME) or NAME#branch, and a node as v(NODE) or NODE."""
+    name = name.lower()
+    if name.endswith("#branch"):
+        return f"i({name[: -len('#branch')]})"
+    if name != "time" and "(" not in name:
+        return f"v({name})"
+    return name
+
+
+def read_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist")
+    with path.open(errors="replace") as file:
+        names = [column_name(name) for name in file.readline().split()]
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path} has no header naming time first (set wr_vecnames and wr_singlescale)")
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")  # an empty table is refused below
+            data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError:
+        raise MeasureError(_first_bad_line(path, len(names))) from None
+    if data.shape[0] < 2:
+        raise MeasureError(f"{path} holds fewer than two time points")
+    if data.shape[1] != len(names):
+        raise MeasureError(f"{path} has {data.shape[1]} numbers a line, the header names {len(names)}")
+    if not np.all(np.isfinite(data)):
+        row = int(np.flatnonzero(~np.all(np.isfinite(data), axis=1))[0])
+        raise MeasureError(f"{path} data row {row + 1} holds a number that is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path} has time running backwards")
+    return dict(zip(names, data.T))
+
+
+def _first_bad_line(path, width):
+    with path.open(errors="replace") as file:
+        for number, line in enumerate(file, start=1):
+            words = line.split()
+            if number == 1 or not words:
+                continue
+            if len(words) != width:
+                return f"{path} line {number} has {len(words)} numbers, the header names {width}"
+            try:
+                [float(word) for word in words]
+            except ValueError:
+                return f"{path} line {number} holds something that is not a number"
+    return f"{path} can't be read as numbers"
+
+
+def require(table, names):
+    if missing := [name for name in names if name not in table]:
+        raise MeasureError(f"{TABLE} has no column {', '.join(missing)}")
+
+
+def crossings(time, values, level, rising):
+    """Times at which the waveform passes the level upwards (or downwards), by linear interpolation."""
+    below = values < level
+    index = np.flatnonzero(below[:-1] & ~below[1:] if rising else ~below[:-1] & below[1:])
+    before, after = values[index], values[index + 1]
+    return time[index] + (level - before) / (after - before) * (time[index + 1] - time[index])
+
+
+def mean_over(time, values, start, stop):
+    """Time average of the piecewise-linear waveform between start and stop."""
+    inside = (time > start) & (time < stop)
+    x = np.concatenate(([start], time[inside], [stop]))
+    y = np.interp(x, time, values)
+    return float(np.sum(np.diff(x) * (y[:-1] + y[1:]) / 2) / (stop - start))
+
+
+def clock_edges(table):
+    time, clock = table["time"], table["v(clk)"]
+    level = clock.max() / 2
+    rises = crossings(time, clock, level, rising=True)
+    falls = crossings(time, clock, level, rising=False)
+    if level <= 0 or len(rises) == 0 or len(falls) == 0:
+        raise MeasureError(f"v(clk) has no clock edges in {TABLE}")
+    return rises, falls, clock.max()
+
+
+def code_threshold(table, clock_high):
+    """Half of the code bits' high level. If no bit ever rises, the clock's high level stands in."""
+    high = max(table[name].max() for name in CODE_BITS)
+    return (high if high > clock_high / 2 else clock_high) / 2
+
+
+def conversions(table, start):
+    """Every conversion sampled at or after start (s) whose code is read within the record."""
+    time = table["time"]
+    rises, falls, clock_high = clock_edges(table)
+    threshold = code_threshold(table, clock_high)
+    found = []
+    for cycle in range(len(rises) - 4):
+        sample = falls[(falls > rises[cycle]) & (falls < rises[cycle + 1])]
+        if len(sample) == 0 or sample[0] < start:
+            continue
+        sample = sample[0]
+        read = rises[cycle + 4] - READ_BEFORE
+        if read < time[0] or read > time[-1]:
+            continue
+        at_sample = {name: float(np.interp(sample, time, table[name])) for name in INPUTS}
+        delta = at_sample["v(vinp)"] - float(np.interp(rises[cycle + 1], time, table["v(vinn)"]))
+        lsb = (at_sample["v(vrefh)"] - at_sample["v(vrefl)"]) / STEPS
+        if lsb <= 0:
+            raise MeasureError(f"vrefh is not above vrefl at {sample * 1e9:.3f} ns")
+        ideal = min(max(math.floor(delta / lsb), 0), LAST_CODE)
+        bits = [float(np.interp(read, time, table[name])) > threshold for name in CODE_BITS]
+        code = sum(bit << place for place, bit in zip(reversed(range(BITS)), bits))
+        found.append(Conversion(cycle, rises[cycle], sample, rises[cycle + 3], read, delta, lsb, ideal, code))
+    if not found:
+        raise MeasureError(f"no conversion in {TABLE} is sampled after {start * 1e9:g} ns and read within the record")
+    return found, rises
+
+
+def supply_voltage():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise MeasureError(f"SIGNOFF_VDD is not a supply voltage: {text!r}")
+    return vdd
+
+
+def staircase(table, start):
+    counted, rises = conversions(table, start)
+    codes = [one.code for one in counted]
+    # whole periods, so the clock's charge is counted once a cycle
+    first, last = rises[counted[0].cycle], rises[counted[-1].cycle + 1]
+    current = sum(abs(mean_over(table["time"], table[name], first, last)) for name in SUPPLIES)
+    return {
+        "conversions": len(counted),
+        "codes_seen": len(set(codes)),
+        "reversals": sum(later < earlier for earlier, later in zip(codes, codes[1:])),
+        "code_error": max(one.error for one in counted),
+        "power_uw": supply_voltage() * current * 1e6,
+    }
+
+
+def standby(table, start):
+    time = table["time"]
+    stop = time[-1]
+    if stop - STANDBY_WINDOW < time[0]:
+        raise MeasureError(f"{TABLE} is shorter than the {STANDBY_WINDOW * 1e9:g} ns standby window")
+    mean = {name: abs(mean_over(time, table[name], stop - STANDBY_WINDOW, stop)) for name in SUPPLIES}
+    return {
+        "istandby_ua": (mean["i(vsupa)"] + mean["i(vsrefh)"] + mean["i(vsrefl)"]) * 1e6,
+        "istandby_vddd_ua": mean["i(vsupd)"] * 1e6,
+    }
+
+
+def wake(table, start):
+    time, enable = table["time"], table["v(en)"]
+    rises = crossings(time, enable, enable.max() / 2, rising=True)
+    if enable.max() <= 0 or len(rises) == 0:
+        raise MeasureError(f"v(en) never rises in {TABLE}")
+    enabled = rises[0]
+    # a sample taken before the enable rises is no conversion
+    counted, clock_rises = conversions(table, max(start, enabled))
+    if counted[-1].error > 1:
+        print("the codes never settled within 1 LSB by the end of the record")
+        return {"wake_ns": (time[-1] - enabled) * 1e9}
+    first = len(counted) - 1
+    while first > 0 and counted[first - 1].error <= 1:
+        first -= 1
+    return {"wake_ns": (counted[first].registered - enabled) * 1e9}
+
+
+def measure(mode, folder, start_ns=0.0):
+    table = read_table(Path(folder) / TABLE)
+    require(table, MODES[mode])
+    figures = {"staircase": staircase, "staircase_25": staircase, "wake": wake, "standby": standby}[mode]
+    return figures(table, start_ns * 1e-9)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python -m measure.channel", description="Figures of a whole-channel run.")
+    parser.add_argument("mode", choices=sorted(MODES))
+    parser.add_argument("--from", dest="start", type=float, default=0.0, metavar="NS",
+                        help="count conversions sampled at or after this time")
+    options = parser.parse_args(arguments)
+    try:
+        if not math.isfinite(options.start):
+            raise MeasureError("--from is not a finite time")
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        figures = measure(options.mode, folder, options.start)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
