@@ -1,0 +1,3 @@
+# Little gain at the top of the residue window at ff_hot
+
+At ff_hot the open-loop gain falls to 47 dB for both OTAs with the output at 0.47 V, while it is 61 to 64 dB at 0.22 V to 0.3 V. The input pair source sits at about 0.72 V at ff_hot, where the constant-gm bias gives 1.4 times the tt current, so the input device and the PMOS cascode share only about 0.25 V above a 0.47 V output. The vcp divider already lowers vcp to 0.17 V at ff_hot to keep the input pair near saturation. This is not fixed yet; a smaller current rise at the hot corner or a narrower window would help.
