@@ -34,5 +34,15 @@ pending:
 sim: setup rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# on-resistance at ss_cold and leakage at ff_hot of every signal-path switch
+switches: setup
+	signoff sim $(CONFIG) switches --corner ss_cold --out build/switches_ss_cold
+	signoff sim $(CONFIG) switches --corner ff_hot --out build/switches_ff_hot
+
+# processor time of one staircase run at tt, on one core
+cputime: setup rtl
+	/usr/bin/time -f "staircase at tt: %U s user, %S s system, %e s elapsed" \
+	  signoff sim $(CONFIG) staircase --corner tt -j 1 --out build/cputime
+
 clean:
 	rm -rf build

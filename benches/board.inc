@@ -1,12 +1,12 @@
 * board around the channel
 
-* supplies
-vsupa vdda 0 {vdd}
-vsupd vddd 0 {vddd}
+* supplies ramp up in 5 ns, since the whole channel has no operating point that ngspice finds at full supply
+vsupa vdda 0 PWL(0 0 5n {vdd})
+vsupd vddd 0 PWL(0 0 5n {vddd})
 
 * references through their board network
-vsrefh refh 0 {vrefl_level + 0.128}
-vsrefl refl 0 {vrefl_level}
+vsrefh refh 0 PWL(0 0 5n {vrefl_level + 0.128})
+vsrefl refl 0 PWL(0 0 5n {vrefl_level})
 rrefh refh vrefh 200
 rrefl refl vrefl 200
 crefh vrefh 0 2p

@@ -39,8 +39,9 @@ tran 1n 0.3u
 * decision delay at 1 mV overdrive
 let latn = v(lat)/v(vddd)
 let qn = v(q)/v(vddd)
-meas tran rise_s trig latn val=0.5 rise=2 targ qn val=0.5 rise=1
-meas tran fall_s trig latn val=0.5 rise=3 targ qn val=0.5 fall=1
+* windows open after the reset decision so that only the overdriven decision counts
+meas tran rise_s trig latn val=0.5 td=55n rise=1 targ qn val=0.5 td=55n rise=1
+meas tran fall_s trig latn val=0.5 td=105n rise=1 targ qn val=0.5 td=105n fall=1
 let delay_rise = 1e9*rise_s
 let delay_fall = 1e9*fall_s
 echo delay_rise_ns = $&delay_rise
