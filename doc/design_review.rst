@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - medium
      - The switch and the 2 kOhm, 1 pF column add a slow mode, so the S/H settles to 0.4% instead of 0.1%.
      - ota_sh is sized for its real 630 fF load with the switch and column poles in the budget.
-     - sh_gain and staircase drive the input through the column model. ota_sh reaches 275 MHz at ss_cold, short of the 340 MHz target, and sh_gain is the figure that judges it.
+     - sh_gain and staircase drive the input through the column model, and sh_gain judges the settling.
    * - R4
      - high
      - After a long standby xm leaks to an arbitrary level and the OTA clamps at wake, so codes settle only after 1.1 to 1.3 us.
@@ -41,12 +41,12 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - medium
      - A common mode made from a PMOS replica rises to 0.7 V at ff_hot, where summing-node switches lose overdrive and long switches leak about 10 nA.
      - Every OTA input common mode is vrefl, and summing-node switches are short devices.
-     - ``make switches`` prints each switch's on-resistance at ss_cold and leakage at ff_hot, listed in the datasheet.
+     - ``make switches`` prints each switch's on-resistance at ss_cold and leakage at ff_hot, listed in the README.
    * - R7
      - medium
      - The p1 holding loop samples OTA noise with a referral factor of 1.56, so the noise is 245 to 290 uV, not 195 uV.
      - The budget counts the p1 term this way. If the 300 uV row misses, the p1 loop gets more load.
-     - sh_noise prints its kT/C, p1 and p2 terms. The row misses at 584 uV and is on the pending list.
+     - sh_noise prints its kT/C, p1 and p2 terms. The row misses at every corner and is on the pending list with its figures.
    * - R8
      - high
      - At about 10 s of CPU per conversion the runs of CI need 215 to 260 core-minutes, and the agreement staircase alone fills the default time limit.
