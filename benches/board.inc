@@ -12,12 +12,6 @@ rrefl refl vrefl 200
 crefh vrefh 0 2p
 crefl vrefl 0 2p
 
-* column model on each input
-rcolp srcp vinp 2k
-ccolp vinp 0 1p
-rcoln srcn vinn 2k
-ccoln vinn 0 1p
-
 * clock with 100 ps edges through a driver resistance
 vclk clksrc 0 PULSE(0 {vddd} 10n 0.1n 0.1n {period/2 - 0.1n} {period} {ncycles})
 rclk clksrc clk 100

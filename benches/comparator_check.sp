@@ -1,5 +1,5 @@
 * comparator offset, delay, kickback and current
-.param vcl=0.332 vch=0.396 phase=0 vos=0
+.param vcl=0.332 vch=0.396 phase=0 vr=0 vf=0 first=-1m od=1m
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vsense vdda pre 0
@@ -9,10 +9,14 @@ xmbias vbp vbp vdda vdda sg13_lv_pmos w=1u l=1u
 * latch clock, rising at 10 ns and every 50 ns
 vlat lat 0 pulse(0 {vddd} 10n 100p 100p 24.9n 50n)
 * first run: a rising ramp of -8 to +8 mV about vcl, then a falling one about vch, 0.2 mV a decision
-* second run: 1 mV either side of the measured trip point about vcl, changed 5 ns after each latch fall
+* later runs: a first decision 1 mV from the trip point, since one from the operating point is unreliable,
+* then od above the trip point after a low decision (vr) and below it after a high one (vf),
+* changed 5 ns after each latch fall
 vinn inn_src 0 pwl(0 {vcl} 4u {vcl} 4.001u {vch} 8u {vch})
 vramp inp_base 0 pwl(0 {vcl-8m*(1-phase)} 4u {vcl+8m*(1-phase)} 4.001u {vch+8m} 8u {vch-8m})
-vstep inp_src inp_base pulse({phase*(vos-1m)} {phase*(vos+1m)} 40n 1n 1n 49n 100n)
+vstep inp_src inp_base pwl(0 {phase*(vr+first)} 40n {phase*(vr+first)} 41n {phase*(vr+od)} 90n {phase*(vr+od)}
++ 91n {phase*(vf-od)} 140n {phase*(vf-od)} 141n {phase*(vr+od)} 190n {phase*(vr+od)}
++ 191n {phase*(vf-od)} 240n {phase*(vf-od)} 241n {phase*(vr+od)})
 rinp inp_src inp 2k
 rinn inn_src inn 2k
 xdut pre vddd 0 inp inn q lat vbp comparator
@@ -31,12 +35,48 @@ echo offset_low_mv = $&offset_low
 echo offset_high_mv = $&offset_high
 let offset = (offset_low + offset_high)/2
 echo offset_mv = $&offset
-let trip = offset/1000
+* trip points about vcl to 0.1 uV by bisection, after a low decision (first=-1m) and after a high one
+set offset = $&offset
 alterparam phase = 1
-alterparam vos = $&trip
+alterparam od = 0
+foreach side -1 1
+  let firstv = $side*1m
+  alterparam first = $&firstv
+  let lower = $offset/1000 - 0.3m
+  let upper = $offset/1000 + 0.3m
+  set lower = $&lower
+  set upper = $&upper
+  repeat 12
+    let middle = ($lower + $upper)/2
+    set middle = $&middle
+    alterparam vr = $middle
+    reset
+    tran 1n 100n
+    meas tran qend find v(q) at=98n
+    if qend > 0.6
+      set upper = $middle
+    else
+      set lower = $middle
+    end
+  end
+  let trip = ($lower + $upper)/2
+  if $side < 0
+    set trip_low = $&trip
+  else
+    set trip_high = $&trip
+  end
+end
+let trip_after_low_uv = 1e6*$trip_low
+let trip_after_high_uv = 1e6*$trip_high
+echo trip_after_low_uv = $&trip_after_low_uv
+echo trip_after_high_uv = $&trip_after_high_uv
+alterparam first = -1m
+alterparam vr = $trip_low
+alterparam vf = $trip_high
+* decision delay at 10 uV and 0.1 mV overdrive
+alterparam od = 10u
 reset
-tran 1n 0.3u
-* decision delay at 1 mV overdrive
+tran 1n 160n
 let latn = v(lat)/v(vddd)
 let qn = v(q)/v(vddd)
 * windows open after the reset decision so that only the overdriven decision counts
@@ -44,8 +84,34 @@ meas tran rise_s trig latn val=0.5 td=55n rise=1 targ qn val=0.5 td=55n rise=1
 meas tran fall_s trig latn val=0.5 td=105n rise=1 targ qn val=0.5 td=105n fall=1
 let delay_rise = 1e9*rise_s
 let delay_fall = 1e9*fall_s
-echo delay_rise_ns = $&delay_rise
-echo delay_fall_ns = $&delay_fall
+echo delay_10uv_rise_ns = $&delay_rise
+echo delay_10uv_fall_ns = $&delay_fall
+alterparam od = 0.1m
+reset
+tran 1n 160n
+let latn = v(lat)/v(vddd)
+let qn = v(q)/v(vddd)
+meas tran rise_s trig latn val=0.5 td=55n rise=1 targ qn val=0.5 td=55n rise=1
+meas tran fall_s trig latn val=0.5 td=105n rise=1 targ qn val=0.5 td=105n fall=1
+let delay_rise = 1e9*rise_s
+let delay_fall = 1e9*fall_s
+echo delay_100uv_rise_ns = $&delay_rise
+echo delay_100uv_fall_ns = $&delay_fall
+* decision delay at 1 mV overdrive, kickback, gain and current
+alterparam od = 1m
+reset
+tran 1n 0.3u
+let latn = v(lat)/v(vddd)
+let qn = v(q)/v(vddd)
+meas tran rise_s trig latn val=0.5 td=55n rise=1 targ qn val=0.5 td=55n rise=1
+meas tran fall_s trig latn val=0.5 td=105n rise=1 targ qn val=0.5 td=105n fall=1
+let delay_rise = 1e9*rise_s
+let delay_fall = 1e9*fall_s
+echo delay_1mv_rise_ns = $&delay_rise
+echo delay_1mv_fall_ns = $&delay_fall
+* q holds its decision while the latch is reset
+meas tran held_high_min min qn from=62n to=109n
+meas tran held_low_max max qn from=112n to=159n
 * kickback on the 2 kOhm sources over one latch rise and fall with steady inputs
 let kickp = 1000*abs(v(inp)-v(inp_src))
 let kickn = 1000*abs(v(inn)-v(inn_src))
@@ -55,9 +121,12 @@ meas tran kick_inn_mv max kickn from=155n to=189n
 meas tran kick_diff_mv max kickd from=155n to=189n
 * preamplifier gain from the two overdrives
 let dout = v(xdut.outp)-v(xdut.outn)
+let din = v(inp_src)-v(inn_src)
 meas tran outplus find dout at=59n
 meas tran outminus find dout at=109n
-let gain = (outplus-outminus)/2m
+meas tran inplus find din at=59n
+meas tran inminus find din at=109n
+let gain = (outplus-outminus)/(inplus-inminus)
 echo preamp_gain = $&gain
 * currents over two periods
 let ipre = 1e6*i(vsense)

@@ -3,6 +3,7 @@
 .include correct.inc
 
 .include board.inc
+.include column.inc
 
 * rising staircase as a ramp less a sawtooth, so that each step has a 100 ps edge
 vbase srcn 0 {vrefl_level}

@@ -2,6 +2,7 @@
 .param vrefl_level=0.3 period=50n ncycles=1000 low=1m high=31m
 .include ../circuits/stage.spice
 .include board.inc
+.include column.inc
 ven en 0 PWL(0 0 5n {vddd})
 
 * the signal level alternates each cycle

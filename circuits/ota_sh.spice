@@ -17,14 +17,14 @@ XMB2 bias_n bias_n vss vss sg13_lv_nmos w=2u l=1u $ 1 uA per um for the booster 
 XMS aux_supply vbp vdda vdda sg13_lv_pmos w=8u l=1u ng=8 $ 16 uA capacity, works in triode, cuts booster leakage in standby
 * n booster, folded
 XMA1 aux_tail_n vbp vdda vdda sg13_lv_pmos w=4u l=1u ng=4 $ 8 uA tail
-XMA2 fold_diode lower_diode aux_tail_n vdda sg13_lv_pmos w=4u l=0.3u $ well at vdda raises the pair above the booster output
-XMA3 fold_out lower_out aux_tail_n vdda sg13_lv_pmos w=4u l=0.3u $ matches xma2
+XMA2 fold_diode lower_diode aux_tail_n vdda sg13_lv_pmos w=8u l=0.3u ng=2 $ weak inversion quiets the booster, well at vdda raises the pair above its output
+XMA3 fold_out lower_out aux_tail_n vdda sg13_lv_pmos w=8u l=0.3u ng=2 $ matches xma2
 XMA4 fold_diode bias_n vss vss sg13_lv_nmos w=5u l=1u $ 5 uA sink
 XMA5 fold_out bias_n vss vss sg13_lv_nmos w=5u l=1u $ matches xma4
 XMA6 load_n vcn fold_diode vss sg13_lv_nmos w=2u l=0.3u $ folding cascode at the main cascode bias
 XMA7 gate_n vcn fold_out vss sg13_lv_nmos w=2u l=0.3u $ matches xma6
-XMA8 load_n load_n aux_supply vdda sg13_lv_pmos w=1u l=0.5u $ load pole well above the booster crossover
-XMA9 gate_n load_n aux_supply vdda sg13_lv_pmos w=1u l=0.5u $ matches xma8
+XMA8 load_n load_n aux_supply vdda sg13_lv_pmos w=1u l=1u $ long load for booster gain, its pole still above the booster crossover
+XMA9 gate_n load_n aux_supply vdda sg13_lv_pmos w=1u l=1u $ matches xma8
 * p booster with a source follower
 XMC1 aux_tail_p bias_n vss vss sg13_lv_nmos w=4u l=1u $ 4 uA tail
 XMC2 pair_diode upper_diode aux_tail_p vss sg13_lv_nmos w=2u l=0.5u $ senses the diode side drain as the reference

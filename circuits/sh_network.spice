@@ -1,0 +1,49 @@
+* sh_network
+.subckt sh_network vss vinp vinn vrefl out xm xp p1 p1e p2 p2e run vdda
+
+* signal side sampling capacitors, bottom plates on bs
+xcs1 xm bs cap_cmim w=8.11u l=8.11u  $ 100 fF unit, Cs/Cf sets the gain of 4
+xcs2 xm bs cap_cmim w=8.11u l=8.11u
+xcs3 xm bs cap_cmim w=8.11u l=8.11u
+xcs4 xm bs cap_cmim w=8.11u l=8.11u
+xsinp bs p1 vinp vss sg13_lv_nmos w=2u l=0.13u  $ 1.1 kOhm at ss_cold, below the 2.5 kOhm budget
+xsinn bs p2 vinn vss sg13_lv_nmos w=2u l=0.13u  $ same as xsinp so both samples see one injection
+
+* feedback capacitor, stores the amplifier offset in p1
+xcf xm bf cap_cmim w=8.11u l=8.11u
+xsfr bf p1 vrefl vss sg13_lv_nmos w=1u l=0.13u  $ sits at vrefl, short device conducts
+xsfo bf p2 out vss sg13_lv_nmos w=2u l=0.2u  $ out reaches 0.47 V, where 0.2 um has the lower threshold
+
+* holding capacitor keeps the loop closed in p1, so the output is never reset
+xch1 bh out cap_cmim w=8.11u l=8.11u  $ four units give out(p1) = vrefl + 5 old - new
+xch2 bh out cap_cmim w=8.11u l=8.11u
+xch3 bh out cap_cmim w=8.11u l=8.11u
+xch4 bh out cap_cmim w=8.11u l=8.11u
+xsxm bh p1e xm vss sg13_lv_nmos w=0.5u l=0.13u  $ summing-node switch, small to keep its charge low
+xshr bh p2 vrefl vss sg13_lv_nmos w=1u l=0.13u  $ returns Ch to vrefl in p2
+
+* dark side mirrors every switch event of the signal side
+xcd1 xp bd cap_cmim w=8.11u l=8.11u
+xcd2 xp bd cap_cmim w=8.11u l=8.11u
+xcd3 xp bd cap_cmim w=8.11u l=8.11u
+xcd4 xp bd cap_cmim w=8.11u l=8.11u
+xsdp bd p1 vinn vss sg13_lv_nmos w=2u l=0.13u  $ matches xsinp
+xsdn bd p2 vinn vss sg13_lv_nmos w=2u l=0.13u  $ matches xsinn
+xcfd xp bfd cap_cmim w=8.11u l=8.11u
+xsfdr bfd p1 vrefl vss sg13_lv_nmos w=1u l=0.13u  $ matches xsfr
+xsfdo bfd p2 vrefl vss sg13_lv_nmos w=2u l=0.2u  $ matches xsfo
+xsxp xp p1e vrefl vss sg13_lv_nmos w=0.5u l=0.13u  $ matches xsxm
+
+* summing nodes held at vrefl until run
+xinvn runb run vss vss sg13_lv_nmos w=0.3u l=0.13u  $ gate drive for the ties only
+xinvp runb run vdda vdda sg13_lv_pmos w=0.6u l=0.13u
+xtiem xm runb vrefl vss sg13_lv_nmos w=0.15u l=0.13u  $ minimum size, off in operation
+xtiep xp runb vrefl vss sg13_lv_nmos w=0.15u l=0.13u
+
+* estimated wiring of the bottom plates
+xwbs bs vss cparasitic c=12f  $ bottom plates of four units face the substrate
+xwbd bd vss cparasitic c=12f
+xwbf bf vss cparasitic c=3f
+xwbfd bfd vss cparasitic c=3f
+xwbh bh vss cparasitic c=12f
+.ends sh_network
