@@ -1,70 +1,48 @@
 sh_loop
+.include ../circuits/stage.spice
+
 * supplies, enable and references
 Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
 Ven en 0 {vdd}
 Vrefl vrefl 0 0.3
+Vrefh vrefh 0 0.428
 
-* transfer phase p2: Cs to the column on inn, Cf to the output, Ch and stage 1 on the output
-.subckt transfer vdda en vrefl params: vac=0 iac=0
+* One phase of the sample-and-hold, frozen with its gates at the rails. The loop is broken between
+* ota_sh and sh_network by the probe at the amplifier output. Stage 1 loads the output as in the channel.
+.subckt frozen vdda vddd en vrefl vrefh params: phase1=0 vac=0 iac=0
 Xbias vdda 0 en vbp vcp vcn bias
-Xota vdda 0 vrefl xm amp vbp vcp vcn ota_sh
+Xladder vrefh vrefl l2 l3 l4 l5 l6 en 0 ladder
+Vp1 p1 0 {phase1*vdd}
+Vp2 p2 0 {(1 - phase1)*vdd}
+Xota vdda 0 xp xm amp vbp vcp vcn ota_sh
 Vz out amp dc 0 ac {vac}
 Iz 0 out dc 0 ac {iac}
-Rdc out xm 1e7
-* sampling capacitor and input switch to the column model
-XCs1 xm plate cap_cmim w=8.11u l=8.11u
-XCs2 xm plate cap_cmim w=8.11u l=8.11u
-XCs3 xm plate cap_cmim w=8.11u l=8.11u
-XCs4 xm plate cap_cmim w=8.11u l=8.11u
-XMin plate vdda vinn 0 sg13_lv_nmos w=0.8u l=0.2u $ input switch, 2.4 kOhm at ss_cold
-Ccol vinn 0 1p
-Rcol vinn column 2k
-Vcol column 0 0.3
-* feedback capacitor
-XCf xm out cap_cmim w=8.11u l=8.11u
-* holding capacitor to vrefl
-XCh1 out vrefl cap_cmim w=8.11u l=8.11u
-XCh2 out vrefl cap_cmim w=8.11u l=8.11u
-XCh3 out vrefl cap_cmim w=8.11u l=8.11u
-XCh4 out vrefl cap_cmim w=8.11u l=8.11u
-* stage 1 sampling capacitors through its switch, comparators and wiring
-XMs out vdda sample 0 sg13_lv_nmos w=0.6u l=0.2u $ sampling switch, 9 kOhm at 0.47 V at ss_cold
-XCn1 sample vrefl cap_cmim w=4.03u l=4.03u
-XCn2 sample vrefl cap_cmim w=4.03u l=4.03u
-Xwire out 0 cparasitic c=50f
-.ends
-
-* holding phase p1: Ch from the output to inn, Cs to the column and Cf to vrefl on inn
-.subckt hold vdda en vrefl params: vac=0 iac=0
-Xbias vdda 0 en vbp vcp vcn bias
-Xota vdda 0 vrefl xm amp vbp vcp vcn ota_sh
-Vz out amp dc 0 ac {vac}
-Iz 0 out dc 0 ac {iac}
-Rdc out xm 1e7
-* holding capacitor through the short summing node switch
-XCh1 out top cap_cmim w=8.11u l=8.11u
-XCh2 out top cap_cmim w=8.11u l=8.11u
-XCh3 out top cap_cmim w=8.11u l=8.11u
-XCh4 out top cap_cmim w=8.11u l=8.11u
-XMh top vdda xm 0 sg13_lv_nmos w=4u l=0.13u $ short summing node switch, 0.6 kOhm at ss_cold
-* sampling capacitor and input switch to the column model
-XCs1 xm plate cap_cmim w=8.11u l=8.11u
-XCs2 xm plate cap_cmim w=8.11u l=8.11u
-XCs3 xm plate cap_cmim w=8.11u l=8.11u
-XCs4 xm plate cap_cmim w=8.11u l=8.11u
-XMin plate vdda vinp 0 sg13_lv_nmos w=0.8u l=0.2u $ input switch, 2.4 kOhm at ss_cold
-Ccol vinp 0 1p
-Rcol vinp column 2k
-Vcol column 0 0.3
-* feedback capacitor to vrefl
-XCf xm bottom cap_cmim w=8.11u l=8.11u
-XMf bottom vdda vrefl 0 sg13_lv_nmos w=1u l=0.13u $ short switch at vrefl, 2.2 kOhm at ss_cold
-* comparators and wiring
-Xwire out 0 cparasitic c=50f
+Xnetwork 0 vinp vinn vrefl out xm xp p1 p1 p2 p2 vdda vdda sh_network
+* the joint's estimated wiring, as in sh_core, and the column-foot wiring of the channel
+Xwxm xm 0 cparasitic c=4f
+Xwxp xp 0 cparasitic c=4f
+Xwout out 0 cparasitic c=10f
+Xwsh out 0 cparasitic c=15f
+* DC paths for the floating summing nodes, far above the capacitors' impedance at the crossover
+Rdcm out xm 1e7
+Rdcp xp vrefl 1e7
+* column model
+Rcolp columnp vinp 2k
+Ccolp vinp 0 1p
+Vcolp columnp 0 0.3
+Rcoln columnn vinn 2k
+Ccoln vinn 0 1p
+Vcoln columnn 0 0.3
+* Stage 1 samples in p2. In p1 its input switches are open, and its reset switch is held closed
+* instead of amplifying, which loads the output alike and gives its summing node a DC level.
+* Its comparators sit latched, because with the latch clock low their set-reset latches settle at
+* the metastable point, whose gain feeds back to the inputs and corrupts the loop gain.
+Xstage vdda vddd 0 out r1 vrefh vrefl l3 l5 t1 t0 p2 vdda 0 vddd vbp vcp vcn stage
 .ends
 
 * open loop copy for dc gain and unity-gain frequency into 630 fF
-* every copy has its own bias cell, so no injected signal reaches another copy through the bias lines
+* every copy has its own bias cell and ladder, so no injected signal reaches another copy through the bias lines or taps
 Xbias vdda 0 en vbp vcp vcn bias
 Vopen supply 0 {vdd}
 Xopen supply 0 open_inp open_inn open_out vbp vcp vcn ota_sh
@@ -88,10 +66,10 @@ Xhigh vdda en swing shift=0.35
 Xtop vdda en swing shift=0.17
 
 * each loop twice, voltage and current injection
-Xp2v vdda en vrefl transfer vac=1
-Xp2i vdda en vrefl transfer iac=1
-Xp1v vdda en vrefl hold vac=1
-Xp1i vdda en vrefl hold iac=1
+Xp2v vdda vddd en vrefl vrefh frozen phase1=0 vac=1
+Xp2i vdda vddd en vrefl vrefh frozen phase1=0 iac=1
+Xp1v vdda vddd en vrefl vrefh frozen phase1=1 vac=1
+Xp1i vdda vddd en vrefl vrefh frozen phase1=1 iac=1
 
 .control
 op

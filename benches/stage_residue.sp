@@ -1,5 +1,5 @@
 * emmpipe stage residues at each decision, three stages and the flash
-.param vrefl_level=0.3 period=50n ncycles=1000 start=612n stop=2620n
+.param vrefl_level=0.3 period=50n ncycles=1000 start=612n stop=2172n
 .include ../circuits/stage.spice
 .include ../circuits/flash.spice
 .include board.inc
@@ -12,13 +12,11 @@ vbase base 0 {vrefl_level}
 vlevel drive base PWL(
 + 0n 4m 50n 4m 50.1n 20m 100n 20m 100.1n 36m 150n 36m 150.1n 52m 200n 52m 200.1n 60m
 + 250n 60m 250.1n 68m 300n 68m 300.1n 76m 350n 76m 350.1n 84m 400n 84m 400.1n 96m
-+ 450n 96m 450.1n 108m 500n 108m 500.1n 124m 550n 124m 550.1n 120m 600n 120m 600.1n 79.4m
-+ 650n 79.4m 650.1n 10m 700n 10m 700.1n 79.5m 750n 79.5m 750.1n 120m 800n 120m 800.1n 79.6m
-+ 850n 79.6m 850.1n 10m 900n 10m 900.1n 79.7m 950n 79.7m 950.1n 120m 1000n 120m 1000.1n 79.8m
-+ 1050n 79.8m 1050.1n 10m 1100n 10m 1100.1n 79.9m 1150n 79.9m 1150.1n 120m 1200n 120m 1200.1n 80.0m
-+ 1250n 80.0m 1250.1n 10m 1300n 10m 1300.1n 80.1m 1350n 80.1m 1350.1n 120m 1400n 120m 1400.1n 80.2m
-+ 1450n 80.2m 1450.1n 10m 1500n 10m 1500.1n 80.3m 1550n 80.3m 1550.1n 120m 1600n 120m 1600.1n 80.4m
-+ 1650n 80.4m 1650.1n 10m 1700n 10m 1700.1n 80.5m 1750n 80.5m 1750.1n 120m 1800n 120m 1800.1n 80.6m
++ 450n 96m 450.1n 108m 500n 108m 500.1n 124m 550n 124m 550.1n 120m 600n 120m 600.1n 79.6m
++ 650n 79.6m 650.1n 10m 700n 10m 700.1n 79.7m 750n 79.7m 750.1n 120m 800n 120m 800.1n 79.8m
++ 850n 79.8m 850.1n 10m 900n 10m 900.1n 79.9m 950n 79.9m 950.1n 120m 1000n 120m 1000.1n 80.0m
++ 1050n 80.0m 1050.1n 10m 1100n 10m 1100.1n 80.1m 1150n 80.1m 1150.1n 120m 1200n 120m 1200.1n 80.2m
++ 1250n 80.2m 1250.1n 10m 1300n 10m 1300.1n 80.3m 1350n 80.3m 1350.1n 120m 1400n 120m 1400.1n 80.4m
 + ) td={start}
 * output resistance of the sample-and-hold in transfer
 rdrive drive sh 500
@@ -38,7 +36,9 @@ xwr1 r1 0 cparasitic c=10f
 xwr2 r2 0 cparasitic c=10f
 xwr3 r3 0 cparasitic c=10f
 
-.tran 0.1n {stop}
+* reltol 3e-4 with a 0.5 ns step took a fifth less time at tt than 1e-4 with 0.1 ns, with residues within 0.05 mV, and 1e-3 stopped in the supply ramp
+.option reltol=3e-4
+.tran 0.5n {stop}
 .control
 save v(clk) v(p1) v(p2) v(vrefh) v(vrefl) v(sh) v(r1) v(r2) v(r3) v(s1_1) v(s1_0) v(s2_1) v(s2_0) v(s3_1) v(s3_0)
 run
