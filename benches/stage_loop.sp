@@ -1,50 +1,45 @@
 stage_loop
+.include ../circuits/stage.spice
+
 * supplies, enable and references
 Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
 Ven en 0 {vdd}
 Vrefl vrefl 0 0.3
+Vrefh vrefh 0 0.428
 
-* amplify: Cf from the output to inn, Cs to vrefl through the reference switches
-.subckt amplify vdda en vrefl params: vac=0 iac=0
+* One phase of a stage, frozen with its gates at the rails, with one comparator fired. The loop is
+* broken between ota_st and mdac_network by the probe at the amplifier output. The previous stage's
+* output drives the input, and the next stage with its comparators loads the output as in the channel.
+.subckt frozen vdda vddd en vrefl vrefh params: amplify=0 vac=0 iac=0
 Xbias vdda 0 en vbp vcp vcn bias
-Xota vdda 0 vrefl xm amp vbp vcp vcn ota_st
+Xladder vrefh vrefl l2 l3 l4 l5 l6 en 0 ladder
+Vsample sample 0 {(1 - amplify)*vdd}
+Vamplify amplified 0 {amplify*vdd}
+Vfired fired 0 {vdd}
+Xota vdda 0 dark sum amp vbp vcp vcn ota_st
 Vz out amp dc 0 ac {vac}
 Iz 0 out dc 0 ac {iac}
-Rdc out xm 1e7
-XCf xm out cap_cmim w=5.72u l=5.72u
-XCs1 xm plate1 cap_cmim w=4.03u l=4.03u
-XCs2 xm plate2 cap_cmim w=4.03u l=4.03u
-XMr1 plate1 vdda vrefl 0 sg13_lv_nmos w=0.15u l=0.13u $ reference switch, 15 kOhm at ss_cold
-XMr2 plate2 vdda vrefl 0 sg13_lv_nmos w=0.15u l=0.13u $ reference switch, 15 kOhm at ss_cold
-* next stage sampling capacitors through its switch, comparators and wiring
-XMs out vdda sample 0 sg13_lv_nmos w=0.6u l=0.2u $ sampling switch, 9 kOhm at 0.47 V at ss_cold
-XCn1 sample vrefl cap_cmim w=4.03u l=4.03u
-XCn2 sample vrefl cap_cmim w=4.03u l=4.03u
-Xwire out 0 cparasitic c=30f
-.ends
-
-* unity-gain reset: output to inn through a short switch, own sampling capacitors on inn
-.subckt reset vdda en vrefl params: vac=0 iac=0
-Xbias vdda 0 en vbp vcp vcn bias
-Xota vdda 0 vrefl xm amp vbp vcp vcn ota_st
-Vz out amp dc 0 ac {vac}
-Iz 0 out dc 0 ac {iac}
-XMu out vdda xm 0 sg13_lv_nmos w=1u l=0.13u $ short reset switch, 2.2 kOhm at ss_cold
-* sampling capacitors, far side at the previous stage output
-XCp1 xm previous cap_cmim w=4.03u l=4.03u
-XCp2 xm previous cap_cmim w=4.03u l=4.03u
-XCp3 xm previous cap_cmim w=4.03u l=4.03u
-XCp4 xm previous cap_cmim w=4.03u l=4.03u
-Vprevious previous 0 0.3
-* next stage sampling capacitors through its switch, comparators and wiring
-XMs out vdda sample 0 sg13_lv_nmos w=0.6u l=0.2u $ sampling switch, 9 kOhm at 0.47 V at ss_cold
-XCn1 sample vrefl cap_cmim w=4.03u l=4.03u
-XCn2 sample vrefl cap_cmim w=4.03u l=4.03u
-Xwire out 0 cparasitic c=30f
+Xnetwork 0 in out vrefh vrefl sum dark fired 0 sample sample amplified vdda mdac_network
+* the joint's estimated wiring, as in mdac, and the wiring between stages of the channel
+Xwsum sum 0 cparasitic c=3f
+Xwdark dark 0 cparasitic c=3f
+Xwout out 0 cparasitic c=6f
+Xwnext out 0 cparasitic c=10f
+* DC paths for the floating summing and dark nodes, far above the capacitors' impedance at the crossover
+Rdcs out sum 1e7
+Rdcd dark vrefl 1e7
+* previous stage output
+Vprevious in 0 0.35
+* The next stage samples while this one amplifies. While this one resets, the next one's input switches
+* are open and its reset switch is held closed instead of amplifying, which loads the output alike and
+* gives its summing node a DC level. Its comparators sit latched, because with the latch clock low their
+* set-reset latches settle at the metastable point, whose gain feeds back to the inputs.
+Xnext vdda vddd 0 out next vrefh vrefl l3 l5 t1 t0 amplified vdda 0 vddd vbp vcp vcn stage
 .ends
 
 * open loop copy for dc gain and unity-gain frequency into 170 fF
-* every copy has its own bias cell, so no injected signal reaches another copy through the bias lines
+* every copy has its own bias cell and ladder, so no injected signal reaches another copy through the bias lines or taps
 Xbias vdda 0 en vbp vcp vcn bias
 Vopen supply 0 {vdd}
 Xopen supply 0 open_inp open_inn open_out vbp vcp vcn ota_st
@@ -67,10 +62,10 @@ Xlow vdda en swing shift=-0.04
 Xtop vdda en swing shift=0.17
 
 * each loop twice, voltage and current injection
-Xav vdda en vrefl amplify vac=1
-Xai vdda en vrefl amplify iac=1
-Xrv vdda en vrefl reset vac=1
-Xri vdda en vrefl reset iac=1
+Xav vdda vddd en vrefl vrefh frozen amplify=1 vac=1
+Xai vdda vddd en vrefl vrefh frozen amplify=1 iac=1
+Xrv vdda vddd en vrefl vrefh frozen amplify=0 vac=1
+Xri vdda vddd en vrefl vrefh frozen amplify=0 iac=1
 
 .control
 op
