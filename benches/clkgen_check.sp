@@ -92,13 +92,20 @@ echo run_after_first_fall_ps = $&run_after_first_fall_ps
 echo run_before_first_p2_ns = $&run_before_first_p2_ns
 * no latch clock between the start and the first p2
 meas tran start_p2eb_max_v max v(p2eb) from=$&enable_rise to=$&first_p2e_rise
+* return to rest after en falls in a phase 2
+meas tran enable_fall when v(en)=$&half fall=1
+meas tran p1_back when v(p1)=$&half rise=1 from=$&enable_fall
+meas tran run_back when v(run)=$&half fall=1 from=$&enable_fall
+let rest_after_disable_ns = 1e9*(p1_back-enable_fall)
+let run_low_after_disable_ns = 1e9*(run_back-enable_fall)
+echo rest_after_disable_ns = $&rest_after_disable_ns
+echo run_low_after_disable_ns = $&run_low_after_disable_ns
 * rest state: p1 and p1e high, the rest low, before enable and from 5 ns after it falls
 let rest_high = (v(p1)+v(p1e)-abs(v(p1)-v(p1e)))/2
 let low2 = (v(p2)+v(p2e)+abs(v(p2)-v(p2e)))/2
 let lowb = (v(p1eb)+v(p2eb)+abs(v(p1eb)-v(p2eb)))/2
 let low4 = (low2+lowb+abs(low2-lowb))/2
 let rest_low = (low4+v(run)+abs(low4-v(run)))/2
-meas tran enable_fall when v(en)=$&half fall=1
 meas tran rest_before_high_min_v min rest_high from=25n to=$&enable_rise
 let start_end = first_p1e_fall-1n
 meas tran rest_before_low_max_v max rest_low from=25n to=$&start_end

@@ -22,6 +22,8 @@ rinn inn_src inn 2k
 xdut pre vddd 0 inp inn q lat vbp comparator
 * next logic input
 cq q 0 10f
+* the set-reset latch starts low, not in its balanced operating point, so that every run starts alike
+.ic v(q)=0 v(xdut.qb)={vddd}
 .control
 tran 1n 8u
 * trip points, half a ramp step removed
@@ -35,7 +37,11 @@ echo offset_low_mv = $&offset_low
 echo offset_high_mv = $&offset_high
 let offset = (offset_low + offset_high)/2
 echo offset_mv = $&offset
+let halfv = v(vddd)[0]/2
+set half = $&halfv
 * trip points about vcl to 0.1 uV by bisection, after a low decision (first=-1m) and after a high one
+* The default reltol leaves about 0.1 mV of numerical noise on the latch inputs, which made the decisions
+* within 80 uV of the trip point random at ss_cold, so the near-threshold runs use a tighter one after each reset.
 set offset = $&offset
 alterparam phase = 1
 alterparam od = 0
@@ -51,6 +57,7 @@ foreach side -1 1
     set middle = $&middle
     alterparam vr = $middle
     reset
+    option reltol=1e-6 vntol=1e-8
     tran 1n 100n
     meas tran qend find v(q) at=98n
     if qend > 0.6
@@ -70,34 +77,47 @@ let trip_after_low_uv = 1e6*$trip_low
 let trip_after_high_uv = 1e6*$trip_high
 echo trip_after_low_uv = $&trip_after_low_uv
 echo trip_after_high_uv = $&trip_after_high_uv
+* near-threshold delays, each after a decision 1 mV the other way as in the bisection
+alterparam first = -1m
+alterparam vr = $trip_low
+alterparam od = 10u
+reset
+option reltol=1e-6 vntol=1e-8
+tran 1n 100n
+meas tran t_rise trig v(lat) val=$half rise=2 targ v(q) val=$half rise=1 td=55n
+let delay = 1e9*t_rise
+echo delay_10uv_rise_ns = $&delay
+alterparam first = 1m
+alterparam vr = $trip_high
+alterparam od = -10u
+reset
+option reltol=1e-6 vntol=1e-8
+tran 1n 100n
+meas tran t_fall trig v(lat) val=$half rise=2 targ v(q) val=$half fall=1 td=55n
+let delay = 1e9*t_fall
+echo delay_10uv_fall_ns = $&delay
+alterparam first = -1m
+alterparam vr = $trip_low
+alterparam od = 0.1m
+reset
+option reltol=1e-6 vntol=1e-8
+tran 1n 100n
+meas tran t_rise trig v(lat) val=$half rise=2 targ v(q) val=$half rise=1 td=55n
+let delay = 1e9*t_rise
+echo delay_100uv_rise_ns = $&delay
+alterparam first = 1m
+alterparam vr = $trip_high
+alterparam od = -0.1m
+reset
+option reltol=1e-6 vntol=1e-8
+tran 1n 100n
+meas tran t_fall trig v(lat) val=$half rise=2 targ v(q) val=$half fall=1 td=55n
+let delay = 1e9*t_fall
+echo delay_100uv_fall_ns = $&delay
+* decision delay at 1 mV overdrive, kickback, gain and current
 alterparam first = -1m
 alterparam vr = $trip_low
 alterparam vf = $trip_high
-* decision delay at 10 uV and 0.1 mV overdrive
-alterparam od = 10u
-reset
-tran 1n 160n
-let latn = v(lat)/v(vddd)
-let qn = v(q)/v(vddd)
-* windows open after the reset decision so that only the overdriven decision counts
-meas tran rise_s trig latn val=0.5 td=55n rise=1 targ qn val=0.5 td=55n rise=1
-meas tran fall_s trig latn val=0.5 td=105n rise=1 targ qn val=0.5 td=105n fall=1
-let delay_rise = 1e9*rise_s
-let delay_fall = 1e9*fall_s
-echo delay_10uv_rise_ns = $&delay_rise
-echo delay_10uv_fall_ns = $&delay_fall
-alterparam od = 0.1m
-reset
-tran 1n 160n
-let latn = v(lat)/v(vddd)
-let qn = v(q)/v(vddd)
-meas tran rise_s trig latn val=0.5 td=55n rise=1 targ qn val=0.5 td=55n rise=1
-meas tran fall_s trig latn val=0.5 td=105n rise=1 targ qn val=0.5 td=105n fall=1
-let delay_rise = 1e9*rise_s
-let delay_fall = 1e9*fall_s
-echo delay_100uv_rise_ns = $&delay_rise
-echo delay_100uv_fall_ns = $&delay_fall
-* decision delay at 1 mV overdrive, kickback, gain and current
 alterparam od = 1m
 reset
 tran 1n 0.3u

@@ -3,12 +3,10 @@
 .include correct.inc
 
 .include board.inc
+* With xtrtol=7 (an init line of the configuration), reltol=1e-3 and a 0.5 ns step, a staircase takes
+* a fraction of the processor time with every code the same as with trtol=1, reltol=1e-4 and 0.1 ns.
+.option reltol=1e-3
 .include column.inc
-
-* rising staircase as a ramp less a sawtooth, so that each step has a 100 ps edge
-vbase srcn 0 {vrefl_level}
-vramp ramp srcn PWL(0 {first} {start} {first} {stop} {first + step*(stop - start)/period})
-vsaw ramp srcp PULSE(0 {step} {start} {period - 0.1n} 0.1n 0 {period})
 
 * logic reset
 vrst rst_n 0 PWL(0 0 60n 0 60.1n {vddd})

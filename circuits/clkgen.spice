@@ -47,5 +47,6 @@ Xdrive2eb p2eb x2eb vddd vss sg13g2_buf_8
 * p2eb waits for the first p2, so that no latch fires between the start and that phase
 Xarm armed armedb p2e ready en vddd vss sg13g2_dfrbp_1
 * ties release after the first fall of p1e
-Xrun run x1eb ready en vddd vss sg13g2_dfrbpq_1
+Xfell fell p1e vddd vss sg13g2_inv_1
+Xrun run fell ready en vddd vss sg13g2_dfrbpq_1
 .ends

@@ -22,6 +22,7 @@ MODES = {
     "staircase_25": ["v(clk)", *INPUTS, *CODE_BITS, *SUPPLIES],
     "wake": ["v(clk)", "v(en)", *INPUTS, *CODE_BITS],
     "standby": SUPPLIES,
+    "overrange": ["v(clk)", *INPUTS, *CODE_BITS],
 }
 
 
@@ -211,18 +212,33 @@ def wake(table, start):
     # a sample taken before the enable rises is no conversion
     counted, clock_rises = conversions(table, max(start, enabled))
     if counted[-1].error > 1:
-        print("the codes never settled within 1 LSB by the end of the record")
-        return {"wake_ns": (time[-1] - enabled) * 1e9}
+        print("the codes never settled within 1 LSB by the end of the record, so wake_ns is the record length")
+        return {"settled": 0, "wake_ns": (time[-1] - enabled) * 1e9}
     first = len(counted) - 1
     while first > 0 and counted[first - 1].error <= 1:
         first -= 1
-    return {"wake_ns": (counted[first].registered - enabled) * 1e9}
+    return {"settled": 1, "wake_ns": (counted[first].registered - enabled) * 1e9}
+
+
+def overrange(table, start):
+    counted, _ = conversions(table, start)
+    beyond = [one.delta < 0 or one.delta >= (LAST_CODE + 1) * one.lsb for one in counted]
+    following = [one for before, one, was_beyond in zip(counted, counted[1:], beyond)
+                 if was_beyond and one.cycle == before.cycle + 1]
+    if not following:
+        raise MeasureError(f"no conversion in {TABLE} follows one beyond full scale")
+    return {
+        "overrange_samples": sum(beyond),
+        "after_overrange_error_lsb": max(one.error for one in following),
+        "overrange_code_error_lsb": max(one.error for one, was_beyond in zip(counted, beyond) if was_beyond),
+    }
 
 
 def measure(mode, folder, start_ns=0.0):
     table = read_table(Path(folder) / TABLE)
     require(table, MODES[mode])
-    figures = {"staircase": staircase, "staircase_25": staircase, "wake": wake, "standby": standby}[mode]
+    figures = {"staircase": staircase, "staircase_25": staircase, "wake": wake, "standby": standby,
+               "overrange": overrange}[mode]
     return figures(table, start_ns * 1e-9)
 
 

@@ -281,3 +281,39 @@ def test_command_line(tmp_path):
     assert done.returncode != 0
     assert "does not exist" in done.stderr
     assert " = " not in done.stdout
+
+
+OVERRANGE_INPUTS = [16.5, 64.0, 2.5, 16.5, -16.0, 30.5, 16.5, 48.0, 16.5]
+OVERRANGE_IDEAL = [16, 31, 2, 16, 0, 30, 16, 31, 16]
+
+
+@pytest.mark.parametrize("late", [2, 5])
+def test_overrange_takes_the_worst_follower_in_either_order(tmp_path, monkeypatch, capsys, late):
+    codes = list(OVERRANGE_IDEAL)
+    other = 8 if late == 2 else 2
+    codes[late] += 3 if codes[late] < 16 else -3  # follows a sample beyond full scale
+    codes[other] += 2 if codes[other] < 16 else -2
+    codes[3] += 5  # follows an in-range sample, so it is not counted
+    write(tmp_path, record(OVERRANGE_INPUTS, codes))
+    status, figures, _, _ = run(tmp_path, monkeypatch, capsys, "overrange")
+    assert status == 0
+    assert figures["after_overrange_error_lsb"] == 3
+    assert figures["overrange_samples"] == 3
+    assert figures["overrange_code_error_lsb"] == 0
+
+
+def test_overrange_samples_read_against_clipped_codes(tmp_path, monkeypatch, capsys):
+    codes = list(OVERRANGE_IDEAL)
+    codes[1] = 29  # 64 mV reads 29 where 31 is right
+    write(tmp_path, record(OVERRANGE_INPUTS, codes))
+    status, figures, _, _ = run(tmp_path, monkeypatch, capsys, "overrange")
+    assert status == 0
+    assert figures["overrange_code_error_lsb"] == 2
+    assert figures["after_overrange_error_lsb"] == 0
+
+
+def test_overrange_without_a_sample_beyond_full_scale_fails(tmp_path, monkeypatch, capsys):
+    inputs = [16.5, 2.5, 30.5, 16.5]
+    write(tmp_path, record(inputs, [16, 2, 30, 16]))
+    status, figures, _, err = run(tmp_path, monkeypatch, capsys, "overrange")
+    assert status == 1 and not figures and "beyond full scale" in err
