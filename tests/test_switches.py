@@ -3,13 +3,13 @@ import pytest
 from measure import switches
 
 NETLIST = """
-.subckt sh_core vdda vss vinp xm out p1
+.subckt sh_network vss vinp xm out p1 vdda
 xsinp bs p1 vinp vss sg13_lv_nmos w=2u l=0.13u
 xsxm bh p1 xm vss sg13_lv_nmos w=0.5u l=0.13u
 xinvn runb run vss vss sg13_lv_nmos w=0.3u l=0.13u
 xamp vdda vss xp xm out vbp vcp vcn ota_sh
 .ends
-.subckt mdac vdda vss in out
+.subckt mdac_network vss in out vdda
 xsfo bf pa out vss sg13_lv_nmos w=2u l=0.2u
 + ng=1
 .ends
@@ -22,7 +22,7 @@ xm1 bottom en vrefl vss sg13_lv_nmos w=40u l=0.13u
 def test_switches_are_found_and_supply_devices_skipped():
     found = switches.switches(NETLIST)
     names = [(cell, name) for cell, name, *_ in found]
-    assert names == [("sh_core", "xsinp"), ("sh_core", "xsxm"), ("mdac", "xsfo"), ("ladder", "xm1")]
+    assert names == [("sh_network", "xsinp"), ("sh_network", "xsxm"), ("mdac_network", "xsfo"), ("ladder", "xm1")]
     assert found[2][4:] == ("2u", "0.2u")
 
 
