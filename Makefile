@@ -9,6 +9,7 @@ CORNER ?= tt
 all: rtl
 
 include mk/rtl.mk
+include mk/crossings.mk
 
 setup: .venv/ready
 .venv/ready: requirements.txt

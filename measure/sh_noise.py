@@ -1,10 +1,4 @@
-"""Input-referred noise of the sample-and-hold, estimated from .noise and kT/C.
-
-ngspice has no periodic noise analysis, so each phase is frozen into a linear
-network: the switches that conduct in the phase stay as transistors with their
-gates at vdda, the others are removed, and a noiseless 1 Gohm resistor from
-the output to xm sets the DC point of the capacitive loop.
-"""
+"""Input-referred noise of the sample-and-hold, from .noise of each phase frozen into a linear network."""
 
 import math
 import os
@@ -13,10 +7,29 @@ import subprocess
 import sys
 from pathlib import Path
 
-BOLTZMANN = 1.380649e-23
+import numpy as np
+
 ACTIVE = {"p1": {"p1", "p1e"}, "p2": {"p2", "p2e"}}
+TRANSISTORS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+CAPACITORS = {"cap_cmim", "cparasitic"}
+# what the test circuit ties each port of sh_core to, with the clocks low and run high
+TOP = {"vdda": "vdda", "vss": "0", "vinp": "vinp", "vinn": "vinn", "vrefl": "vrefl", "out": "out", "p1": "0", "p1e": "0",
+       "p2": "0", "p2e": "0", "run": "vdda", "vbp": "vbp", "vcp": "vcp", "vcn": "vcn"}
 # stage 1 (50 fF of Cs and 50 fF of Cf through its switches) plus comparators and wiring
 STAGE_LOAD = "150f"
+# offset storage on Cf at the end of p1, subtracted at the end of p2
+HALF_PERIOD = 25e-9
+# the trailing 1 makes ngspice list each source's density
+SWEEP = "dec 40 1k 100g 1"
+# the probe integrates the island charge on 1 fF, so its voltage is q / 1 fF
+INTEGRATOR = 1e-15
+PROBE_FREQUENCY = 1e6
+INJECTION = 1e-9
+# suffixes of the noise sources ngspice names, by kind: 1/f (PSP's main and edge flicker, resistor 1/f),
+# gate tunnelling shot noise, and PSP's induced gate noise
+SOURCES = {"flicker": ("flicker", "1overf"), "leak": ("igs", "igd", "igb"), "gate": ("igig",)}
+# the leak current's density is read where the frozen islands integrate it, far above the 1 Gohm corners
+LEAK_FREQUENCY = 1e5
 
 
 class NoiseError(Exception):
@@ -24,68 +37,169 @@ class NoiseError(Exception):
 
 
 def subcircuit(text, name):
-    """The element lines of one .subckt, continuation lines joined."""
+    """Ports and element lines of one .subckt, continuation lines joined and comments dropped."""
     text = re.sub(r"\n\+", " ", text)
     match = re.search(rf"(?ims)^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text)
     if not match:
         raise NoiseError(f"the netlist has no .subckt {name}")
-    ports = [word for word in match[1].split() if "=" not in word]
-    lines = [line.strip() for line in match[2].split("\n")]
+    ports = [word.lower() for word in match[1].split() if "=" not in word]
+    lines = [line.split("$")[0].strip() for line in match[2].split("\n")]
     return ports, [line for line in lines if line and line[0] not in "*."]
 
 
-def frozen(lines, phase):
-    """The lines of sh_core with the switches of one phase closed and all others open."""
+def model(line):
+    words = [word for word in line.split()[1:] if "=" not in word]
+    if not words:
+        raise NoiseError(f"can't parse the line '{line}'")
+    return words[-1].lower()
+
+
+def nodes(line):
+    words = [word.lower() for word in line.split()[1:] if "=" not in word]
+    return words[:-1]
+
+
+def islands(core, ota_ports, network_ports):
+    """The nets of sh_core on the amplifier's inn and inp, and the ports of sh_network they reach."""
+    amplifier = [line for line in core if model(line) == "ota_sh"]
+    network = [line for line in core if model(line) == "sh_network"]
+    if len(amplifier) != 1 or len(network) != 1:
+        raise NoiseError("sh_core must hold one ota_sh and one sh_network")
+    wiring = dict(zip(ota_ports, nodes(amplifier[0])))
+    ports = dict(zip(nodes(network[0]), network_ports))
+    nets = (wiring["inn"], wiring["inp"])
+    if any(net not in ports for net in nets):
+        raise NoiseError("the amplifier inputs don't reach sh_network")
+    return nets, tuple(ports[net] for net in nets)
+
+
+def freeze(lines, phase, probes=(), far=None):
+    """Element lines with the switches of one phase closed, the others removed.
+
+    probes names the nodes whose switch gets a 0 V source in series. far collects, for each probed
+    node, the switch's other terminal.
+    """
     kept = []
     for line in lines:
-        words = line.split()
-        model = [word for word in words[1:] if "=" not in word][-1].lower()
-        if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            gate = words[2].lower()
-            if gate in ACTIVE[phase]:
-                words[2] = "vdda"
-                kept.append(" ".join(words))
+        kind = model(line)
+        if kind in CAPACITORS or kind in ("ota_sh", "sh_network"):
+            kept.append(line)
             continue
-        if model == "ota_sh":
-            # the output reaches the network through the probe source, which measures the feedback factor
-            words[5] = "amplified"
-            line = " ".join(words)
-        kept.append(line)
+        if kind not in TRANSISTORS:
+            raise NoiseError(f"can't freeze the line '{line}'")
+        words = line.split()
+        if words[2].lower() not in ACTIVE[phase]:
+            continue
+        words[2] = "vdda"
+        for node in probes:
+            for side, other in ((1, 3), (3, 1)):
+                if words[side].lower() == node:
+                    if node in far:
+                        raise NoiseError(f"more than one switch conducts on {node} in {phase}")
+                    far[node] = words[other].lower()
+                    words[side] = f"{node}_switch"
+                    kept.append(f"vcharge_{node} {node}_switch {node} 0")
+        kept.append(" ".join(words))
+    missing = [node for node in probes if node not in far]
+    if missing:
+        raise NoiseError(f"no switch conducts on {', '.join(missing)} in {phase}")
     return kept
 
 
-def deck(header, netlist, ports, lines, phase):
-    body = "\n".join(lines)
-    probe = "v(out)" if phase == "p2" else "v(xm)"
+def charge_probe(minus, plus, ratio):
+    """Lines that integrate i(vcharge_minus) - ratio i(vcharge_plus) onto node charge.
+
+    The current-controlled sources and the integrator are noiseless, so each source in the
+    circuit is counted once, in the charge it moves through the switches.
+    """
+    return [f"fcharge_{minus} 0 charge vcharge_{minus} 1",
+            f"fcharge_{plus} 0 charge vcharge_{plus} {-ratio:.9g}"]
+
+
+def integrator():
+    return [f"cintegrator charge 0 {INTEGRATOR:.9g}", "rintegrator charge 0 1e13 noisy=0"]
+
+
+def deck(header, netlist, network, core, ota_ports, phase, nets, ports, ratio=None):
+    """One phase's frozen network in its test circuit, with the probe source on the amplifier output."""
+    network_ports, network_lines = network
+    core_ports, core = core
+    if any(port not in TOP for port in core_ports):
+        raise NoiseError(f"sh_core has a port the test circuit doesn't drive: {' '.join(core_ports)}")
+    xm, xp = nets
+    far = {}
+    probed = ports if phase == "p1" else ()
+    body = freeze(network_lines, phase, probed, far)
+    if phase == "p1":
+        body += charge_probe(*ports, ratio)
+        # The xm island and the far side of its switch float at DC, so a noiseless resistor ties them to out.
+        # The xp switch already goes to vrefl.
+        body.append(f"rdc {far[ports[0]]} out 1e9 noisy=0")
+    core_lines = []
+    for line in freeze(core, phase):
+        words = line.split()
+        if model(line) == "ota_sh":
+            words[1 + ota_ports.index("out")] = "amplified"
+        if model(line) == "sh_network":
+            words[-1] = "frozen_network"
+            words.insert(-1, "charge")
+        core_lines.append(" ".join(words))
+    loads = integrator()
+    output = "v(charge)"
+    if phase == "p2":
+        loads += [f"rdcm out {xm} 1e9 noisy=0", f"rdcp {xp} vrefl 1e9 noisy=0"]
+        output = "v(out)"
+    newline = "\n"
     return f"""* sample-and-hold noise in {phase}
 .include "{header}"
 .include "{netlist}"
-.subckt frozen {' '.join(ports)} xm xp amplified
-{body}
-.ends frozen
+.subckt frozen_network {' '.join(network_ports)} charge
+{newline.join(body)}
+.ends frozen_network
+.subckt frozen_core {' '.join(core_ports)} {xm} {xp} amplified charge
+{newline.join(core_lines)}
+.ends frozen_core
 vsupa vdda 0 {{vdd}}
 ven en 0 {{vdd}}
 xbias vdda 0 en vbp vcp vcn bias
 vrefl vrefl 0 0.3
 vdark dark 0 0.3 ac 1
 vsignal signal 0 0.3
+* the column model is the source's, so its resistors are noiseless here
 rcolp signal vinp 2k noisy=0
 ccolp vinp 0 1p
 rcoln dark vinn 2k noisy=0
 ccoln vinn 0 1p
-xsh vdda 0 vinp vinn vrefl out 0 0 0 0 vdda vbp vcp vcn xm xp amplified frozen
+xsh {' '.join(TOP[port] for port in core_ports)} {xm} {xp} amplified charge frozen_core
 vprobe amplified out 0 ac 0
-rdcm out xm 1e9 noisy=0
-rdcp xp vrefl 1e9 noisy=0
+iqm 0 {xm} 0 ac 0
+iqp 0 {xp} 0 ac 0
 cload out vrefl {STAGE_LOAD}
+{newline.join(loads)}
 .control
-noise {probe} vdark dec 20 10k 100g
+set num_threads=1
+set filetype=ascii
+noise {output} vdark {SWEEP}
+setplot noise1
+write spectra_{phase}.raw
 setplot noise2
 print onoise_total
 alter @vdark[acmag] = 0
 alter @vprobe[acmag] = 1
-ac lin 1 1meg 1meg
-print mag(v(xm)/v(out))
+ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}
+print mag(v({xm})/v(out))
+alter @vprobe[acmag] = 0
+alter @iqm[acmag] = {INJECTION:g}
+ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}
+let out_xm_real = real(v(out))
+let out_xm_imag = imag(v(out))
+print out_xm_real out_xm_imag
+alter @iqm[acmag] = 0
+alter @iqp[acmag] = {INJECTION:g}
+ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}
+let out_xp_real = real(v(out))
+let out_xp_imag = imag(v(out))
+print out_xp_real out_xp_imag
 .endc
 .end
 """
@@ -97,79 +211,214 @@ def simulate(folder, name, text):
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|aborted", log):
+    if done.returncode or re.search(r"(?mi)^\s*error\b|timestep too small|aborted|singular matrix", log):
         raise NoiseError(f"ngspice failed on {path}")
     return log
 
 
-def value(log, name):
+def value(log, name, positive=True):
     match = re.search(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
     if not match:
         raise NoiseError(f"ngspice printed no {name}")
     number = float(match[1])
-    if not math.isfinite(number) or number <= 0:
+    if not math.isfinite(number) or (positive and number <= 0):
         raise NoiseError(f"{name} is {number}")
     return number
 
 
-def capacitance(folder, header, element):
-    """Value of one capacitor element at this corner, from a small AC run."""
-    text = f"""* one capacitor
+def spectra(path):
+    """Frequency, and the squared output densities of all sources and of each group in SOURCES.
+
+    ngspice lists each device's total, then its sources as the total's name and a suffix. Names can
+    repeat (PSP calls its main and edge 1/f sources both flicker), so vectors are taken by position.
+    """
+    try:
+        text = Path(path).read_text()
+        head, _, values = text.partition("Values:")
+        count = int(re.search(r"No\. Variables:\s*(\d+)", head)[1])
+        points = int(re.search(r"No\. Points:\s*(\d+)", head)[1])
+        names = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+\S+", head.partition("\nVariables:")[2])
+        numbers = [float(word) for word in values.split()]
+    except (OSError, TypeError, ValueError) as error:
+        raise NoiseError(f"can't read {path}: {error}")
+    if len(names) != count or len(numbers) != points * (count + 1) or points < 2:
+        raise NoiseError(f"{path} is incomplete")
+    table = np.array(numbers).reshape(points, count + 1)[:, 1:]
+    if not np.all(np.isfinite(table)):
+        raise NoiseError(f"{path} holds a non-finite density")
+    if names[0] != "frequency" or "onoise_spectrum" not in names:
+        raise NoiseError(f"{path} is no noise spectrum")
+    devices = {name for name in names if name.startswith("onoise_")}
+    result = {"frequency": table[:, 0], "total": table[:, names.index("onoise_spectrum")] ** 2}
+    result.update({group: np.zeros(points) for group in SOURCES})
+    for column, name in enumerate(names):
+        stem, _, suffix = name.rpartition("_")
+        if stem not in devices:
+            continue
+        for group, suffixes in SOURCES.items():
+            if suffix.lower() in suffixes:
+                result[group] += table[:, column] ** 2
+    return result
+
+
+def integrate(frequency, density):
+    return float(np.trapezoid(density, frequency))
+
+
+def weighted(frequency, density, delay=HALF_PERIOD):
+    """Integral of density times 4 sin^2(pi f delay), the transfer of a difference of two samples delay apart."""
+    fine = np.geomspace(frequency[0], frequency[-1], 400000)
+    # linear in density between log-spaced points, exact enough for a 1/f slope at 40 points a decade
+    spectrum = np.interp(np.log(fine), np.log(frequency), density)
+    return float(np.trapezoid(spectrum * 4 * np.sin(np.pi * fine * delay) ** 2, fine))
+
+
+def root_sum_square(numbers):
+    return math.sqrt(sum(number**2 for number in numbers))
+
+
+def capacitances(folder, header, network, xm):
+    """Cs and Cf at this corner, from one AC run of their elements.
+
+    Cs are the capacitors from xm to a plate with a p1 switch to vinp, Cf those to a plate with a p2 switch to out.
+    """
+    _, lines = network
+    plates = {"cs": set(), "cf": set()}
+    for line in lines:
+        if model(line) not in TRANSISTORS:
+            continue
+        drain, gate, source = nodes(line)[:3]
+        for plate, other in ((drain, source), (source, drain)):
+            if gate in ACTIVE["p1"] and other == "vinp":
+                plates["cs"].add(plate)
+            if gate in ACTIVE["p2"] and other == "out":
+                plates["cf"].add(plate)
+    elements = {"cs": [], "cf": []}
+    for line in lines:
+        if model(line) not in CAPACITORS or xm not in nodes(line):
+            continue
+        other = [node for node in nodes(line) if node != xm]
+        for name in elements:
+            if other and other[0] in plates[name]:
+                elements[name].append(line)
+    if not elements["cs"] or not elements["cf"]:
+        raise NoiseError("can't find Cs and Cf on the xm island")
+    drives, probes = [], []
+    for name, group in elements.items():
+        for index, line in enumerate(group):
+            words = line.split()
+            node = f"{name}{index}"
+            drives.append(f"v{node} {node} 0 0 ac 1")
+            drives.append(f"{words[0]}_{node} {node} 0 {' '.join(words[3:])}")
+            probes.append(f"mag(i(v{node}))")
+    text = f"""* capacitors of the xm island
 .include "{header}"
-vdrive top 0 0 ac 1
-{element.split()[0]} top 0 {' '.join(element.split()[3:])}
+{chr(10).join(drives)}
 .control
-ac lin 1 1meg 1meg
-print mag(i(vdrive))
+set num_threads=1
+ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}
+print {' '.join(probes)}
 .endc
 .end
 """
-    log = simulate(folder, "capacitor", text)
-    return value(log, "mag(i(vdrive))") / (2 * math.pi * 1e6)
+    log = simulate(folder, "capacitors", text)
+    result = {}
+    for name, group in elements.items():
+        result[name] = sum(value(log, f"mag(i(v{name}{index}))") for index in range(len(group))) / (2 * math.pi * PROBE_FREQUENCY)
+    return result["cs"], result["cf"]
 
 
-def island(folder, header, lines, node):
-    """Sum of the capacitors on a node, by element, excluding those through the xm switch."""
-    total = 0.0
-    for line in lines:
-        words = line.split()
-        model = [word for word in words[1:] if "=" not in word][-1].lower()
-        if model in ("cap_cmim", "cparasitic") and node in (words[1].lower(), words[2].lower()):
-            total += capacitance(folder, header, line)
-    return total
+def transfer(log, name):
+    """Output per unit charge injected, from the AC run's current into the island."""
+    response = complex(value(log, f"{name}_real", positive=False), value(log, f"{name}_imag", positive=False))
+    return response * 2j * math.pi * PROBE_FREQUENCY / INJECTION
 
 
-def estimate(folder, header, netlist, temperature):
-    text = Path(netlist).read_text()
-    ports, lines = subcircuit(text, "sh_core")
-    logs = {phase: simulate(folder, f"noise_{phase}", deck(header, netlist, ports, frozen(lines, phase), phase)) for phase in ("p1", "p2")}
-    beta = value(logs["p2"], "mag(v(xm)/v(out))")
-    feedback = sum(capacitance(folder, header, line) for line in lines if line.split()[0].lower().startswith("xcf") and "xm" in line.split()[1:3])
-    gain = sum(capacitance(folder, header, line) for line in lines if line.split()[0].lower().startswith("xcs")) / feedback
-    drawn_xm = island(folder, header, lines, "xm")
-    drawn_xp = island(folder, header, lines, "xp")
-    amplifier_input = feedback / beta - drawn_xm
-    kt = BOLTZMANN * (temperature + 273.15)
-    terms = {
-        "kt_xm_uv": math.sqrt(kt / (drawn_xm + amplifier_input)) / beta / gain,
-        "kt_xp_uv": math.sqrt(kt / (drawn_xp + amplifier_input)) / beta / gain,
-        "ota_p1_uv": value(logs["p1"], "onoise_total") / beta / gain,
-        "ota_p2_uv": value(logs["p2"], "onoise_total") / gain,
+def leak_density(spectrum, cf):
+    """Density of the gate current into the islands, from the p2 output it drives through Cf."""
+    index = int(np.searchsorted(spectrum["frequency"], LEAK_FREQUENCY))
+    if index >= len(spectrum["frequency"]):
+        raise NoiseError("the p2 sweep ends below the leak frequency")
+    frequency = spectrum["frequency"][index]
+    return spectrum["leak"][index] * (2 * math.pi * frequency * cf) ** 2
+
+
+def terms(charge, white, flicker, leak, cs, gain, delay=HALF_PERIOD):
+    """Input-referred terms in uV.
+
+    charge is the integrated square of the p1 charge difference on the probe, white and flicker those of the
+    p2 output, leak the one-sided density of the gate current into the islands in A^2/Hz.
+    """
+    result = {
+        "p1_charge_uv": math.sqrt(charge) * INTEGRATOR / cs,
+        "p2_uv": math.sqrt(white) / gain,
+        "flicker_uv": math.sqrt(flicker) / gain,
+        # white current integrated on a frozen island for the hold time
+        "leak_uv": math.sqrt(leak * delay / 2) / cs,
     }
-    terms = {name: number * 1e6 for name, number in terms.items()}
-    terms["noise_uv"] = math.sqrt(sum(number**2 for number in terms.values()))
-    return terms, {"beta": beta, "gain_nominal": gain, "cxm_ff": (drawn_xm + amplifier_input) * 1e15,
-                   "cxp_ff": (drawn_xp + amplifier_input) * 1e15}
+    result = {name: number * 1e6 for name, number in result.items()}
+    result["noise_uv"] = root_sum_square(result.values())
+    return result
+
+
+def estimate(folder, header, netlist):
+    text = Path(netlist).read_text()
+    ota_ports, _ = subcircuit(text, "ota_sh")
+    network = subcircuit(text, "sh_network")
+    core = subcircuit(text, "sh_core")
+    nets, ports = islands(core[1], ota_ports, network[0])
+    xm = nets[0]
+    # p2 first, whose charge transfers give the ratio of the p1 charge difference
+    log_p2 = simulate(folder, "noise_p2", deck(header, netlist, network, core, ota_ports, "p2", nets, ports))
+    beta = value(log_p2, f"mag(v({xm})/v(out))")
+    from_xm = transfer(log_p2, "out_xm")
+    from_xp = transfer(log_p2, "out_xp")
+    ratio = -(from_xp / from_xm).real
+    if not 0.5 < ratio < 2:
+        raise NoiseError(f"the xp island moves the output {ratio:.3g} times as much as the xm island")
+    log_p1 = simulate(folder, "noise_p1", deck(header, netlist, network, core, ota_ports, "p1", nets, ports, ratio))
+    value(log_p1, "onoise_total")
+    cs, cf = capacitances(folder, header, network, ports[0])
+    gain = cs / cf
+    p1 = spectra(folder / "spectra_p1.raw")
+    p2 = spectra(folder / "spectra_p2.raw")
+    if not np.any(p2["flicker"] > 0):
+        raise NoiseError("the p2 noise plot holds no 1/f source")
+    # The 1/f part of the charge frozen in p1 is the stored offset, which the weighted p2 term counts, so both
+    # phase terms drop the sources named flicker. ngspice lists each source's density, so this split is exact, where
+    # integrating from a corner frequency would leave the pair's 1/f above it in the white terms. The probe doesn't see the gate tunnelling current that enters
+    # the islands, so its shot noise reads as a charge rising as 1/f^2 below the loop's band. It is dropped from
+    # both phases and counted for the hold time alone.
+    quiet = {phase: spectrum["total"] - spectrum["flicker"] - spectrum["leak"] for phase, spectrum in (("p1", p1), ("p2", p2))}
+    charge = integrate(p1["frequency"], quiet["p1"])
+    white = integrate(p2["frequency"], quiet["p2"])
+    flicker = weighted(p2["frequency"], p2["flicker"])
+    result = terms(charge, white, flicker, leak_density(p2, cf), cs, gain)
+    without = terms(charge - integrate(p1["frequency"], p1["gate"]), white - integrate(p2["frequency"], p2["gate"]),
+                    flicker, leak_density(p2, cf), cs, gain)
+    result["noise_without_induced_gate_uv"] = without["noise_uv"]
+    facts = {
+        "beta": beta,
+        "ratio_xm_xp": ratio,
+        "charge_gain": abs(from_xm) * cf,
+        "cs_ff": cs * 1e15,
+        "cf_ff": cf * 1e15,
+        "cxm_ff": cf / beta * 1e15,
+        "cxp_ff": cf / beta / ratio * 1e15,
+        "gain_nominal": gain,
+        "flicker_unweighted_uv": math.sqrt(integrate(p2["frequency"], p2["flicker"])) / gain * 1e6,
+    }
+    return result, facts
 
 
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        terms, facts = estimate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]))
+        result, facts = estimate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     except (KeyError, ValueError, NoiseError, OSError) as error:
         print(f"sh_noise: {error}", file=sys.stderr)
         return 1
-    for name, number in {**facts, **terms}.items():
+    for name, number in {**facts, **result}.items():
         print(f"{name} = {number:.6g}")
     return 0
 

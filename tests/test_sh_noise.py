@@ -1,0 +1,186 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import sh_noise
+from measure.sh_noise import NoiseError
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 85 + 273.15
+NETWORK = Path(__file__).parent.parent / "circuits" / "sh_network.spice"
+
+
+def probe_deck(folder, islands, ratio, resistance="10k"):
+    """Charge on the product's probe from a noisy resistor charging the xm island, or both islands at once."""
+    xm, xp, common = islands
+    if common:
+        lines = [f"r1 drive node {resistance}", "vcharge_xm node xm 0", "vcharge_xp node xp 0"]
+    else:
+        lines = [f"r1 drive xm_switch {resistance}", "rxp drive xp_switch 1k noisy=0"]
+        lines += ["vcharge_xm xm_switch xm 0", "vcharge_xp xp_switch xp 0"]
+    lines += [f"cxm xm 0 {xm}", f"cxp xp 0 {xp}"]
+    lines += sh_noise.charge_probe("xm", "xp", ratio) + sh_noise.integrator()
+    text = "\n".join(["* charge probe", ".temp 85", "vdrive drive 0 0 ac 1", *lines, ".control", "set num_threads=1",
+                      "set filetype=ascii", f"noise v(charge) vdrive {sh_noise.SWEEP}", "setplot noise1",
+                      "write spectra_p1.raw", ".endc", ".end", ""])
+    sh_noise.simulate(folder, "probe", text)
+    spectrum = sh_noise.spectra(folder / "spectra_p1.raw")
+    return math.sqrt(sh_noise.integrate(spectrum["frequency"], spectrum["total"])) * sh_noise.INTEGRATOR
+
+
+@pytest.mark.parametrize("capacitance", [200e-15, 800e-15])
+def test_resistor_charging_a_capacitor_gives_kt_c(tmp_path, capacitance):
+    charge = probe_deck(tmp_path, (capacitance, 100e-15, False), 0)
+    assert charge == pytest.approx(math.sqrt(BOLTZMANN * KELVIN * capacitance), rel=0.02)
+
+
+def test_the_resistance_does_not_matter(tmp_path):
+    low = probe_deck(tmp_path, (500e-15, 100e-15, False), 0, "1k")
+    high = probe_deck(tmp_path, (500e-15, 100e-15, False), 0, "100k")
+    assert high == pytest.approx(low, rel=0.02)
+
+
+@pytest.mark.parametrize("xm, xp", [(600e-15, 300e-15), (300e-15, 600e-15)])
+def test_a_common_noise_cancels_in_the_charge_difference(tmp_path, xm, xp):
+    alone = probe_deck(tmp_path, (xm, xp, True), 0)
+    assert alone == pytest.approx(math.sqrt(BOLTZMANN * KELVIN * (xm + xp)) * xm / (xm + xp), rel=0.02)
+    assert probe_deck(tmp_path, (xm, xp, True), xm / xp) < 0.01 * alone
+    # a wrong sign doubles it
+    assert probe_deck(tmp_path, (xm, xp, True), -xm / xp) == pytest.approx(2 * alone, rel=0.02)
+
+
+def test_flicker_weighting_of_a_known_one_over_f_spectrum():
+    # 2 A (ln(f2/f1) - Ci(2 pi f2 T) + Ci(2 pi f1 T)), which is 2 A (0.5772 + ln(2 pi f2 T)) for f1 << 1/T << f2
+    frequency = np.geomspace(1e3, 1e9, 241)
+    density = 1e-12 / frequency
+    assert sh_noise.weighted(frequency, density, 25e-9) == pytest.approx(11.268e-12, rel=0.005)
+    assert sh_noise.weighted(frequency, density, 50e-9) == pytest.approx(12.654e-12, rel=0.005)
+
+
+def test_white_noise_is_doubled_by_the_difference():
+    frequency = np.geomspace(1e3, 1e9, 241)
+    density = np.full_like(frequency, 1e-15)
+    assert sh_noise.weighted(frequency, density) == pytest.approx(2e-15 * (1e9 - 1e3), rel=0.01)
+
+
+def test_terms_are_referred_by_cs_and_the_gain():
+    cs = 400e-15
+    # 48 aC on the probe's 1 fF, 360 uV and 200 uV at the output, and a leak of 10 uV over 25 ns
+    leak = (10e-6 * cs) ** 2 * 2 / 25e-9
+    result = sh_noise.terms((48e-18 / 1e-15) ** 2, 360e-6**2, 200e-6**2, leak, cs, 4)
+    assert result["p1_charge_uv"] == pytest.approx(120)
+    assert result["p2_uv"] == pytest.approx(90)
+    assert result["flicker_uv"] == pytest.approx(50)
+    assert result["leak_uv"] == pytest.approx(10)
+    assert result["noise_uv"] == pytest.approx(math.sqrt(120**2 + 90**2 + 50**2 + 10**2))
+    swapped = sh_noise.terms((36e-18 / 1e-15) ** 2, 480e-6**2, 200e-6**2, leak, cs, 4)
+    assert swapped["p1_charge_uv"] == pytest.approx(90)
+    assert swapped["noise_uv"] == pytest.approx(result["noise_uv"])
+
+
+@pytest.mark.parametrize("numbers", [(3.0, 4.0), (4.0, 3.0)])
+def test_root_sum_square_in_either_order(numbers):
+    assert sh_noise.root_sum_square(numbers) == pytest.approx(5.0)
+
+
+def test_leak_density_from_the_output_it_drives():
+    frequency = np.geomspace(1e3, 1e9, 241)
+    current = 3e-29
+    spectrum = {"frequency": frequency, "leak": current / (2 * np.pi * frequency * 100e-15) ** 2}
+    assert sh_noise.leak_density(spectrum, 100e-15) == pytest.approx(current, rel=1e-6)
+
+
+def test_each_phase_keeps_its_own_switches():
+    _, lines = sh_noise.subcircuit(NETWORK.read_text(), "sh_network")
+    far = {}
+    p1 = sh_noise.freeze(lines, "p1", ("xm", "xp"), far)
+    switches = {line.split()[0] for line in p1 if sh_noise.model(line) in sh_noise.TRANSISTORS}
+    assert switches == {"xsinp", "xsfr", "xsxm", "xsdp", "xsfdr", "xsxp"}
+    assert all(line.split()[2] == "vdda" for line in p1 if line.split()[0] in switches)
+    assert far == {"xm": "bh", "xp": "vrefl"}
+    assert "vcharge_xm xm_switch xm 0" in p1
+    p2 = sh_noise.freeze(lines, "p2")
+    assert {line.split()[0] for line in p2 if sh_noise.model(line) in sh_noise.TRANSISTORS} == {"xsinn", "xsfo", "xshr", "xsdn", "xsfdo"}
+
+
+def test_a_missing_summing_node_switch_fails():
+    _, lines = sh_noise.subcircuit(NETWORK.read_text(), "sh_network")
+    with pytest.raises(NoiseError):
+        sh_noise.freeze([line for line in lines if not line.startswith("xsxm")], "p1", ("xm", "xp"), {})
+
+
+FAKE = """.subckt ota_sh vdda vss inp inn out vbp vcp vcn
+.ends
+.subckt sh_network vss vinp vinn vrefl out xm xp p1 p1e p2 p2e run vdda
+xcs1 xm bs cap_cmim w=8u l=8u
+xsxm bh p1e xm vss sg13_lv_nmos w=0.5u l=0.13u
+{extra}
+.ends
+.subckt sh_core vdda vss vinp vinn vrefl out p1 p1e p2 p2e run vbp vcp vcn
+xamp vdda vss xp xm out vbp vcp vcn ota_sh
+xnetwork vss vinp vinn vrefl out xm xp p1 p1e p2 p2e run vdda sh_network
+.ends
+"""
+
+
+def run(folder, monkeypatch, netlist):
+    (folder / "cells.spice").write_text(netlist)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+    return sh_noise.main()
+
+
+def test_a_missing_subcircuit_fails(tmp_path, monkeypatch):
+    assert run(tmp_path, monkeypatch, FAKE.replace("sh_network vss", "other_network vss").format(extra="")) == 1
+
+
+def test_an_unparsed_line_fails(tmp_path, monkeypatch):
+    assert run(tmp_path, monkeypatch, FAKE.format(extra="q1 bs xm vss npn13g2")) == 1
+
+
+def test_an_empty_ngspice_result_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sh_noise, "simulate", lambda folder, name, text: "no figures here\n")
+    assert run(tmp_path, monkeypatch, FAKE.format(extra="")) == 1
+
+
+def test_an_ngspice_error_fails(tmp_path):
+    with pytest.raises(NoiseError):
+        sh_noise.simulate(tmp_path, "broken", "* broken\nr1 a 0 1k\nxmissing a 0 nothing\n.op\n.end\n")
+
+
+def test_a_missing_spectrum_fails(tmp_path):
+    with pytest.raises(NoiseError):
+        sh_noise.spectra(tmp_path / "spectra_p1.raw")
+
+
+@pytest.mark.parametrize("damage", ["truncate", "nan", "rename"])
+def test_a_garbled_spectrum_fails(tmp_path, damage):
+    charge = probe_deck(tmp_path, (500e-15, 100e-15, False), 0)
+    assert charge > 0
+    path = tmp_path / "spectra_p1.raw"
+    text = path.read_text()
+    if damage == "truncate":
+        text = text[: len(text) * 2 // 3]
+    if damage == "nan":
+        head, _, values = text.partition("Values:")
+        words = values.split("\n")
+        words[5] = "\tnan"
+        text = head + "Values:" + "\n".join(words)
+    if damage == "rename":
+        text = text.replace("onoise_spectrum", "other_spectrum")
+    path.write_text(text)
+    with pytest.raises(NoiseError):
+        sh_noise.spectra(path)
+
+
+def test_islands_are_the_amplifier_inputs_by_their_nets():
+    core = ["xamp vdda vss right left out vbp vcp vcn ota_sh",
+            "xnetwork vss vinp vinn vrefl out left right p1 p1e p2 p2e run vdda sh_network"]
+    ota = ["vdda", "vss", "inp", "inn", "out", "vbp", "vcp", "vcn"]
+    network = ["vss", "vinp", "vinn", "vrefl", "out", "xm", "xp", "p1", "p1e", "p2", "p2e", "run", "vdda"]
+    assert sh_noise.islands(core, ota, network) == (("left", "right"), ("xm", "xp"))
+    swapped = [core[0].replace("right left", "left right"), core[1]]
+    assert sh_noise.islands(swapped, ota, network) == (("right", "left"), ("xp", "xm"))
