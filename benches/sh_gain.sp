@@ -18,7 +18,9 @@ xstage1 vdda vddd 0 sh r1 vrefh vrefl l3 l5 t1 t0 p2 p2e p1 p2eb vbp vcp vcn sta
 xwsh sh 0 cparasitic c=15f
 xwr1 r1 0 cparasitic c=40f
 
-.tran 0.1n 1010n
+* reltol 3e-4 and a 0.5 ns step, as in the stage benches
+.option reltol=3e-4
+.tran 0.5n 910n
 .control
 save v(clk) v(vinp) v(vinn) v(vrefl) v(sh)
 run
