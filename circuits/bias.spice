@@ -13,15 +13,13 @@ XMN11 foot en vss vss sg13_lv_nmos w=2u l=0.13u $ cuts the leakage of xmn2 in st
 * nmos cascode bias
 XMP3 vcn vbp vdda vdda sg13_lv_pmos w=1u l=1u $ 2 uA
 XMN3 vcn vcn replica vss sg13_lv_nmos w=1.07u l=0.3u $ current density of the ota nmos cascodes
-XR2 replica vss vss rppd w=0.5u l=90u b=0 $ 0.1 V for the mirror drains, tracks the tail current
+XR2 replica vss vss rppd w=0.5u l=125u b=0 $ 0.13 V at tt for the mirror drains, tracks the tail current
 * pmos cascode bias
-XMP4 divider vbp vdda vdda sg13_lv_pmos w=2u l=1u ng=2 $ 4 uA
-XMN4 divider divider divider_return vss sg13_lv_nmos w=6u l=2u $ weak inversion, its spread follows the input pair headroom
-XR3 divider vcp vss rhigh w=0.5u l=12.6u b=0 $ divider ratio 0.77 of the diode voltage
-XR4 vcp divider_return vss rhigh w=0.5u l=42.4u b=0 $ lower arm of the divider
-XMN5 divider_return en vss vss sg13_lv_nmos w=1u l=0.13u $ opens the divider in standby, small for low leakage
+XMP4 vcp vbp vdda vdda sg13_lv_pmos w=2u l=1u ng=2 $ 4 uA
+XR3 vcp vcp_return vss rppd w=0.5u l=73u b=0 $ 0.12 V cold to 0.20 V hot, the pair gets the headroom when cold and the output cascode when hot
+XMN5 vcp_return en vss vss sg13_lv_nmos w=1u l=0.13u $ opens the resistor in standby, small for low leakage
 * decoupling
-XC2 vcp vss cap_cmim w=25.7u l=25.7u $ 1 pF keeps the cascode gates quiet above the divider pole
+XC2 vcp vss cap_cmim w=25.7u l=25.7u $ 1 pF keeps the cascode gates quiet above the pole it makes with xr3
 XC3 vcn vss cap_cmim w=18.2u l=18.2u $ 0.5 pF, small enough to charge from 2 uA within 150 ns
 * standby levels
 XMP5 vbp en vdda vdda sg13_lv_pmos w=0.5u l=0.13u $ tails off
