@@ -19,7 +19,7 @@ xch1 bh out cap_cmim w=8.11u l=8.11u  $ four units give out(p1) = vrefl + 5 old 
 xch2 bh out cap_cmim w=8.11u l=8.11u
 xch3 bh out cap_cmim w=8.11u l=8.11u
 xch4 bh out cap_cmim w=8.11u l=8.11u
-xsxm bh p1e xm vss sg13_lv_nmos w=0.5u l=0.13u  $ summing-node switch, small to keep its charge low
+xsxm bh p1e xm vss sg13_lv_nmos w=1u l=0.13u  $ summing-node switch, wide enough to keep its pole with Ch above the p1 crossover
 xshr bh p2 vrefl vss sg13_lv_nmos w=1u l=0.13u  $ returns Ch to vrefl in p2
 
 * dark side mirrors every switch event of the signal side
@@ -32,7 +32,7 @@ xsdn bd p2 vinn vss sg13_lv_nmos w=2u l=0.13u  $ matches xsinn
 xcfd xp bfd cap_cmim w=8.11u l=8.11u
 xsfdr bfd p1 vrefl vss sg13_lv_nmos w=1u l=0.13u  $ matches xsfr
 xsfdo bfd p2 vrefl vss sg13_lv_nmos w=2u l=0.2u  $ matches xsfo
-xsxp xp p1e vrefl vss sg13_lv_nmos w=0.5u l=0.13u  $ matches xsxm
+xsxp xp p1e vrefl vss sg13_lv_nmos w=1u l=0.13u  $ matches xsxm
 
 * summing nodes held at vrefl until run
 xinvn runb run vss vss sg13_lv_nmos w=0.3u l=0.13u  $ gate drive for the ties only
