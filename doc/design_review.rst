@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and a second review of the plan and the specification followed. The table keeps each fault found, its severity, the fix now in the design and the bench or run that covers it. Bench names are those of the sign-off configuration, and a run at every corner means tt, ss_cold and ff_hot.
+The plan was reviewed before any circuit was designed, and a second review of the plan and the specification followed. The first channel on transistors was then reviewed with its benches, and the changed plan once more (cases R11 to R26). The table keeps each fault found, its severity, the fix now in the design and the bench or run that covers it. Bench names are those of the sign-off configuration, and a run at every corner means tt, ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - medium
      - The p1 holding loop samples OTA noise with a referral factor of 1.56, so the noise is 245 to 290 uV, not 195 uV.
      - The budget counts the p1 term this way. If the 300 uV row misses, the p1 loop gets more load.
-     - sh_noise prints its kT/C, p1 and p2 terms. The row misses at every corner and is on the pending list with its figures.
+     - sh_noise prints its p1 charge, p2, flicker and leakage terms at every corner (see R17).
    * - R8
      - high
      - At about 10 s of CPU per conversion the runs of CI need 215 to 260 core-minutes, and the agreement staircase alone fills the default time limit.
@@ -65,5 +65,85 @@ The plan was reviewed before any circuit was designed, and a second review of th
    * - S1
      - medium
      - The noise estimate leaves out the kT/C of the xp island, which is frozen when p1e falls while xm has followed it only within the p1 loop's bandwidth, so it does not cancel.
-     - The xp island's kT/C is added to the estimate as an uncorrelated term with the same input referral as the xm island.
-     - sh_noise prints kt_xp_uv.
+     - The p1 term is taken from the charge difference of the two islands, q_xm less q_xp scaled by their capacitance ratio, so the part of the xp sample that xm did not follow is counted and the part it followed cancels.
+     - sh_noise prints ratio_xm_xp and the p1 charge term.
+   * - R11
+     - high
+     - The MDAC reset switch opens on a single-ended summing node, so every residue of stage 1 sat 8.5 mV high at tt and the codes 2 above the ideal.
+     - Each stage is pseudo-differential. ota_st's other input sits on a dark node of four units, reset to vrefl by a switch identical to the reset switch on the same phase, so the two charges cancel as common mode.
+     - stage_residue prints each stage's residue gain, reference step and offset at every corner, and staircase and wake judge the codes.
+   * - R12
+     - high
+     - sh_loop and stage_loop were hand copies with other switch sizes and loads, which overstated the phase margins.
+     - sh_core and mdac are levels that place an OTA and its network, sh_network and mdac_network. The loop benches instance those cells, break each loop at the amplifier output, give each copy its own bias cell and ladder, and load it with the next stage and its comparators as instances.
+     - sh_loop and stage_loop at every corner.
+   * - R13
+     - medium
+     - The comparator clocks crossed mid-rail before the early phases fell, so the latch kick reached capacitors still being sampled.
+     - Each comparator clock is made from its driven early phase by a NOR2 and a buf_8.
+     - clkgen_check prints early_to_latch_1_ps and early_to_latch_2_ps at every corner.
+   * - R14
+     - medium
+     - clkgen_check stopped at its operating point at ss_cold and compared edges of different cycles.
+     - The bench ramps its supply and takes every edge pair from one settled cycle.
+     - clkgen_check at every corner.
+   * - R15
+     - medium
+     - The summing-node ties released before the first p1, so the first p2 transferred bottom plates that had floated, and the wake bench tested no standby.
+     - The clock generator rests in p1 while en is low, so every bottom plate of the S/H sits on its input or on vrefl while the ties hold xm and xp. The ties release just after the first p1e fall of the running phases.
+     - wake presets every floating node to a rail before the enable rises and prints settled, at every corner.
+   * - R16
+     - medium
+     - ota_sh and ota_st fell to about 47 dB with the output at 0.47 V at ff_hot, and the S/H gain to 3.875.
+     - HEADROOM_FIX
+     - sh_loop and stage_loop print gain_at_0v47_db at every corner, and sh_gain judges the S/H gain.
+   * - R17
+     - medium
+     - The noise estimate took the p1 term from the voltage on xm, counted switch noise twice and integrated flicker without the double sampling, about twice the physical value.
+     - sh_noise takes the p1 term from the charge through the two summing-node switches, the p2 term from the output with both islands frozen, and flicker weighted by 4 sin²(πfT) with T = 25 ns, each source once. NOISE_FIX
+     - sh_noise at every corner, with known-answer tests of the charge probe, the cancellation, the flicker weighting and the referral.
+   * - R18
+     - medium
+     - The MDAC's Cf was one square against two Cs squares of equal area, so edge bias moved the stage gain.
+     - Cf is two units identical to the Cs halves, on one bottom plate.
+     - stage_residue prints the residue gain of each stage.
+   * - R19
+     - low
+     - The comparator's input pair and latch inputs were single fingers of 16 um and 8 um.
+     - The input pair has fingers of 4 um and the latch inputs of 4 um.
+     - comparator_check at every corner.
+   * - R20
+     - low
+     - The staircase took 1596 s of processor time at tt and CI took 41 minutes.
+     - Whole-channel benches run with xtrtol=7, reltol=1e-3 and a 0.5 ns step, the block benches with reltol=3e-4 and 0.5 ns.
+     - ``make cputime`` and the comparison of codes in the README, and .ci/run prints its own time.
+   * - R21
+     - high
+     - Cutting the S/H OTA's current at the hot corner lowers its gain at the top of the window instead of restoring it.
+     - The fix of R16 gives headroom and keeps the current.
+     - As R16.
+   * - R22
+     - medium
+     - With only leaf cells listed, the joint of sh_core is never drawn into a checked, extracted cell, and listing sh_core leaves the loop benches nothing to break.
+     - sh_core is the level that places ota_sh and sh_network with the joint's estimated wiring. The loop benches add the same wiring to the two cells and say so. The drawing itself is not made yet.
+     - sh_loop. The drawn core stays on the pending list.
+   * - R23
+     - medium
+     - At ss_cold a decision near threshold reached the reference switches after the amplify phase had begun.
+     - The latch tail was doubled and the set-reset pull-downs widened, which cut the delay at 10 uV at ss_cold from 1.49 ns to 1.25 ns. The lateness that remains is shown harmless in the stage's own residue.
+     - stage_residue steps stage 1's input across its upper threshold in 0.1 mV steps and prints late_decision_ns with the residue error of that sample, late_error_mv.
+   * - R24
+     - low
+     - The noise budget's terms added to 251 uV, over its own 250 uV.
+     - The p1 white term is 210 uV and the total 246 uV.
+     - The plan's budget table.
+   * - R25
+     - medium
+     - The ties released xm before the bias cell had settled, the case of R4.
+     - A two-flop synchroniser and a count of eight cycles hold the phases at rest, so they start about 479 ns after en rises.
+     - clkgen_check prints phases_after_enable_ns and run_after_enable_ns, and wake judges the first valid code.
+   * - R26
+     - medium
+     - After a sample beyond full scale the S/H output in p1 left the OTA's range, and the next sample read up to 4 LSB low.
+     - OVERRANGE_FIX
+     - overrange feeds samples of -16 mV to 64 mV between in-range ones at every corner and prints after_overrange_error_lsb, judged by the project's own row overrange_recovery.
