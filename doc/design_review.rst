@@ -95,12 +95,12 @@ The plan was reviewed before any circuit was designed, and a second review of th
    * - R16
      - medium
      - ota_sh and ota_st fell to about 47 dB with the output at 0.47 V at ff_hot, and the S/H gain to 3.875.
-     - HEADROOM_FIX
+     - vcp comes from 4 uA into an rppd resistor, so the input pair gets the headroom when cold and the output cascode when hot. Both p boosters are folded stages with a gain of 61 to 72 at ff_hot, the input pair of ota_sh is 180/0.16 um, and the supply currents stay at 204 uA for ota_sh and 25.5 uA for ota_st at tt.
      - sh_loop and stage_loop print gain_at_0v47_db at every corner, and sh_gain judges the S/H gain.
    * - R17
      - medium
      - The noise estimate took the p1 term from the voltage on xm, counted switch noise twice and integrated flicker without the double sampling, about twice the physical value.
-     - sh_noise takes the p1 term from the charge through the two summing-node switches, the p2 term from the output with both islands frozen, and flicker weighted by 4 sin²(πfT) with T = 25 ns, each source once. NOISE_FIX
+     - sh_noise takes the p1 term from the charge through the two summing-node switches, the p2 term from the output with both islands frozen, and flicker weighted by 4 sin²(πfT) with T = 25 ns, each source once. The boosters of ota_sh and their bias were made quieter and the NMOS mirror given about 30 mV more drain voltage, which cut the amplifier's input-referred density between 1 and 20 MHz by 28% at tt and 85 C.
      - sh_noise at every corner, with known-answer tests of the charge probe, the cancellation, the flicker weighting and the referral.
    * - R18
      - medium
