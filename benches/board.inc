@@ -1,12 +1,13 @@
 * board around the channel
 
-* supplies ramp up in 5 ns, since the whole channel has no operating point that ngspice finds at full supply
-vsupa vdda 0 PWL(0 0 5n {vdd})
-vsupd vddd 0 PWL(0 0 5n {vddd})
+* Supplies ramp up in 20 ns, since the whole channel has no operating point that ngspice finds at full supply.
+* A 5 ns ramp stopped with too small a time step at about 2 ns at ff_hot in the stage and overrange benches.
+vsupa vdda 0 PWL(0 0 20n {vdd})
+vsupd vddd 0 PWL(0 0 20n {vddd})
 
 * references through their board network
-vsrefh refh 0 PWL(0 0 5n {vrefl_level + 0.128})
-vsrefl refl 0 PWL(0 0 5n {vrefl_level})
+vsrefh refh 0 PWL(0 0 20n {vrefl_level + 0.128})
+vsrefl refl 0 PWL(0 0 20n {vrefl_level})
 rrefh refh vrefh 200
 rrefl refl vrefl 200
 crefh vrefh 0 2p

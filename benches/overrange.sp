@@ -1,7 +1,7 @@
 * emmpipe recovery after samples beyond full scale
 .param vrefl_level=0.3 period=50n ncycles=1000 start=510n stop={start + 25*period}
 .include fixture.inc
-ven en 0 PWL(0 0 5n {vddd})
+ven en 0 PWL(0 0 20n {vddd})
 
 * one level a conversion, changed just after the clock rises
 * Each sample beyond full scale, far below zero or far above 32 mV, is followed by one far from it,

@@ -3,7 +3,7 @@
 .include ../circuits/stage.spice
 .include board.inc
 .include column.inc
-ven en 0 PWL(0 0 5n {vddd})
+ven en 0 PWL(0 0 20n {vddd})
 
 * the signal level alternates each cycle
 vdark srcn 0 {vrefl_level}

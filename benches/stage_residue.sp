@@ -3,7 +3,7 @@
 .include ../circuits/stage.spice
 .include ../circuits/flash.spice
 .include board.inc
-ven en 0 PWL(0 0 5n {vddd})
+ven en 0 PWL(0 0 20n {vddd})
 
 * stage 1 input above vrefl, one level a cycle, changed just after the clock rises while stage 1 amplifies
 * The coarse levels give each decision of every stage at least two inputs. The fine levels step
