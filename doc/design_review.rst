@@ -145,5 +145,5 @@ The plan was reviewed before any circuit was designed, and a second review of th
    * - R26
      - medium
      - After a sample beyond full scale the S/H output in p1 left the OTA's range, and the next sample read up to 4 LSB low.
-     - OVERRANGE_FIX
+     - Not built yet. At tt and ss_cold the sample after one of -16 mV to 64 mV reads within 1 LSB, but at ff_hot a sample after 64 mV reads 14 LSB high, because the p1 output must reach about 0.62 V. The fix planned restores the islands after a sample beyond full scale, flagged by two comparators on the S/H output against vrefh and vrefl, by holding the ties through the next p1. The row is on the pending list.
      - overrange feeds samples of -16 mV to 64 mV between in-range ones at every corner and prints after_overrange_error_lsb, judged by the project's own row overrange_recovery.
