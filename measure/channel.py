@@ -242,6 +242,28 @@ def measure(mode, folder, start_ns=0.0):
     return figures(table, start_ns * 1e-9)
 
 
+def run_post(prog, description, table_name, columns, figures, arguments=None):
+    """Reads one run's table from SIGNOFF_DIR and prints the figures that figures(table, start) returns."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("--from", dest="start", type=float, default=0.0, metavar="NS",
+                        help="count samples taken at or after this time")
+    options = parser.parse_args(arguments)
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        table = read_table(Path(folder) / table_name)
+        require(table, columns)
+        found = figures(table, options.start * 1e-9)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        for number in value if isinstance(value, list) else [value]:
+            print(f"{name} = {number:.6g}")
+    return 0
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m measure.channel", description="Figures of a whole-channel run.")
     parser.add_argument("mode", choices=sorted(MODES))

@@ -1,13 +1,10 @@
 """Gain, offset and p1 swing of the sample-and-hold from alternate full-scale samples."""
 
-import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from .channel import MeasureError, clock_edges, read_table, require
+from .channel import MeasureError, clock_edges, run_post
 
 TABLE = "sh.txt"
 COLUMNS = ["v(clk)", "v(vinp)", "v(vinn)", "v(vrefl)", "v(sh)"]
@@ -56,23 +53,7 @@ def figures(table, start):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python -m measure.sh", description="Sample-and-hold figures of one run.")
-    parser.add_argument("--from", dest="start", type=float, default=0.0, metavar="NS", help="count cycles sampled at or after this time")
-    options = parser.parse_args(arguments)
-    try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        table = read_table(Path(folder) / TABLE)
-        require(table, COLUMNS)
-        found = figures(table, options.start * 1e-9)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        for number in value if isinstance(value, list) else [value]:
-            print(f"{name} = {number:.6g}")
-    return 0
+    return run_post("python -m measure.sh", "Sample-and-hold figures of one run.", TABLE, COLUMNS, figures, arguments)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,10 @@
 """Residue gain, reference step and offset of each stage, from a record of the three stages in a chain."""
 
-import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from .channel import MeasureError, clock_edges, crossings, read_table, require
+from .channel import MeasureError, clock_edges, crossings, run_post
 
 TABLE = "stage.txt"
 READ_BEFORE = 1e-9  # every level is read this long before the switch that acts on it opens
@@ -103,23 +100,7 @@ def figures(table, start):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python -m measure.stage", description="Stage residue figures of one run.")
-    parser.add_argument("--from", dest="start", type=float, default=0.0, metavar="NS",
-                        help="count samples taken at or after this time")
-    options = parser.parse_args(arguments)
-    try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        table = read_table(Path(folder) / TABLE)
-        require(table, COLUMNS)
-        found = figures(table, options.start * 1e-9)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post("python -m measure.stage", "Stage residue figures of one run.", TABLE, COLUMNS, figures, arguments)
 
 
 if __name__ == "__main__":
