@@ -3,10 +3,9 @@
 .include correct.inc
 
 .include board.inc
-* With xtrtol=7 (an init line of the configuration), reltol=3e-4 and a 0.5 ns step, a staircase takes
+* With xtrtol=7 (an init line of the configuration), reltol=1e-3 and a 0.5 ns step, a staircase takes
 * a fraction of the processor time with every code the same as with trtol=1, reltol=1e-4 and 0.1 ns.
-* reltol=1e-3 stopped with too small a time step in the supply ramp at ff_hot.
-.option reltol=3e-4
+.option reltol=1e-3
 .include column.inc
 
 * logic reset

@@ -1,5 +1,5 @@
 * emmpipe recovery after samples beyond full scale
-.param vrefl_level=0.3 period=50n ncycles=1000 start=510n stop={start + 25*period}
+.param vrefl_level=0.3 period=50n ncycles=1000 start=610n stop={start + 25*period}
 .include fixture.inc
 ven en 0 PWL(0 0 20n {vddd})
 

@@ -20,7 +20,7 @@ xwr1 r1 0 cparasitic c=40f
 
 * reltol 3e-4 and a 0.5 ns step, as in the stage benches
 .option reltol=3e-4
-.tran 0.5n 910n
+.tran 0.5n 960n
 .control
 save v(clk) v(vinp) v(vinn) v(vrefl) v(sh)
 run

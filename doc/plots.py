@@ -16,7 +16,7 @@ from measure.channel import conversions, read_table
 
 def staircase(runs, target):
     table = read_table(Path(runs) / "staircase" / "tt" / "channel.txt")
-    counted, _ = conversions(table, 535e-9)
+    counted, _ = conversions(table, 635e-9)
     delta = [one.delta * 1e3 for one in counted]
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     axes.step(delta, [one.ideal for one in counted], where="post", color="0.6", label="ideal")
