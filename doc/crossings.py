@@ -41,7 +41,7 @@ def read(path):
 
 
 def row_text(line):
-    match = re.match(r"row (\w+), (.*?): (.*?) at \w+", line)
+    match = re.match(r"row (\w+), (.*?): (.*?\)) at ", line)
     return f"{match[1]} {match[2]}, {match[3]}" if match else line
 
 
@@ -60,6 +60,12 @@ def main(folder):
     print("The shortest bench of each block was run once at each crossing of the specification's ranges, "
           "by `make crossings` with the corners of mk/crossings.toml, on the schematic. "
           "This file is written by doc/crossings.py from those runs, failures included.")
+    failed = sum("failed" in run for corners in runs.values() for run in corners.values())
+    missed = sum(" missed " in line or "not measured" in line
+                 for corners in runs.values() for run in corners.values() for line in run.get("rows", []))
+    total = sum(len(corners) for corners in runs.values())
+    print()
+    print(f"Of {total} runs, {failed} failed, and {missed} row figures missed their limits.")
     print()
     print("| Corner | Conditions |")
     print("|---|---|")
