@@ -83,6 +83,7 @@ def lateness(table, found, bits):
 
 def figures(table, start):
     printed = {}
+    worst = []
     for stage in STAGES:
         found = points(table, stage, start)
         gain, step, offset, errors = fit(found)
@@ -90,12 +91,14 @@ def figures(table, start):
         printed[f"stage{stage}_step_mv"] = step * 1e3
         printed[f"stage{stage}_offset_mv"] = offset * 1e3
         printed[f"stage{stage}_error_mv"] = float(errors[np.argmax(np.abs(errors))]) * 1e3
+        worst.append(printed[f"stage{stage}_error_mv"])
         if stage == 1:
-            worst = lateness(table, found, STAGES[1][2])
-            if worst is None:
+            latest = lateness(table, found, STAGES[1][2])
+            if latest is None:
                 raise MeasureError("no decision of stage 1 changed, so no lateness can be measured")
-            printed["late_decision_ns"] = worst[0] * 1e9
-            printed["late_error_mv"] = float(errors[worst[1]]) * 1e3
+            printed["late_decision_ns"] = latest[0] * 1e9
+            printed["late_error_mv"] = float(errors[latest[1]]) * 1e3
+    printed["residue_error_mv"] = max(worst, key=abs)
     return printed
 
 

@@ -99,6 +99,20 @@ def test_error_is_the_signed_worst_against_the_ideal_stage(tmp_path, monkeypatch
     assert printed["stage1_error_mv"] == pytest.approx(worst * 1e3, abs=1e-3)
 
 
+@pytest.mark.parametrize("stage_number", [1, 3])
+def test_residue_error_is_the_signed_worst_of_all_stages(tmp_path, monkeypatch, capsys, stage_number):
+    saved = MODELS[stage_number]
+    MODELS[stage_number] = (saved[0], saved[1], saved[2] - 9e-3)  # a large negative offset in one stage
+    try:
+        write(tmp_path, record())
+        _, printed = run(tmp_path, monkeypatch, capsys)
+    finally:
+        MODELS[stage_number] = saved
+    errors = [printed[f"stage{number}_error_mv"] for number in MODELS]
+    assert printed["residue_error_mv"] == max(errors, key=abs)
+    assert printed["residue_error_mv"] == printed[f"stage{stage_number}_error_mv"] < -5
+
+
 @pytest.mark.parametrize("late", [3, 8])
 def test_latest_decision_is_picked_in_either_order(tmp_path, monkeypatch, capsys, late):
     other = 11 - late
