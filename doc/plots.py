@@ -1,6 +1,6 @@
 """Draws the datasheet's plots from a finished sign-off run.
 
-python doc/plots.py build/signoff/emmpipe/spec writes doc/staircase_tt.png. The PNG files in doc/ were made this way.
+PYTHONPATH=. python doc/plots.py build/signoff/emmpipe/spec writes doc/staircase_tt.png. The PNG files in doc/ were made this way.
 """
 
 import sys
