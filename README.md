@@ -34,8 +34,10 @@ Every figure below comes from the schematic, in the `signoff run` that `.ci/run`
 | code_error_25msps, stretch | at most 1 LSB | 0 | 0 | 0 | met |
 | sh_noise_low, stretch | at most 200 uV | 278.9 | 290.5 | 240.3 | missed by 90.5 uV |
 | overrange_recovery, own row | at most 1 LSB | 6 | 2 | 14 | missed, on the pending list |
+| residue_error, own row | within 2 mV | 0.36 | 0.46 | 0.58 | 1.42 mV at ff_hot |
+| latch_after_early_p1 and p2, own rows | at least 100 ps | 206.7 | 285.9 | 153.0 | 53 ps at ff_hot |
 
-The own rows residue_error, latch_after_early_p1 and latch_after_early_p2 were added after that run. In runs of single benches made in this session, stage_residue gave residue offsets within 0.4 mV and residue errors within 0.6 mV for all three stages at every corner, and clkgen_check gave 153 ps from each early phase to its comparator clock at ff_hot, its closest corner.
+The stage residue offsets of the same run are 0.23, 0.13 and -0.13 mV at tt, 0.29, 0.30 and 0.00 mV at ss_cold and 0.32, 0.11 and -0.39 mV at ff_hot, for stages 1 to 3. The latest decision of stage 1, from an input stepped across its upper threshold in 0.1 mV steps, comes 0.09 ns after the amplify phase has begun at ss_cold, and that sample's residue is 0.14 mV from the ideal.
 
 The noise at ss_cold is made of a p1 charge term of 254.7 uV, a p2 term of 134.9 uV, flicker after the double sampling of 36.0 uV and gate leakage of 1.2 uV. The amplifiers in the loop benches of the same run give the following.
 
@@ -50,7 +52,7 @@ The noise at ss_cold is made of a p1 charge term of 254.7 uV, a p2 term of 134.9
 
 A sample far above full scale still corrupts the next one: after a 64 mV sample the S/H output in p1 must reach about 0.62 V, which ota_sh cannot, as the design note "A sample far above full scale corrupts the next one at ff_hot" describes. The transfer curve at tt is doc/staircase_tt.png, drawn by doc/plots.py from the same run. doc/crossings.md holds each block's shortest bench at six crossings of the ranges, where every block worked and met its rows.
 
-The staircase at tt took 662 s of processor time in `make cputime` in this session, with xtrtol=7, reltol=1e-3 and a 0.5 ns step. CPUTIME_BEFORE The whole sign-off run took CI_MINUTES minutes on 8 workers in the clean-clone run.
+The staircase at tt took 662 s of processor time in `make cputime` in this session, with xtrtol=7, reltol=1e-3 and a 0.5 ns step. The same staircase without xtrtol, so that the digital bridges hold trtol at 1, with reltol=1e-4 and a 0.1 ns step, took 2724 s in a `signoff sim` run of this session. 69 of its 70 codes are identical to the fast run's. The other step lies 9 uV above an ideal transition, since the LSB at the pins is 0.987 mV, and it reads 20 in the slow run and 21 in the fast one. The clean-clone run of .ci/run took 1671 s in all, with the sign-off's simulations on 8 workers.
 
 ## Use
 
