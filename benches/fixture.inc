@@ -3,8 +3,9 @@
 .include correct.inc
 
 .include board.inc
-* With xtrtol=7 (an init line of the configuration), reltol=1e-3 and a 0.5 ns step, a staircase takes
-* a fraction of the processor time with every code the same as with trtol=1, reltol=1e-4 and 0.1 ns.
+* With xtrtol=7 (an init line of the configuration), reltol=1e-3 and a 0.5 ns step, the staircase at tt
+* took a quarter of the processor time of trtol=1, reltol=1e-4 and 0.1 ns. 69 of its 70 codes were the
+* same, and the other step lay 9 uV above an ideal transition, where either code is right.
 .option reltol=1e-3
 .include column.inc
 

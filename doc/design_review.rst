@@ -35,7 +35,7 @@ The plan was reviewed before any circuit was designed, and a second review of th
    * - R5
      - medium
      - The two summing-node switches see different far-side capacitances, so their injected charges split differently and give up to 2.4 mV of offset.
-     - Both are 0.5/0.13 um devices at vrefl, driven by the sharp p1e edge, with the systematic offset budgeted at 0.5 mV.
+     - Both are short devices of the same size at vrefl, driven by the sharp p1e edge, with the systematic offset budgeted at 0.5 mV. They are 1/0.13 um, because at 0.5 um their pole with Ch left the p1 loop under 60 degrees at ss_cold.
      - sh_offset prints the mean and sigma over 30 mismatch samples.
    * - R6
      - medium
@@ -115,7 +115,7 @@ The plan was reviewed before any circuit was designed, and a second review of th
    * - R20
      - low
      - The staircase took 1596 s of processor time at tt and CI took 41 minutes.
-     - Whole-channel benches run with xtrtol=7, reltol=1e-3 and a 0.5 ns step, the block benches with reltol=3e-4 and 0.5 ns.
+     - Whole-channel benches run with xtrtol=7, reltol=1e-3 and a 0.5 ns step, and sh_gain and stage_residue with reltol=3e-4 and 0.5 ns. The board ramps its supplies over 20 ns, since reltol=1e-3 stopped in a 5 ns ramp at ff_hot.
      - ``make cputime`` and the comparison of codes in the README, and .ci/run prints its own time.
    * - R21
      - high
