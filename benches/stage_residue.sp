@@ -36,7 +36,9 @@ xwr1 r1 0 cparasitic c=10f
 xwr2 r2 0 cparasitic c=10f
 xwr3 r3 0 cparasitic c=10f
 
-* reltol 3e-4 with a 0.5 ns step took a fifth less time at tt than 1e-4 with 0.1 ns, with residues within 0.05 mV, and 1e-3 stopped in the supply ramp
+* At tt, reltol 3e-4 with a 0.5 ns step gave residues within 0.13 mV of reltol 1e-4 with 0.1 ns. One decision
+* of stage 3, 0.1 mV from its threshold, went the other way, with both residues within 0.2 mV of the ideal.
+* reltol 1e-3 stopped in the 5 ns supply ramp that the board had then.
 .option reltol=3e-4
 .tran 0.5n {stop}
 .control
