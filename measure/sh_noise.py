@@ -386,8 +386,8 @@ def estimate(folder, header, netlist):
         raise NoiseError("the p2 noise plot holds no 1/f source")
     # The 1/f part of the charge frozen in p1 is the stored offset, which the weighted p2 term counts, so both
     # phase terms drop the sources named flicker. ngspice lists each source's density, so this split is exact, where
-    # integrating from a corner frequency would leave the pair's 1/f above it in the white terms. The probe doesn't see the gate tunnelling current that enters
-    # the islands, so its shot noise reads as a charge rising as 1/f^2 below the loop's band. It is dropped from
+    # integrating from a corner frequency would leave the pair's 1/f above it in the white terms. The probe doesn't
+    # see the gate tunnelling current that enters the islands, so its shot noise reads as a charge rising as 1/f^2 below the loop's band. It is dropped from
     # both phases and counted for the hold time alone.
     quiet = {phase: spectrum["total"] - spectrum["flicker"] - spectrum["leak"] for phase, spectrum in (("p1", p1), ("p2", p2))}
     charge = integrate(p1["frequency"], quiet["p1"])
