@@ -52,7 +52,7 @@ The noise at ss_cold is made of a p1 charge term of 254.7 uV, a p2 term of 134.9
 
 A sample far above full scale still corrupts the next one: after a 64 mV sample the S/H output in p1 must reach about 0.62 V, which ota_sh cannot, as the design note "A sample far above full scale corrupts the next one at ff_hot" describes. The transfer curve at tt is doc/staircase_tt.png, drawn by doc/plots.py from the same run. doc/crossings.md holds each block's shortest bench at six crossings of the ranges, where every block worked and met its rows.
 
-The staircase at tt took 662 s of processor time in `make cputime` in this session, with xtrtol=7, reltol=1e-3 and a 0.5 ns step. The same staircase without xtrtol, so that the digital bridges hold trtol at 1, with reltol=1e-4 and a 0.1 ns step, took 2724 s in a `signoff sim` run of this session. 69 of its 70 codes are identical to the fast run's. The other step lies 9 uV above an ideal transition, since the LSB at the pins is 0.987 mV, and it reads 20 in the slow run and 21 in the fast one. The clean-clone run of .ci/run took 1671 s in all, with the sign-off's simulations on 8 workers.
+The staircase at tt took 662 s of processor time in `make cputime` in this session, with xtrtol=7, reltol=1e-3 and a 0.5 ns step. The same staircase without xtrtol, so that the digital bridges hold trtol at 1, with reltol=1e-4 and a 0.1 ns step, took 2724 s in a `signoff sim` run of this session. 69 of its 70 codes are identical to the fast run's. The other step lies 9 uV above an ideal transition, since the LSB at the pins is 0.987 mV, and it reads 20 in the slow run and 21 in the fast one. The last clean-clone run of .ci/run took 1328 s in all, with the sign-off's simulations on 8 workers and nothing else running on the machine. It gave every figure above unchanged from the earlier clean-clone run.
 
 ## Use
 
