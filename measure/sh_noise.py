@@ -12,6 +12,8 @@ import numpy as np
 ACTIVE = {"p1": {"p1", "p1e"}, "p2": {"p2", "p2e"}}
 TRANSISTORS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 CAPACITORS = {"cap_cmim", "cparasitic"}
+# The summing nodes on the amplifier's inputs, by name. Sign-off's extraction keeps the schematic's net names.
+ISLANDS = ("xm", "xp")
 # what the test circuit ties each port of sh_core to, with the clocks low and run high
 TOP = {"vdda": "vdda", "vss": "0", "vinp": "vinp", "vinn": "vinn", "vrefl": "vrefl", "out": "out", "p1": "0", "p1e": "0",
        "p2": "0", "p2e": "0", "run": "vdda", "vbp": "vbp", "vcp": "vcp", "vcn": "vcn"}
@@ -48,6 +50,9 @@ def subcircuit(text, name):
 
 
 def model(line):
+    """The model or subcircuit of an x line, 'c' or 'r' for a plain capacitor or resistor."""
+    if line[0].lower() in "cr":
+        return line[0].lower()
     words = [word for word in line.split()[1:] if "=" not in word]
     if not words:
         raise NoiseError(f"can't parse the line '{line}'")
@@ -56,25 +61,55 @@ def model(line):
 
 def nodes(line):
     words = [word.lower() for word in line.split()[1:] if "=" not in word]
+    if line[0].lower() in "cr":
+        return words[:2]
     return words[:-1]
 
 
-def islands(core, ota_ports, network_ports):
-    """The nets of sh_core on the amplifier's inn and inp, and the ports of sh_network they reach."""
-    amplifier = [line for line in core if model(line) == "ota_sh"]
-    network = [line for line in core if model(line) == "sh_network"]
-    if len(amplifier) != 1 or len(network) != 1:
-        raise NoiseError("sh_core must hold one ota_sh and one sh_network")
-    wiring = dict(zip(ota_ports, nodes(amplifier[0])))
-    ports = dict(zip(nodes(network[0]), network_ports))
-    nets = (wiring["inn"], wiring["inp"])
-    if any(net not in ports for net in nets):
-        raise NoiseError("the amplifier inputs don't reach sh_network")
-    return nets, tuple(ports[net] for net in nets)
+def flatten(text, name, prefix="", wiring=None):
+    """Element lines of one .subckt with every subcircuit of the netlist expanded.
+
+    Inner nets take the instance's name as a prefix, x1_n, as in the sign-off's extracted netlists, which are
+    flat already and pass through unchanged.
+    """
+    ports, lines = subcircuit(text, name)
+    wiring = wiring or {port: port for port in ports}
+    defined = {found.lower() for found in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+
+    def net(node):
+        return wiring.get(node, f"{prefix}{node}")
+
+    flat = []
+    for line in lines:
+        words = line.split()
+        kind = model(line)
+        terminals = nodes(line)
+        renamed = [net(node) for node in terminals]
+        if words[0][0].lower() == "x" and kind in defined:
+            inner, _ = subcircuit(text, kind)
+            if len(inner) != len(terminals):
+                raise NoiseError(f"the line '{line}' doesn't fit .subckt {kind}")
+            flat += flatten(text, kind, f"{prefix}{words[0].lower()}_", dict(zip(inner, renamed)))
+            continue
+        parameters = [word for word in words[1:] if "=" in word]
+        if kind in ("c", "r"):
+            values = [word for word in words[3:] if "=" not in word]
+            flat.append(" ".join([f"{prefix}{words[0]}", *renamed, *values, *parameters]))
+        else:
+            flat.append(" ".join([f"{prefix}{words[0]}", *renamed, kind, *parameters]))
+    return flat
+
+
+def clock(line):
+    """The clock of a switch, or None for a device that no phase gates."""
+    if model(line) not in TRANSISTORS:
+        return None
+    gate = nodes(line)[1]
+    return gate if any(gate in clocks for clocks in ACTIVE.values()) else None
 
 
 def freeze(lines, phase, probes=(), far=None):
-    """Element lines with the switches of one phase closed, the others removed.
+    """Element lines with the switches of one phase closed, the other switches removed.
 
     probes names the nodes whose switch gets a 0 V source in series. far collects, for each probed
     node, the switch's other terminal.
@@ -82,14 +117,15 @@ def freeze(lines, phase, probes=(), far=None):
     kept = []
     for line in lines:
         kind = model(line)
-        if kind in CAPACITORS or kind in ("ota_sh", "sh_network"):
+        if kind not in TRANSISTORS | CAPACITORS | {"c", "r"}:
+            raise NoiseError(f"can't freeze the line '{line}'")
+        gate = clock(line)
+        if gate is None:
             kept.append(line)
             continue
-        if kind not in TRANSISTORS:
-            raise NoiseError(f"can't freeze the line '{line}'")
-        words = line.split()
-        if words[2].lower() not in ACTIVE[phase]:
+        if gate not in ACTIVE[phase]:
             continue
+        words = line.split()
         words[2] = "vdda"
         for node in probes:
             for side, other in ((1, 3), (3, 1)):
@@ -106,6 +142,26 @@ def freeze(lines, phase, probes=(), far=None):
     return kept
 
 
+def split_output(lines):
+    """Lines with the amplifier's output devices moved from out to the probe node amplified.
+
+    The amplifier's devices on out are the transistors there that no phase gates. The output wiring stays on out.
+    """
+    split, moved = [], 0
+    for line in lines:
+        if model(line) in TRANSISTORS and clock(line) is None:
+            words = line.split()
+            for side in (1, 3):
+                if words[side].lower() == "out":
+                    words[side] = "amplified"
+                    moved += 1
+            line = " ".join(words)
+        split.append(line)
+    if not moved:
+        raise NoiseError("no amplifier device drives out")
+    return split
+
+
 def charge_probe(minus, plus, ratio):
     """Lines that integrate i(vcharge_minus) - ratio i(vcharge_plus) onto node charge.
 
@@ -120,44 +176,30 @@ def integrator():
     return [f"cintegrator charge 0 {INTEGRATOR:.9g}", "rintegrator charge 0 1e13 noisy=0"]
 
 
-def deck(header, netlist, network, core, ota_ports, phase, nets, ports, ratio=None):
-    """One phase's frozen network in its test circuit, with the probe source on the amplifier output."""
-    network_ports, network_lines = network
-    core_ports, core = core
+def deck(header, netlist, core, phase, ratio=None):
+    """One phase's frozen core in its test circuit, with the probe source on the amplifier output."""
+    core_ports, lines = core
     if any(port not in TOP for port in core_ports):
         raise NoiseError(f"sh_core has a port the test circuit doesn't drive: {' '.join(core_ports)}")
-    xm, xp = nets
     far = {}
-    probed = ports if phase == "p1" else ()
-    body = freeze(network_lines, phase, probed, far)
+    probed = ISLANDS if phase == "p1" else ()
+    body = split_output(freeze(lines, phase, probed, far))
     if phase == "p1":
-        body += charge_probe(*ports, ratio)
+        body += charge_probe(*ISLANDS, ratio)
         # The xm island and the far side of its switch float at DC, so a noiseless resistor ties them to out.
         # The xp switch already goes to vrefl.
-        body.append(f"rdc {far[ports[0]]} out 1e9 noisy=0")
-    core_lines = []
-    for line in freeze(core, phase):
-        words = line.split()
-        if model(line) == "ota_sh":
-            words[1 + ota_ports.index("out")] = "amplified"
-        if model(line) == "sh_network":
-            words[-1] = "frozen_network"
-            words.insert(-1, "charge")
-        core_lines.append(" ".join(words))
+        body.append(f"rdc {far['xm']} out 1e9 noisy=0")
     loads = integrator()
     output = "v(charge)"
     if phase == "p2":
-        loads += [f"rdcm out {xm} 1e9 noisy=0", f"rdcp {xp} vrefl 1e9 noisy=0"]
+        loads += ["rdcm out xm 1e9 noisy=0", "rdcp xp vrefl 1e9 noisy=0"]
         output = "v(out)"
     newline = "\n"
     return f"""* sample-and-hold noise in {phase}
 .include "{header}"
 .include "{netlist}"
-.subckt frozen_network {' '.join(network_ports)} charge
+.subckt frozen_core {' '.join(core_ports)} xm xp amplified charge
 {newline.join(body)}
-.ends frozen_network
-.subckt frozen_core {' '.join(core_ports)} {xm} {xp} amplified charge
-{newline.join(core_lines)}
 .ends frozen_core
 vsupa vdda 0 {{vdd}}
 ven en 0 {{vdd}}
@@ -170,10 +212,10 @@ rcolp signal vinp 2k noisy=0
 ccolp vinp 0 1p
 rcoln dark vinn 2k noisy=0
 ccoln vinn 0 1p
-xsh {' '.join(TOP[port] for port in core_ports)} {xm} {xp} amplified charge frozen_core
+xsh {' '.join(TOP[port] for port in core_ports)} xm xp amplified charge frozen_core
 vprobe amplified out 0 ac 0
-iqm 0 {xm} 0 ac 0
-iqp 0 {xp} 0 ac 0
+iqm 0 xm 0 ac 0
+iqp 0 xp 0 ac 0
 cload out vrefl {STAGE_LOAD}
 {newline.join(loads)}
 .control
@@ -187,7 +229,7 @@ print onoise_total
 alter @vdark[acmag] = 0
 alter @vprobe[acmag] = 1
 ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}
-print mag(v({xm})/v(out))
+print mag(v(xm)/v(out))
 alter @vprobe[acmag] = 0
 alter @iqm[acmag] = {INJECTION:g}
 ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}
@@ -277,12 +319,12 @@ def root_sum_square(numbers):
     return math.sqrt(sum(number**2 for number in numbers))
 
 
-def capacitances(folder, header, network, xm):
+def capacitances(folder, header, lines, xm="xm"):
     """Cs and Cf at this corner, from one AC run of their elements.
 
-    Cs are the capacitors from xm to a plate with a p1 switch to vinp, Cf those to a plate with a p2 switch to out.
+    Cs are the capacitors from xm to a plate with a p1 switch to vinp, Cf those to a plate with a p2 switch to out,
+    the extracted wiring between the same nets included.
     """
-    _, lines = network
     plates = {"cs": set(), "cf": set()}
     for line in lines:
         if model(line) not in TRANSISTORS:
@@ -295,7 +337,7 @@ def capacitances(folder, header, network, xm):
                 plates["cf"].add(plate)
     elements = {"cs": [], "cf": []}
     for line in lines:
-        if model(line) not in CAPACITORS or xm not in nodes(line):
+        if model(line) not in CAPACITORS | {"c"} or xm not in nodes(line):
             continue
         other = [node for node in nodes(line) if node != xm]
         for name in elements:
@@ -363,22 +405,24 @@ def terms(charge, white, flicker, leak, cs, gain, delay=HALF_PERIOD):
 
 def estimate(folder, header, netlist):
     text = Path(netlist).read_text()
-    ota_ports, _ = subcircuit(text, "ota_sh")
-    network = subcircuit(text, "sh_network")
-    core = subcircuit(text, "sh_core")
-    nets, ports = islands(core[1], ota_ports, network[0])
-    xm = nets[0]
+    core_ports, _ = subcircuit(text, "sh_core")
+    lines = flatten(text, "sh_core")
+    seen = {node for line in lines for node in nodes(line)}
+    missing = [island for island in ISLANDS if island not in seen]
+    if missing:
+        raise NoiseError(f"sh_core has no net {', '.join(missing)}")
+    core = (core_ports, lines)
     # p2 first, whose charge transfers give the ratio of the p1 charge difference
-    log_p2 = simulate(folder, "noise_p2", deck(header, netlist, network, core, ota_ports, "p2", nets, ports))
-    beta = value(log_p2, f"mag(v({xm})/v(out))")
+    log_p2 = simulate(folder, "noise_p2", deck(header, netlist, core, "p2"))
+    beta = value(log_p2, "mag(v(xm)/v(out))")
     from_xm = transfer(log_p2, "out_xm")
     from_xp = transfer(log_p2, "out_xp")
     ratio = -(from_xp / from_xm).real
     if not 0.5 < ratio < 2:
         raise NoiseError(f"the xp island moves the output {ratio:.3g} times as much as the xm island")
-    log_p1 = simulate(folder, "noise_p1", deck(header, netlist, network, core, ota_ports, "p1", nets, ports, ratio))
+    log_p1 = simulate(folder, "noise_p1", deck(header, netlist, core, "p1", ratio))
     value(log_p1, "onoise_total")
-    cs, cf = capacitances(folder, header, network, ports[0])
+    cs, cf = capacitances(folder, header, lines)
     gain = cs / cf
     p1 = spectra(folder / "spectra_p1.raw")
     p2 = spectra(folder / "spectra_p2.raw")

@@ -96,13 +96,16 @@ def test_each_phase_keeps_its_own_switches():
     _, lines = sh_noise.subcircuit(NETWORK.read_text(), "sh_network")
     far = {}
     p1 = sh_noise.freeze(lines, "p1", ("xm", "xp"), far)
-    switches = {line.split()[0] for line in p1 if sh_noise.model(line) in sh_noise.TRANSISTORS}
+    clocked = {line.split()[0] for line in lines if sh_noise.clock(line)}
+    switches = clocked & {line.split()[0] for line in p1}
     assert switches == {"xsinp", "xsfr", "xsxm", "xsdp", "xsfdr", "xsxp"}
+    # the run inverter and the ties are no switches of a phase, so they stay in both
+    assert {"xinvn", "xinvp", "xtiem", "xtiep"} <= {line.split()[0] for line in p1}
     assert all(line.split()[2] == "vdda" for line in p1 if line.split()[0] in switches)
     assert far == {"xm": "bh", "xp": "vrefl"}
     assert "vcharge_xm xm_switch xm 0" in p1
     p2 = sh_noise.freeze(lines, "p2")
-    assert {line.split()[0] for line in p2 if sh_noise.model(line) in sh_noise.TRANSISTORS} == {"xsinn", "xsfo", "xshr", "xsdn", "xsfdo"}
+    assert clocked & {line.split()[0] for line in p2} == {"xsinn", "xsfo", "xshr", "xsdn", "xsfdo"}
 
 
 def test_a_missing_summing_node_switch_fails():
@@ -176,11 +179,35 @@ def test_a_garbled_spectrum_fails(tmp_path, damage):
         sh_noise.spectra(path)
 
 
-def test_islands_are_the_amplifier_inputs_by_their_nets():
-    core = ["xamp vdda vss right left out vbp vcp vcn ota_sh",
-            "xnetwork vss vinp vinn vrefl out left right p1 p1e p2 p2e run vdda sh_network"]
-    ota = ["vdda", "vss", "inp", "inn", "out", "vbp", "vcp", "vcn"]
-    network = ["vss", "vinp", "vinn", "vrefl", "out", "xm", "xp", "p1", "p1e", "p2", "p2e", "run", "vdda"]
-    assert sh_noise.islands(core, ota, network) == (("left", "right"), ("xm", "xp"))
-    swapped = [core[0].replace("right left", "left right"), core[1]]
-    assert sh_noise.islands(swapped, ota, network) == (("right", "left"), ("xp", "xm"))
+def test_flatten_names_inner_nets_as_the_extraction_does():
+    text = FAKE.format(extra="")
+    flat = sh_noise.flatten(text, "sh_core")
+    assert "xnetwork_xcs1 xm xnetwork_bs cap_cmim w=8u l=8u" in flat
+    assert "xnetwork_xsxm xnetwork_bh p1e xm vss sg13_lv_nmos w=0.5u l=0.13u" in flat
+
+
+def test_an_extracted_core_passes_unchanged():
+    extracted = """.subckt sh_core vdda vss vinp vinn vrefl out p1 p1e p2 p2e run vbp vcp vcn
+X0 xnetwork_bh p1e xm vss sg13_lv_nmos w=1u l=0.13u pre_layout=0
+X1 xm xnetwork_bs cap_cmim l=8.11u w=8.11u
+Cw0 xm vss 1.5e-15
+.ends sh_core
+"""
+    assert sh_noise.flatten(extracted, "sh_core") == [
+        "X0 xnetwork_bh p1e xm vss sg13_lv_nmos w=1u l=0.13u pre_layout=0",
+        "X1 xm xnetwork_bs cap_cmim l=8.11u w=8.11u",
+        "Cw0 xm vss 1.5e-15"]
+
+
+def test_the_amplifier_output_moves_to_the_probe():
+    lines = ["X0 out gate upper vdda sg13_lv_pmos w=5u l=0.2u", "X1 bf p2 out vss sg13_lv_nmos w=2u l=0.2u",
+             "X2 out bh cap_cmim l=8u w=8u", "Cw0 out vss 1e-15"]
+    split = sh_noise.split_output(lines)
+    assert split[0] == "X0 amplified gate upper vdda sg13_lv_pmos w=5u l=0.2u"
+    assert split[1:] == lines[1:]
+    with pytest.raises(NoiseError):
+        sh_noise.split_output(lines[1:])
+
+
+def test_a_core_without_its_summing_nodes_fails(tmp_path, monkeypatch):
+    assert run(tmp_path, monkeypatch, FAKE.format(extra="").replace(" xm ", " left ")) == 1
