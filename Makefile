@@ -1,11 +1,14 @@
 BASE_PYTHON ?= /usr/bin/python3
 PYTHON := .venv/bin/python
 CONFIG := signoff/emmpipe.toml
+CONFIGS := signoff/emmpipe.toml signoff/sh_core.toml
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 JOBS ?= $(shell nproc)
 BENCH ?= staircase
 CORNER ?= tt
 
-.PHONY: all setup test pytest signoff pending sim switches cputime clean
+.PHONY: all setup test pytest signoff pending sim switches cputime layout picture clean
 all: rtl
 
 include mk/rtl.mk
@@ -17,22 +20,35 @@ setup: .venv/ready
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-# pytest, then the whole sign-off; the open list is printed whatever the verdict
-test: setup rtl pytest
-	@status=0; signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
+# pytest, then the whole sign-off of each configuration; the open list is printed whatever the verdicts
+test: setup rtl layout pytest
+	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl
-	signoff run $(CONFIG) -j $(JOBS)
+signoff: setup rtl layout
+	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
+
+# the drawn core and its two cells, from the kit's generators; Magic's exit status says nothing, so the files are checked
+LAYOUT := build/gds/sh_core.gds build/gds/ota_sh.gds build/gds/sh_network.gds
+layout: $(LAYOUT)
+$(LAYOUT) &: layout/sh_core.tcl layout/ota_sh.tcl layout/sh_network.tcl layout/draw.tcl
+	@mkdir -p build/gds
+	rm -f $(LAYOUT)
+	$(MAGIC) layout/sh_core.tcl < /dev/null > build/gds/magic.log 2>&1 || true
+	@for file in $(LAYOUT); do test -s $$file || { echo "Magic wrote no $$file, see build/gds/magic.log"; exit 1; }; done
+
+# picture of the drawn core for the README
+picture: layout
+	$(KLAYOUT_PYTHON) doc/layout.py build/gds/sh_core.gds doc/layout_sh_core.png
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-sim: setup rtl
+sim: setup rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # on-resistance at ss_cold and leakage at ff_hot of every signal-path switch
@@ -41,7 +57,7 @@ switches: setup
 	signoff sim $(CONFIG) switches --corner ff_hot --out build/switches_ff_hot
 
 # processor time of one staircase run at tt, on one core
-cputime: setup rtl
+cputime: setup rtl layout
 	/usr/bin/time -f "staircase at tt: %U s user, %S s system, %e s elapsed" \
 	  signoff sim $(CONFIG) staircase --corner tt -j 1 --out build/cputime
 

@@ -2,9 +2,4 @@
 .subckt sh_core vdda vss vinp vinn vrefl out p1 p1e p2 p2e run vbp vcp vcn
 xamp vdda vss xp xm out vbp vcp vcn ota_sh
 xnetwork vss vinp vinn vrefl out xm xp p1 p1e p2 p2e run vdda sh_network
-
-* estimated wiring of the joint
-xwxm xm vss cparasitic c=4f
-xwxp xp vss cparasitic c=4f
-xwout out vss cparasitic c=10f
 .ends sh_core

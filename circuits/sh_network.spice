@@ -39,11 +39,4 @@ xinvn runb run vss vss sg13_lv_nmos w=0.3u l=0.13u  $ gate drive for the ties on
 xinvp runb run vdda vdda sg13_lv_pmos w=0.6u l=0.13u
 xtiem xm runb vrefl vss sg13_lv_nmos w=0.15u l=0.13u  $ minimum size, off in operation
 xtiep xp runb vrefl vss sg13_lv_nmos w=0.15u l=0.13u
-
-* estimated wiring of the bottom plates
-xwbs bs vss cparasitic c=12f  $ bottom plates of four units face the substrate
-xwbd bd vss cparasitic c=12f
-xwbf bf vss cparasitic c=3f
-xwbfd bfd vss cparasitic c=3f
-xwbh bh vss cparasitic c=12f
 .ends sh_network
