@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 BENCH ?= staircase
 CORNER ?= tt
 
-.PHONY: all setup test pytest signoff pending sim switches cputime layout picture clean
+.PHONY: all setup test pytest signoff pending sim switches cputime layout extracted picture clean
 all: rtl
 
 include mk/rtl.mk
@@ -25,8 +25,12 @@ test: setup rtl layout pytest
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-pytest:
+pytest: extracted
 	$(PYTHON) -m pytest -q tests
+
+# flat extractions of the drawn cells in build/extracted, through the sign-off's own extraction and LVS
+extracted: layout
+	signoff extract signoff/sh_core.toml
 
 signoff: setup rtl layout
 	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done

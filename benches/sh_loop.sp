@@ -19,10 +19,12 @@ Xota vdda 0 xp xm amp vbp vcp vcn ota_sh
 Vz out amp dc 0 ac {vac}
 Iz 0 out dc 0 ac {iac}
 Xnetwork 0 vinp vinn vrefl out xm xp p1 p1 p2 p2 vdda vdda sh_network
-* the joint's estimated wiring, as in sh_core, and the column-foot wiring of the channel
-Xwxm xm 0 cparasitic c=4f
-Xwxp xp 0 cparasitic c=4f
-Xwout out 0 cparasitic c=10f
+* Both cells are their own extractions, which leave out the joint of the drawn sh_core. The joint's
+* wiring is added here as measure.joint gives it from the extracted core, and tests/test_joint.py holds
+* these values to the present extraction. The last line is the column-foot wiring of the channel.
+Xjointxm xm 0 cparasitic c=3.2f
+Xjointxp xp 0 cparasitic c=5.3f
+Xjointout out 0 cparasitic c=3.6f
 Xwsh out 0 cparasitic c=15f
 * DC paths for the floating summing nodes, far above the capacitors' impedance at the crossover
 Rdcm out xm 1e7
