@@ -7,13 +7,17 @@ proc ota_rect {layer x1 y1 x2 y2} {
   rect $layer [ota_snap $x1] [ota_snap $y1] [ota_snap $x2] [ota_snap $y2]
 }
 
-proc ota_transistor {instance generator x y w l nf} {
+proc ota_transistor {instance generator x y w l nf args} {
   global ota_dev
   # the kit's gate via stubs on narrow devices sit too close to the drain strips, so those get a gate stack here
   set viagate [expr {$w >= 2 ? 100 : 0}]
   # long gates keep full length strips that crowd the gate via bar, so shorten them
   set cover [expr {$w >= 2 && $l >= 0.5 ? 70 : 100}]
-  device $instance $generator $x $y w $w l $l nf $nf guard 1 viagate $viagate conn_gates 1 viasrc $cover viadrn $cover
+  # a missing gate contact row shortens the cell by 0.19 on that side, and the cell is placed by its centre
+  set shift 0.0
+  if {[dict exists $args botc] && ![dict get $args botc]} {set shift [expr {$shift + 0.095}]}
+  if {[dict exists $args topc] && ![dict get $args topc]} {set shift [expr {$shift - 0.095}]}
+  device $instance $generator $x [expr {$y + $shift}] w $w l $l nf $nf guard 1 viagate $viagate conn_gates 1 viasrc $cover viadrn $cover {*}$args
   set ota_dev($instance) [list $x $y $w $l $nf [expr {$l + 0.38}] $generator $cover]
 }
 
@@ -48,12 +52,14 @@ proc ota_band {instance which} {
   if {[ota_get $instance cover] < 100} {
     set top [expr {min($top, [ota_get $instance cover] / 100.0 * ($w / 2.0 - 0.03) - 0.05)}]
   }
+  # the pair's outer drain bands stop short of the strip ends, clear of the gate bar
+  set outer [expr {min($top, 1.95)}]
   switch $which {
     up {return [list 0.105 $top]}
     down {return [list [expr {-$top}] -0.105]}
-    top3 {return [list 1.05 $top]}
+    top3 {return [list 1.05 $outer]}
     mid3 {return [list -0.6 0.6]}
-    bottom3 {return [list [expr {-$top}] -1.05]}
+    bottom3 {return [list [expr {-$outer}] -1.05]}
   }
 }
 
@@ -102,6 +108,28 @@ proc ota_gate {instance side {finger 0}} {
   ota_rect via2 [expr {$xvia - 0.1}] [expr {$ylane - 0.1}] [expr {$xvia + 0.1}] [expr {$ylane + 0.1}]
   ota_rect metal3 [expr {$xvia - 0.3}] [expr {$ylane - 0.2}] [expr {$xvia + 0.3}] [expr {$ylane + 0.2}]
   return [list $xvia $ylane]
+}
+
+# gate tap on a pair unit's metal1 bar, drawn without the kit's metal2 bar; returns the via height
+proc ota_pair_gate {instance x} {
+  set bar [expr {[ota_get $instance y] + 0.14 + [ota_get $instance w] / 2.0}]
+  # without the kit's gate vias the drain and source strips reach higher in metal2, so the via sits 0.21 clear of them
+  set y [expr {$bar + 0.24}]
+  # the bar is too thin for via1, so widen it upwards into the room left by the ring's missing top metal
+  ota_rect metal1 [expr {$x - 0.2}] $bar [expr {$x + 0.2}] [expr {$y + 0.15}]
+  ota_rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+  ota_rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+  return $y
+}
+
+# stacked vias from first to last, 0.4 um pads above each
+proc ota_stack {x y first last} {
+  set vias {via1 via2 via3 via4}
+  set metals {metal2 metal3 metal4 metal5}
+  for {set i [lsearch $vias $first]} {$i <= [lsearch $vias $last]} {incr i} {
+    ota_rect [lindex $vias $i] [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    ota_rect [lindex $metals $i] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+  }
 }
 
 proc ota_metal3 {x1 x2 y {h 0.4}} {
@@ -187,7 +215,8 @@ proc ota_draw {} {
   set rowTail1 30.15
   set rowTail2 33.25
   set rowTail3 36.35
-  set rowPair 41.45
+  # the pair cells lack the bottom gate contacts, so their channels sit 0.095 below the cell centre at 41.445
+  set rowPair 41.35
 
   # channel lanes
   set lowerLaneOne 15.25
@@ -200,13 +229,17 @@ proc ota_draw {} {
   set columnLeft 20.99
   set columnRight 35.37
 
-  # input pair, dummies at both ends
-  ota_transistor XMD_1 sg13_lv_pmos 4.17 $rowPair 5 0.16 2
-  ota_transistor XM1_1 sg13_lv_pmos 11.51 $rowPair 5 0.16 18
-  ota_transistor XM2_1 sg13_lv_pmos 23.17 $rowPair 5 0.16 18
-  ota_transistor XM2_2 sg13_lv_pmos 34.83 $rowPair 5 0.16 18
-  ota_transistor XM1_2 sg13_lv_pmos 46.49 $rowPair 5 0.16 18
-  ota_transistor XMD_2 sg13_lv_pmos 53.83 $rowPair 5 0.16 2
+  # input pair, dummies at both ends, gate contacts on the top row only
+  # the wider ring keeps the p implant 0.3 clear of the gate ends, which the kit's default misses without a bottom contact row
+  set pairOptions {botc 0 set_y_to_guard 0.31}
+  # the pair's own gate vias and the ring's top metal would only add gate capacitance
+  set unitOptions [concat $pairOptions viagate 0 full_metal 0 gtc 0]
+  ota_transistor XMD_1 sg13_lv_pmos 4.17 $rowPair 5 0.16 2 {*}$pairOptions
+  ota_transistor XM1_1 sg13_lv_pmos 11.51 $rowPair 5 0.16 18 {*}$unitOptions
+  ota_transistor XM2_1 sg13_lv_pmos 23.17 $rowPair 5 0.16 18 {*}$unitOptions
+  ota_transistor XM2_2 sg13_lv_pmos 34.83 $rowPair 5 0.16 18 {*}$unitOptions
+  ota_transistor XM1_2 sg13_lv_pmos 46.49 $rowPair 5 0.16 18 {*}$unitOptions
+  ota_transistor XMD_2 sg13_lv_pmos 53.83 $rowPair 5 0.16 2 {*}$pairOptions
 
   # tail, three rows of thirty fingers
   ota_transistor XMT_1 sg13_lv_pmos 29.0 $rowTail1 1 1 30
@@ -265,19 +298,32 @@ proc ota_draw {} {
   set strapTail [ota_strap_height XM1_1 mid3]
   set strapUpperOut [ota_strap_height XM1_1 bottom3]
 
-  # pair gates, inp on the top bars and inn on the bottom bars
-  set laneInp [ota_lane XM1_1 top]
-  set laneInn [ota_lane XM1_1 bottom]
-  foreach unit {XM1_1 XM1_2} {ota_gate $unit top 8}
-  foreach unit {XM2_1 XM2_2} {ota_gate $unit bottom 8}
-  ota_metal3 6.46 52.54 $laneInp
-  ota_metal3 6.46 52.54 $laneInn
+  # pair gates, inp tapped at the facing ends of its bars to keep its crossing short
+  set tapInp [ota_pair_gate XM1_1 16.17]
+  ota_pair_gate XM1_2 41.83
+  foreach x {16.17 41.83} {ota_stack $x $tapInp via2 via4}
+  # inp crosses over the inn units on metal5, away from the drain and tail straps
+  ota_rect metal5 16.17 [expr {$tapInp - 0.11}] 41.83 [expr {$tapInp + 0.11}]
+  # the inp pin lands on the bar of its unit below
+  ota_pair_gate XM1_1 11.51
+  ota_stack 11.51 $tapInp via2 via2
+
+  # inn on a metal4 run above the ring, reaching left over XM1_1 so that it carries inp's wiring within 1 fF
+  set runInn 44.75
+  set tapInn [ota_pair_gate XM2_1 [ota_get XM2_1 x]]
+  ota_pair_gate XM2_2 [ota_get XM2_2 x]
+  foreach unit {XM2_1 XM2_2} {
+    set x [ota_get $unit x]
+    ota_stack $x $tapInn via2 via3
+    ota_rect metal4 [expr {$x - 0.2}] $tapInn [expr {$x + 0.2}] $runInn
+  }
+  ota_rect metal4 14.5 [expr {$runInn - 0.11}] [expr {[ota_get XM2_2 x] + 0.2}] [expr {$runInn + 0.11}]
 
   # dummies tied to vdda
   foreach {unit x1 x2 xvia} {XMD_1 2.3 4.91 2.6 XMD_2 53.09 55.9 55.5} {
     ota_strap $unit mid3 all $x1 $x2
     ota_gate $unit top 0
-    ota_rect metal3 [expr {[ota_get $unit x] - 0.74}] $rowPair [expr {[ota_get $unit x] + 0.74}] [expr {$laneInp + 0.2}]
+    ota_rect metal3 [expr {[ota_get $unit x] - 0.74}] $rowPair [expr {[ota_get $unit x] + 0.74}] [expr {[ota_lane $unit top] + 0.2}]
   }
 
   # tail rows
@@ -528,9 +574,7 @@ proc ota_draw {} {
   ota_rect via4 4.4 4.9 4.6 5.1
 
   # pins
-  pin inp metal3 11.0 [expr {$laneInp - 0.2}] 12.0 $top
-  ota_rect metal4 28.6 [expr {$laneInn - 0.2}] 29.4 $top
-  ota_via3 29.0 $laneInn
+  pin inp metal3 11.0 43.97 12.0 $top
   pin inn metal4 28.6 44.0 29.4 $top
   pin out metal4 [expr {$columnRight + 0.5}] 44.2 [expr {$columnRight + 1.1}] $top
   pin vss metal3 12.0 0 14.0 1.0
