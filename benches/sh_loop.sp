@@ -22,9 +22,9 @@ Xnetwork 0 vinp vinn vrefl out xm xp p1 p1 p2 p2 vdda vdda sh_network
 * Both cells are their own extractions, which leave out the joint of the drawn sh_core. The joint's
 * wiring is added here as measure.joint gives it from the extracted core, and tests/test_joint.py holds
 * these values to the present extraction. The last line is the column-foot wiring of the channel.
-Xjointxm xm 0 cparasitic c=3.4f
-Xjointxp xp 0 cparasitic c=6.2f
-Xjointout out 0 cparasitic c=3.8f
+Xjointxm xm 0 cparasitic c=3.0f
+Xjointxp xp 0 cparasitic c=5.2f
+Xjointout out 0 cparasitic c=3.3f
 Xwsh out 0 cparasitic c=15f
 * DC paths for the floating summing nodes, far above the capacitors' impedance at the crossover
 Rdcm out xm 1e7

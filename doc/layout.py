@@ -11,7 +11,7 @@ LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "lib
 HIDDEN = {(189, 4), (14, 0), (31, 0), (7, 0), (44, 0), (63, 0), (235, 4)}
 
 
-def draw(gds, png, width=900):
+def draw(gds, png, width=450):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

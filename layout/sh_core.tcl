@@ -55,7 +55,7 @@ proc core_pin {name pin} {
   port make
 }
 
-set core_gap 4.0
+set core_gap 6.0
 load ota_sh -silent
 select top cell
 set amplifier_top [lindex [select bbox] 3]
@@ -75,11 +75,10 @@ proc lift {pin dy} {
   return [list $layer $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]]
 }
 
-# summing nodes and output across the gap
-set lane [expr {$amplifier_top + 1.0}]
-foreach {amplifier network} {inn xm inp xp out out} {
-  joint [dict get $amplifier_pins $amplifier] [lift [dict get $network_pins $network] $core_base] $lane 0.5
-  set lane [expr {$lane + 1.0}]
+# summing nodes and output across the gap, lanes counted up from the amplifier's top edge
+foreach {amplifier network lane} {inn xm 1.2 inp xp 2.4 out out 4.8} {
+  joint [dict get $amplifier_pins $amplifier] [lift [dict get $network_pins $network] $core_base] \
+    [expr {$amplifier_top + $lane}] 0.5
 }
 
 # supplies, the network's rails down a strap beside the array to the amplifier's pins on its bottom edge
@@ -107,6 +106,12 @@ proc supply {name rail pin strap_x} {
   port make
 }
 supply vss [lift [dict get $network_pins vss] $core_base] [dict get $amplifier_pins vss] -2.0
+
+# A vss lane between the out lane and the xp lane. Without it they ran 22 um side by side and coupled
+# 2.5 fF from out to xp, which feeds the output back positively through the dark island.
+set shield [expr {$amplifier_top + 3.6}]
+rect metal3 -2.5 [expr {$shield - 0.25}] 37.5 [expr {$shield + 0.25}]
+rect via3 -2.1 [expr {$shield - 0.1}] -1.9 [expr {$shield + 0.1}]
 supply vdda [lift [dict get $network_pins vdda] $core_base] [dict get $amplifier_pins vdda] 62.4
 
 # ports of the core
