@@ -125,8 +125,8 @@ The plan was reviewed before any circuit was designed, and a second review of th
    * - R22
      - medium
      - With only leaf cells listed, the joint of sh_core is never drawn into a checked, extracted cell, and listing sh_core leaves the loop benches nothing to break.
-     - sh_core is the level that places ota_sh and sh_network with the joint's estimated wiring. The loop benches add the same wiring to the two cells and say so. The drawing itself is not made yet.
-     - sh_loop. The drawn core stays on the pending list.
+     - sh_core is the drawn cell that places ota_sh and sh_network, listed with its layout, so every bench that holds it simulates its flat extraction, joint included. The loop bench uses the two cells' own extractions with the joint's extracted wiring added, which measure.joint takes from the extracted core and tests/test_joint.py holds to it.
+     - sh_loop, and signoff/sh_core.toml, which runs DRC, LVS and extraction on the three drawn cells and judges the network's capacitor ratio.
    * - R23
      - medium
      - At ss_cold a decision near threshold reached the reference switches after the amplify phase had begun.
