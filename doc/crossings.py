@@ -58,7 +58,9 @@ def main(folder):
     print("# Crossings of the ranges")
     print()
     print("The shortest bench of each block was run once at each crossing of the specification's ranges, "
-          "by `make crossings` with the corners of mk/crossings.toml, on the schematic. "
+          "by `make crossings` with the corners of mk/crossings.toml. sh_gain holds the extracted sample-and-hold core and "
+          "sh_loop the extractions of its two cells, and every other block is its schematic. The sign-off's row text "
+          "says schematic wherever any block of a bench is one. "
           "This file is written by doc/crossings.py from those runs, failures included.")
     failed = sum("failed" in run for corners in runs.values() for run in corners.values())
     missed = sum(" missed " in line or "not measured" in line

@@ -23,7 +23,7 @@ def staircase(runs, target):
     axes.plot(delta, [one.code for one in counted], "o", markersize=3, color="tab:blue", label="channel")
     axes.set_xlabel("vinp - vinn at the sample (mV)")
     axes.set_ylabel("output code")
-    axes.set_title("0.5 mV staircase at 20 MS/s, tt, schematic")
+    axes.set_title("0.5 mV staircase at 20 MS/s, tt, extracted S/H core")
     axes.grid(alpha=0.3)
     axes.legend(loc="upper left")
     figure.tight_layout()

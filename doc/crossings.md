@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-The shortest bench of each block was run once at each crossing of the specification's ranges, by `make crossings` with the corners of mk/crossings.toml, on the schematic. This file is written by doc/crossings.py from those runs, failures included.
+The shortest bench of each block was run once at each crossing of the specification's ranges, by `make crossings` with the corners of mk/crossings.toml. sh_gain holds the extracted sample-and-hold core and sh_loop the extractions of its two cells, and every other block is its schematic. The sign-off's row text says schematic wherever any block of a bench is one. This file is written by doc/crossings.py from those runs, failures included.
 
 Of 48 runs, 0 failed, and 0 row figures missed their limits.
 
@@ -17,12 +17,12 @@ Of 48 runs, 0 failed, and 0 row figures missed their limits.
 
 | Corner | gain_at_0v47_db | ugf_mhz | p2_crossover_mhz | p1_crossover_mhz | Rows |
 |---|---|---|---|---|---|
-| ss_hot_high | 76.699 | 295.29 | 33.066 | 135.65 | sh_phase_margin met on the schematic, 79.7236 deg (at least 60) |
-| ss_cold_high | 80.922 | 305.01 | 38.578 | 156.18 | sh_phase_margin met on the schematic, 70.9432 deg (at least 60) |
-| ff_hot_low | 62.381 | 318.9 | 35.578 | 129.04 | sh_phase_margin met on the schematic, 80.4995 deg (at least 60) |
-| ff_cold_low | 73.31 | 337.39 | 42.268 | 156.91 | sh_phase_margin met on the schematic, 71.9541 deg (at least 60) |
-| ss_cold_fast_passives | 80.526 | 328.71 | 43.257 | 152.43 | sh_phase_margin met on the schematic, 66.9123 deg (at least 60) |
-| ff_hot_slow_passives | 65.268 | 298.03 | 32.441 | 133.14 | sh_phase_margin met on the schematic, 83.1047 deg (at least 60) |
+| ss_hot_high | 76.695 | 279.49 | 30.926 | 117.75 | sh_phase_margin met on the schematic, 79.7722 deg (at least 60) |
+| ss_cold_high | 80.921 | 288.09 | 36.13 | 134.49 | sh_phase_margin met on the schematic, 70.9532 deg (at least 60) |
+| ff_hot_low | 62.07 | 306.45 | 33.622 | 114.34 | sh_phase_margin met on the schematic, 79.3968 deg (at least 60) |
+| ff_cold_low | 73.18 | 320.82 | 39.975 | 136.97 | sh_phase_margin met on the schematic, 70.9826 deg (at least 60) |
+| ss_cold_fast_passives | 80.526 | 311.06 | 40.288 | 130.84 | sh_phase_margin met on the schematic, 65.9556 deg (at least 60) |
+| ff_hot_slow_passives | 64.98 | 284.18 | 30.741 | 117.55 | sh_phase_margin met on the schematic, 82.6011 deg (at least 60) |
 
 ## stage_loop
 
@@ -39,12 +39,12 @@ Of 48 runs, 0 failed, and 0 row figures missed their limits.
 
 | Corner | unit_current_ua | standby_na | Rows |
 |---|---|---|---|
-| ss_hot_high | 2.173 | 7.9845 | bias_start met on the schematic, 1 1 = started (at least 1) |
-| ss_cold_high | 1.5682 | 3.3725 | bias_start met on the schematic, 1 1 = started (at least 1) |
-| ff_hot_low | 2.743 | 17.18 | bias_start met on the schematic, 1 1 = started (at least 1) |
-| ff_cold_low | 1.9882 | 4.9217 | bias_start met on the schematic, 1 1 = started (at least 1) |
-| ss_cold_fast_passives | 1.8108 | 3.2444 | bias_start met on the schematic, 1 1 = started (at least 1) |
-| ff_hot_slow_passives | 2.346 | 18.888 | bias_start met on the schematic, 1 1 = started (at least 1) |
+| ss_hot_high | 2.173 | 8.0634 | bias_start met on the schematic, 1 1 = started (at least 1) |
+| ss_cold_high | 1.5682 | 3.6646 | bias_start met on the schematic, 1 1 = started (at least 1) |
+| ff_hot_low | 2.7431 | 16.853 | bias_start met on the schematic, 1 1 = started (at least 1) |
+| ff_cold_low | 1.9882 | 5.0919 | bias_start met on the schematic, 1 1 = started (at least 1) |
+| ss_cold_fast_passives | 1.8108 | 3.5572 | bias_start met on the schematic, 1 1 = started (at least 1) |
+| ff_hot_slow_passives | 2.346 | 18.665 | bias_start met on the schematic, 1 1 = started (at least 1) |
 
 ## ladder_check
 
@@ -83,20 +83,20 @@ Of 48 runs, 0 failed, and 0 row figures missed their limits.
 
 | Corner | offset_mv | out_p1_min_v | out_p1_max_v | Rows |
 |---|---|---|---|---|
-| ss_hot_high | 0.24484 | 0.23913 | 0.45399 | sh_gain met on the schematic, 3.94919 V/V (at least 3.92, at most 4.08) |
-| ss_cold_high | 0.073628 | 0.23604 | 0.45437 | sh_gain met on the schematic, 3.97424 V/V (at least 3.92, at most 4.08) |
-| ff_hot_low | 0.26574 | 0.2378 | 0.45362 | sh_gain met on the schematic, 3.9462 V/V (at least 3.92, at most 4.08) |
-| ff_cold_low | 0.070491 | 0.23531 | 0.45425 | sh_gain met on the schematic, 3.97962 V/V (at least 3.92, at most 4.08) |
-| ss_cold_fast_passives | 0.041099 | 0.24532 | 0.45499 | sh_gain met on the schematic, 3.98108 V/V (at least 3.92, at most 4.08) |
-| ff_hot_slow_passives | 0.31047 | 0.22886 | 0.45334 | sh_gain met on the schematic, 3.93618 V/V (at least 3.92, at most 4.08) |
+| ss_hot_high | 0.44501 | 0.2601 | 0.45411 | sh_gain met on the schematic, 3.93822 V/V (at least 3.92, at most 4.08) |
+| ss_cold_high | 0.25589 | 0.25904 | 0.45467 | sh_gain met on the schematic, 3.96727 V/V (at least 3.92, at most 4.08) |
+| ff_hot_low | 0.451 | 0.26087 | 0.45381 | sh_gain met on the schematic, 3.94438 V/V (at least 3.92, at most 4.08) |
+| ff_cold_low | 0.23223 | 0.2595 | 0.45453 | sh_gain met on the schematic, 3.98075 V/V (at least 3.92, at most 4.08) |
+| ss_cold_fast_passives | 0.23201 | 0.26644 | 0.45557 | sh_gain met on the schematic, 3.9773 V/V (at least 3.92, at most 4.08) |
+| ff_hot_slow_passives | 0.49358 | 0.25306 | 0.45353 | sh_gain met on the schematic, 3.93056 V/V (at least 3.92, at most 4.08) |
 
 ## stage_residue
 
 | Corner | stage1_gain | stage1_offset_mv | stage2_offset_mv | late_decision_ns | late_error_mv | Rows |
 |---|---|---|---|---|---|---|
-| ss_hot_high | 1.982 | 0.57328 | 0.31106 | -0.38382 | -0.23401 | none judged |
-| ss_cold_high | 1.994 | 0.16794 | 0.19981 | -0.21009 | 0.074583 | none judged |
-| ff_hot_low | 1.9881 | 0.35333 | 0.1183 | -0.38728 | -0.22058 | none judged |
-| ff_cold_low | 1.9965 | 0.057654 | 0.055756 | -0.25303 | -0.01905 | none judged |
-| ss_cold_fast_passives | 1.997 | 0.076273 | 0.014141 | -0.074806 | 0.026585 | none judged |
-| ff_hot_slow_passives | 1.9849 | 0.44271 | 0.34023 | -0.34525 | -0.25285 | none judged |
+| ss_hot_high | 1.982 | 0.57328 | 0.31106 | -0.38382 | -0.23401 | residue_error met on the schematic, 0.852985 mV (at least -2, at most 2) |
+| ss_cold_high | 1.994 | 0.16794 | 0.19981 | -0.21009 | 0.074583 | residue_error met on the schematic, 0.291669 mV (at least -2, at most 2) |
+| ff_hot_low | 1.9881 | 0.35333 | 0.1183 | -0.38728 | -0.22058 | residue_error met on the schematic, 0.60992 mV (at least -2, at most 2) |
+| ff_cold_low | 1.9965 | 0.057654 | 0.055756 | -0.25303 | -0.01905 | residue_error met on the schematic, -0.204633 mV (at least -2, at most 2) |
+| ss_cold_fast_passives | 1.997 | 0.076273 | 0.014141 | -0.074806 | 0.026585 | residue_error met on the schematic, -0.184703 mV (at least -2, at most 2) |
+| ff_hot_slow_passives | 1.9849 | 0.44271 | 0.34023 | -0.34525 | -0.25285 | residue_error met on the schematic, 0.74323 mV (at least -2, at most 2) |
