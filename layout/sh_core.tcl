@@ -55,30 +55,9 @@ proc core_pin {name pin} {
   port make
 }
 
-set core_gap 6.0
-load ota_sh -silent
-select top cell
-set amplifier_top [lindex [select bbox] 3]
-set amplifier_pins {}
-foreach name {vdda vss inp inn out vbp vcp vcn} { dict set amplifier_pins $name [port_box ota_sh $name] }
-set network_pins {}
-foreach name {vss vinp vinn vrefl out xm xp p1 p1e p2 p2e run vdda} { dict set network_pins $name [port_box sh_network $name] }
-
-load sh_core -silent
-box 0 0 0 0
-getcell ota_sh child 0 0 parent 0 0
-set core_base [expr {$amplifier_top + $core_gap}]
-getcell sh_network child 0 0 parent 0 ${core_base}um
-
 proc lift {pin dy} {
   lassign $pin layer x1 y1 x2 y2
   return [list $layer $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]]
-}
-
-# summing nodes and output across the gap, lanes counted up from the amplifier's top edge
-foreach {amplifier network lane} {inn xm 1.2 inp xp 2.4 out out 4.8} {
-  joint [dict get $amplifier_pins $amplifier] [lift [dict get $network_pins $network] $core_base] \
-    [expr {$amplifier_top + $lane}] 0.5
 }
 
 # supplies, the network's rails down a strap beside the array to the amplifier's pins on its bottom edge
@@ -105,19 +84,52 @@ proc supply {name rail pin strap_x} {
   label $name c metal4
   port make
 }
+
+# cells and their pins
+set core_gap 6.0
+load ota_sh -silent
+select top cell
+set amplifier_top [lindex [select bbox] 3]
+load sh_network -silent
+select top cell
+set network_width [lindex [select bbox] 2]
+set amplifier_pins {}
+foreach name {vdda vss inp inn out vbp vcp vcn} { dict set amplifier_pins $name [port_box ota_sh $name] }
+set network_pins {}
+foreach name {vss vinp vinn vrefl out xm xp p1 p1e p2 p2e run vdda} { dict set network_pins $name [port_box sh_network $name] }
+
+# placement, the network above the amplifier
+load sh_core -silent
+box 0 0 0 0
+getcell ota_sh child 0 0 parent 0 0
+set core_base [expr {$amplifier_top + $core_gap}]
+getcell sh_network child 0 0 parent 0 ${core_base}um
+
+# summing nodes and output across the gap, lanes counted up from the amplifier's top edge
+foreach {amplifier network lane} {inn xm 1.2 inp xp 2.4 out out 4.8} {
+  joint [dict get $amplifier_pins $amplifier] [lift [dict get $network_pins $network] $core_base] \
+    [expr {$amplifier_top + $lane}] 0.5
+}
+
+# supplies
 supply vss [lift [dict get $network_pins vss] $core_base] [dict get $amplifier_pins vss] -2.0
+supply vdda [lift [dict get $network_pins vdda] $core_base] [dict get $amplifier_pins vdda] [expr {$network_width + 2.0}]
 
 # A vss lane between the out lane and the xp lane. Without it they ran 22 um side by side and coupled
 # 2.5 fF from out to xp, which feeds the output back positively through the dark island.
 set shield [expr {$amplifier_top + 3.6}]
-rect metal3 -2.5 [expr {$shield - 0.25}] 37.5 [expr {$shield + 0.25}]
+set shield_end 1.0
+foreach pin [list [dict get $amplifier_pins out] [dict get $network_pins out]] {
+  set shield_end [expr {max($shield_end, [lindex $pin 3] + 1.0)}]
+}
+rect metal3 -2.5 [expr {$shield - 0.25}] $shield_end [expr {$shield + 0.25}]
 rect via3 -2.1 [expr {$shield - 0.1}] -1.9 [expr {$shield + 0.1}]
-supply vdda [lift [dict get $network_pins vdda] $core_base] [dict get $amplifier_pins vdda] 62.4
 
 # ports of the core
 foreach name {vbp vcp vcn out} { core_pin $name [dict get $amplifier_pins $name] }
 foreach name {vinp vinn vrefl p1 p1e p2 p2e run} { core_pin $name [lift [dict get $network_pins $name] $core_base] }
 
+# each drawn cell to its own file
 select top cell
 gds write build/gds/sh_core.gds
 load ota_sh -silent
