@@ -1,4 +1,5 @@
 BASE_PYTHON ?= /usr/bin/python3
+PDK_ROOT ?= /opt/pdk
 PYTHON := .venv/bin/python
 CONFIG := signoff/emmpipe.toml
 CONFIGS := signoff/emmpipe.toml signoff/sh_core.toml
@@ -56,7 +57,7 @@ sim: setup rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # on-resistance at ss_cold and leakage at ff_hot of every signal-path switch
-switches: setup
+switches: setup layout
 	signoff sim $(CONFIG) switches --corner ss_cold --out build/switches_ss_cold
 	signoff sim $(CONFIG) switches --corner ff_hot --out build/switches_ff_hot
 
