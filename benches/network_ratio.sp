@@ -1,7 +1,8 @@
 network_ratio
 * Capacitive gain of the drawn sample-and-hold network alone, held in its amplify phase with both
-* islands at a fixed level: the charge that reaches xm from the input through Cs, over the charge
-* that reaches it from the output through Cf, the extracted wiring between them included.
+* islands at a fixed level: the charge that the input moves onto xm, mostly through Cs, over the
+* charge that the output moves onto it, mostly through Cf, the extracted wiring included. The
+* sources are the measurement's, ideal at 1 MHz, where no switch resistance matters.
 
 * supplies and levels
 Vdda vdda 0 {vdd}

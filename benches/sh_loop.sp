@@ -20,8 +20,8 @@ Vz out amp dc 0 ac {vac}
 Iz 0 out dc 0 ac {iac}
 Xnetwork 0 vinp vinn vrefl out xm xp p1 p1 p2 p2 vdda vdda sh_network
 * Both cells are their own extractions, which leave out the joint of the drawn sh_core. The joint's
-* wiring is added here as measure.joint gives it from the extracted core, and tests/test_joint.py holds
-* these values to the present extraction. The last line is the column-foot wiring of the channel.
+* wiring is added here as measure.joint gives it from the extracted core, each net's total to every
+* other net put to ground, and tests/test_joint.py holds these values to the present extraction. The last line is the column-foot wiring of the channel.
 Xjointxm xm 0 cparasitic c=3.0f
 Xjointxp xp 0 cparasitic c=5.2f
 Xjointout out 0 cparasitic c=3.3f

@@ -142,26 +142,6 @@ def freeze(lines, phase, probes=(), far=None):
     return kept
 
 
-def split_output(lines):
-    """Lines with the amplifier's output devices moved from out to the probe node amplified.
-
-    The amplifier's devices on out are the transistors there that no phase gates. The output wiring stays on out.
-    """
-    split, moved = [], 0
-    for line in lines:
-        if model(line) in TRANSISTORS and clock(line) is None:
-            words = line.split()
-            for side in (1, 3):
-                if words[side].lower() == "out":
-                    words[side] = "amplified"
-                    moved += 1
-            line = " ".join(words)
-        split.append(line)
-    if not moved:
-        raise NoiseError("no amplifier device drives out")
-    return split
-
-
 def charge_probe(minus, plus, ratio):
     """Lines that integrate i(vcharge_minus) - ratio i(vcharge_plus) onto node charge.
 
@@ -177,13 +157,13 @@ def integrator():
 
 
 def deck(header, netlist, core, phase, ratio=None):
-    """One phase's frozen core in its test circuit, with the probe source on the amplifier output."""
+    """One phase's frozen core in its test circuit."""
     core_ports, lines = core
     if any(port not in TOP for port in core_ports):
         raise NoiseError(f"sh_core has a port the test circuit doesn't drive: {' '.join(core_ports)}")
     far = {}
     probed = ISLANDS if phase == "p1" else ()
-    body = split_output(freeze(lines, phase, probed, far))
+    body = freeze(lines, phase, probed, far)
     if phase == "p1":
         body += charge_probe(*ISLANDS, ratio)
         # The xm island and the far side of its switch float at DC, so a noiseless resistor ties them to out.
@@ -198,7 +178,7 @@ def deck(header, netlist, core, phase, ratio=None):
     return f"""* sample-and-hold noise in {phase}
 .include "{header}"
 .include "{netlist}"
-.subckt frozen_core {' '.join(core_ports)} xm xp amplified charge
+.subckt frozen_core {' '.join(core_ports)} xm xp charge
 {newline.join(body)}
 .ends frozen_core
 vsupa vdda 0 {{vdd}}
@@ -212,8 +192,7 @@ rcolp signal vinp 2k noisy=0
 ccolp vinp 0 1p
 rcoln dark vinn 2k noisy=0
 ccoln vinn 0 1p
-xsh {' '.join(TOP[port] for port in core_ports)} xm xp amplified charge frozen_core
-vprobe amplified out 0 ac 0
+xsh {' '.join(TOP[port] for port in core_ports)} xm xp charge frozen_core
 iqm 0 xm 0 ac 0
 iqp 0 xp 0 ac 0
 cload out vrefl {STAGE_LOAD}
@@ -227,10 +206,6 @@ write spectra_{phase}.raw
 setplot noise2
 print onoise_total
 alter @vdark[acmag] = 0
-alter @vprobe[acmag] = 1
-ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}
-print mag(v(xm)/v(out))
-alter @vprobe[acmag] = 0
 alter @iqm[acmag] = {INJECTION:g}
 ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}
 let out_xm_real = real(v(out))
@@ -414,7 +389,6 @@ def estimate(folder, header, netlist):
     core = (core_ports, lines)
     # p2 first, whose charge transfers give the ratio of the p1 charge difference
     log_p2 = simulate(folder, "noise_p2", deck(header, netlist, core, "p2"))
-    beta = value(log_p2, "mag(v(xm)/v(out))")
     from_xm = transfer(log_p2, "out_xm")
     from_xp = transfer(log_p2, "out_xp")
     ratio = -(from_xp / from_xm).real
@@ -442,13 +416,10 @@ def estimate(folder, header, netlist):
                     flicker, leak_density(p2, cf), cs, gain)
     result["noise_without_induced_gate_uv"] = without["noise_uv"]
     facts = {
-        "beta": beta,
         "ratio_xm_xp": ratio,
         "charge_gain": abs(from_xm) * cf,
         "cs_ff": cs * 1e15,
         "cf_ff": cf * 1e15,
-        "cxm_ff": cf / beta * 1e15,
-        "cxp_ff": cf / beta / ratio * 1e15,
         "gain_nominal": gain,
         "flicker_unweighted_uv": math.sqrt(integrate(p2["frequency"], p2["flicker"])) / gain * 1e6,
     }

@@ -199,15 +199,5 @@ Cw0 xm vss 1.5e-15
         "Cw0 xm vss 1.5e-15"]
 
 
-def test_the_amplifier_output_moves_to_the_probe():
-    lines = ["X0 out gate upper vdda sg13_lv_pmos w=5u l=0.2u", "X1 bf p2 out vss sg13_lv_nmos w=2u l=0.2u",
-             "X2 out bh cap_cmim l=8u w=8u", "Cw0 out vss 1e-15"]
-    split = sh_noise.split_output(lines)
-    assert split[0] == "X0 amplified gate upper vdda sg13_lv_pmos w=5u l=0.2u"
-    assert split[1:] == lines[1:]
-    with pytest.raises(NoiseError):
-        sh_noise.split_output(lines[1:])
-
-
 def test_a_core_without_its_summing_nodes_fails(tmp_path, monkeypatch):
     assert run(tmp_path, monkeypatch, FAKE.format(extra="").replace(" xm ", " left ")) == 1
