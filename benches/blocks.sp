@@ -1,0 +1,102 @@
+* emmpipe block figures for the model, pipeline under bench phases and comparators on servo loops
+* measure.blocks includes this body after the corner's header and netlist.
+.param vrefl_level=0.3 period=50n start=5n
+.include ../circuits/pipeline.spice
+
+* The phases come from sources with the clock generator's edges and delays at tt (clkgen_check), taken
+* from the rise of clk at start + n period. Without the clock generator the supplies can stand at full
+* level from the operating point, where the bias cell sits started, so no wake is simulated.
+vsupa vdda 0 {vdd}
+vsupd vddd 0 {vddd}
+ven en 0 {vddd}
+vrun runsrc 0 PWL(0 0 {start + 25.69n} 0 {start + 25.79n} {vddd})
+vp1 p1src 0 PULSE(0 {vddd} {start + 1.55n} 0.1n 0.1n 24.14n {period})
+vp1e p1esrc 0 PULSE(0 {vddd} {start + 1.55n} 0.1n 0.1n 23.79n {period})
+vp2 p2src 0 PULSE({vddd} 0 {start + 0.74n} 0.1n 0.1n 25.76n {period})
+vp2e p2esrc 0 PULSE({vddd} 0 {start + 0.39n} 0.1n 0.1n 26.11n {period})
+vp1eb p1ebsrc 0 PULSE({vddd} 0 {start + 1.75n} 0.1n 0.1n 23.8n {period})
+vp2eb p2ebsrc 0 PULSE(0 {vddd} {start + 0.6n} 0.1n 0.1n 26.1n {period})
+* output resistance of the clock generator's drivers
+rrun runsrc run 200
+rp1 p1src p1 30
+rp1e p1esrc p1e 30
+rp2 p2src p2 30
+rp2e p2esrc p2e 30
+rp1eb p1ebsrc p1eb 60
+rp2eb p2ebsrc p2eb 60
+
+* references through their board network
+vsrefh refh 0 {vrefl_level + 0.128}
+vsrefl refl 0 {vrefl_level}
+rrefh refh vrefh 200
+rrefl refl vrefl 200
+crefh vrefh 0 2p
+crefl vrefl 0 2p
+
+* One signal level a conversion, applied 10 ns into p1 through the column model. The first two
+* conversions let the sample-and-hold's memory of its ties fade. The levels give every decision of every
+* stage at least two inputs 6 mV or more from the ideal thresholds, and the steps between them vary in size
+* so that the sample-and-hold's step term can be told from its gain.
+vdark srcn 0 {vrefl_level}
+vsig srcp srcn PWL(0 16m
++ {start + 1*period + 10n} 16m {start + 1*period + 10.1n} 2.3m
++ {start + 2*period + 10n} 2.3m {start + 2*period + 10.1n} 28.05m
++ {start + 3*period + 10n} 28.05m {start + 3*period + 10.1n} 0.9m
++ {start + 4*period + 10n} 0.9m {start + 4*period + 10.1n} 15.4m
++ {start + 5*period + 10n} 15.4m {start + 5*period + 10.1n} 31.5m
++ {start + 6*period + 10n} 31.5m {start + 6*period + 10.1n} 4.15m
++ {start + 7*period + 10n} 4.15m {start + 7*period + 10.1n} 29.85m
++ {start + 8*period + 10n} 29.85m {start + 8*period + 10.1n} 16.6m
++ {start + 9*period + 10n} 16.6m {start + 9*period + 10.1n} 1.05m
++ {start + 10*period + 10n} 1.05m {start + 10*period + 10.1n} 31.6m
++ {start + 11*period + 10n} 31.6m {start + 11*period + 10.1n} 4.5m
++ {start + 12*period + 10n} 4.5m {start + 12*period + 10.1n} 28.5m
++ {start + 13*period + 10n} 28.5m {start + 13*period + 10.1n} 16m)
+rcolp srcp vinp 2k
+ccolp vinp 0 1p
+rcoln srcn vinn 2k
+ccoln vinn 0 1p
+
+xpipeline vdda vddd 0 vinp vinn vrefh vrefl en p1 p1e p2 p2e run p1eb p2eb
++ s1_1 s1_0 s2_1 s2_0 s3_1 s3_0 f2 f1 f0 pipeline
+
+* Nine more comparators, clocked as the stages' and the flash's, each on its own servo loop. A current
+* into 1 pF moves the input against the last decision, by 6 mV in the first period and 0.6 times less
+* in each after, so the input ends within a few uV of where the comparator trips.
+vtrefh trefh 0 {vrefl_level + 0.128}
+vtrefl trefl 0 {vrefl_level}
+rtrefh trefh tvrefh 200
+rtrefl trefl tvrefl 200
+ctrefh tvrefh 0 2p
+ctrefl tvrefl 0 2p
+xtladder tvrefh tvrefl t2 t3 t4 t5 t6 en 0 ladder
+xtbias vdda 0 en tvbp tvcp tvcn bias
+brate rate 0 v = time < start ? 0 : 6m*1p/period*pow(0.6, (time - start)/period)
+.subckt servo vdda vddd vss tap q lat vbp rate
+bpush vss trim i = v(rate)*(1 - 2*v(q, vss)/v(vddd, vss))
+ctrim trim vss 1p
+rtrim trim vss 1g
+etarget target vss vol = 'v(tap, vss) + v(trim, vss)'
+rtarget target inp 500
+xcomparator vdda vddd vss inp tap q lat vbp comparator
+.ends servo
+xtrip1low vdda vddd 0 t3 q1low p2eb tvbp rate servo
+xtrip1high vdda vddd 0 t5 q1high p2eb tvbp rate servo
+xtrip2low vdda vddd 0 t3 q2low p1eb tvbp rate servo
+xtrip2high vdda vddd 0 t5 q2high p1eb tvbp rate servo
+xtrip3low vdda vddd 0 t3 q3low p2eb tvbp rate servo
+xtrip3high vdda vddd 0 t5 q3high p2eb tvbp rate servo
+xtripf0 vdda vddd 0 t2 qf0 p1eb tvbp rate servo
+xtripf1 vdda vddd 0 t4 qf1 p1eb tvbp rate servo
+xtripf2 vdda vddd 0 t6 qf2 p1eb tvbp rate servo
+
+* A 1 Tohm shunt on every node gives the switched islands a path to ground, without which no way to the
+* operating point converged at ss_cold in one draw. It leaks 0.3 pA, 0.3 uV on 50 fF over a period.
+.option reltol=3e-4 rshunt=1e12
+.tran 0.5n {start + 16*period}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata blocks.txt v(p1e) v(p2e) v(vinp) v(vinn) v(vrefh) v(vrefl) v(xpipeline.sh) v(xpipeline.r1) v(xpipeline.r2) v(xpipeline.r3) v(xpipeline.l2) v(xpipeline.l3) v(xpipeline.l4) v(xpipeline.l5) v(xpipeline.l6) v(s1_1) v(s1_0) v(s2_1) v(s2_0) v(s3_1) v(s3_0) v(xtrip1low.inp,t3) v(xtrip1high.inp,t5) v(xtrip2low.inp,t3) v(xtrip2high.inp,t5) v(xtrip3low.inp,t3) v(xtrip3high.inp,t5) v(xtripf0.inp,t2) v(xtripf1.inp,t4) v(xtripf2.inp,t6)
+.endc
