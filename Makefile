@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 BENCH ?= staircase
 CORNER ?= tt
 
-.PHONY: all setup test pytest signoff pending sim switches cputime layout extracted picture clean
+.PHONY: all setup test pytest signoff pending sim switches cputime records layout extracted picture clean
 all: rtl
 
 include mk/rtl.mk
@@ -65,6 +65,13 @@ switches: setup layout
 cputime: setup rtl layout
 	/usr/bin/time -f "staircase at tt: %U s user, %S s system, %e s elapsed" \
 	  signoff sim $(CONFIG) staircase --corner tt -j 1 --out build/cputime
+
+# long records of the model outside CI: more mismatch draws at each corner, noisy histograms and a sine test
+DRAWS ?= 20
+records: setup layout
+	signoff sim $(CONFIG) linearity --corner tt,ss_cold,ff_hot --samples $(DRAWS) -j $(JOBS) --out build/records/linearity || true
+	signoff sim $(CONFIG) sh_noise --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/records/noise
+	$(PYTHON) -m model.records build/records/linearity build/records/noise doc/model-records.md
 
 clean:
 	rm -rf build

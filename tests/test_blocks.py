@@ -1,0 +1,134 @@
+import numpy as np
+import pytest
+
+from measure import blocks
+from measure.channel import MeasureError
+
+START = 5e-9
+PERIOD = 50e-9
+CYCLES = 16
+VDD = 1.2
+LOW = 0.3
+SPAN = 0.128
+
+
+def edges():
+    """Falls of p1e and p2e as the bench phases place them."""
+    cycles = np.arange(CYCLES)
+    return START + cycles * PERIOD + 25.44e-9, START + cycles * PERIOD + 0.39e-9
+
+
+def steps(time, changes, first):
+    """A waveform that holds first, then each value from its time on."""
+    values = np.full(time.shape, float(first))
+    for instant, value in sorted(changes):
+        values[time >= instant] = value
+    return values
+
+
+def phase(time, falls, width):
+    high = np.zeros(time.shape)
+    for fall in falls:
+        high[(time > fall - width) & (time <= fall)] = VDD
+    return high
+
+
+def table(sh=(4.0, 0.02, 0.5e-3), stage=(1.99, (0.2e-3, -63.5e-3, -127e-3)), trips=None, kick=0.0):
+    """Waveforms of an ideal run whose blocks follow the given figures, read as measure.blocks reads them."""
+    time = np.arange(0, START + CYCLES * PERIOD, 0.05e-9)
+    samples, transfers = edges()
+    levels = 1e-3 * np.array([16, 2.3, 28.05, 0.9, 15.4, 31.5, 4.15, 29.85, 16.6, 1.05, 31.6, 4.5, 28.5, 16, 16, 16])
+    found = {"time": time, "v(p1e)": phase(time, samples, 23.8e-9), "v(p2e)": phase(time, transfers, 23.8e-9),
+             "v(vrefl)": np.full(time.shape, LOW), "v(vrefh)": np.full(time.shape, LOW + SPAN),
+             "v(vinn)": np.full(time.shape, LOW)}
+    found["v(vinp)"] = LOW + steps(time, [(START + n * PERIOD + 10e-9, level) for n, level in enumerate(levels)],
+                                   levels[0])
+    gain, step, offset = sh
+    held = gain * levels - step * (levels - np.concatenate(([levels[0]], levels[:-1]))) + offset
+    # the output of sample n settles during the p2 that ends at transfer n + 1
+    found["v(xpipeline.sh)"] = LOW + steps(time, [(transfers[n + 1] - 20e-9, held[n]) for n in range(CYCLES - 1)], 0)
+    stage_gain, stage_offsets = stage
+    # each stage takes its input at the end of its sampling phase and settles during the next phase
+    chain = {1: ("v(xpipeline.sh)", "v(xpipeline.r1)", ("v(s1_1)", "v(s1_0)"), transfers, samples),
+             2: ("v(xpipeline.r1)", "v(xpipeline.r2)", ("v(s2_1)", "v(s2_0)"), samples, transfers),
+             3: ("v(xpipeline.r2)", "v(xpipeline.r3)", ("v(s3_1)", "v(s3_0)"), transfers, samples)}
+    for source, output, bits, ends, nexts in chain.values():
+        residue, high, low = [], [], []
+        for end in ends:
+            later = nexts[nexts > end]
+            if len(later) == 0:
+                break
+            x = np.interp(end - 1e-9, time, found[source]) - LOW
+            decision = int(x > 3 * SPAN / 8) + int(x > 5 * SPAN / 8)
+            settle = later[0] - 20e-9
+            residue.append((settle, stage_gain * x + stage_offsets[decision]))
+            high.append((settle, VDD * (decision == 2)))
+            low.append((settle, VDD * (decision >= 1)))
+        found[output] = LOW + steps(time, residue, 0)
+        found[bits[0]] = steps(time, high, 0)
+        found[bits[1]] = steps(time, low, 0)
+    for tap in range(2, 7):
+        level = LOW + SPAN * tap / 8
+        # a latch kicks the taps for 2 ns after each fall
+        kicked = np.zeros(time.shape)
+        for fall in np.concatenate((samples, transfers)):
+            kicked[(time > fall + 0.2e-9) & (time < fall + 2e-9)] = kick
+        found[f"v(xpipeline.l{tap})"] = level + kicked
+    for name, (difference, _) in blocks.TRIPS.items():
+        final = (trips or {}).get(name, 1e-3)
+        moving = final if not isinstance(final, tuple) else final[0]
+        drift = 0 if not isinstance(final, tuple) else final[1]
+        found[difference] = moving + drift * time / time[-1]
+    return found
+
+
+def test_sample_and_hold_fit_recovers_gain_step_and_offset():
+    found = blocks.sample_and_hold(table(sh=(3.99, 0.025, 0.7e-3)))
+    assert found["sh_gain"] == pytest.approx(3.99, abs=1e-6)
+    assert found["sh_step"] == pytest.approx(0.025, abs=1e-6)
+    assert found["sh_offset_mv"] == pytest.approx(0.7, abs=1e-4)
+
+
+def test_stage_fit_recovers_one_gain_and_an_offset_at_each_decision():
+    for number in blocks.STAGES:
+        found = blocks.stage(table(stage=(1.98, (0.3e-3, -62e-3, -125e-3))), number)
+        assert found[f"stage{number}_gain"] == pytest.approx(1.98, abs=1e-6)
+        for decision, offset in enumerate((0.3, -62, -125)):
+            assert found[f"stage{number}_offset_{decision}_mv"] == pytest.approx(offset, abs=1e-3)
+
+
+def test_stage_never_at_a_decision_fails():
+    # with every input below 3/8 of the span, stage 1 never decides 1 or 2
+    found = table(sh=(1.0, 0.0, 0.0))
+    with pytest.raises(MeasureError, match="never made decision"):
+        blocks.stage(found, 1)
+
+
+def test_ladder_is_read_before_the_latches_not_through_their_kicks():
+    found = blocks.ladder(table(kick=50e-3))
+    assert found["span_mv"] == pytest.approx(128.0)
+    for tap in range(2, 7):
+        assert found[f"ladder_{tap}"] == pytest.approx(tap / 8, abs=1e-9)
+
+
+def test_trip_is_the_settled_servo_input():
+    found = blocks.trips(table(trips={"trip_2_high": -3.5e-3}))
+    assert found["trip_2_high_mv"] == pytest.approx(-3.5)
+    assert found["trip_flash_0_mv"] == pytest.approx(1.0)
+
+
+def test_servo_still_moving_fails():
+    with pytest.raises(MeasureError, match="trip_1_low still moves"):
+        blocks.trips(table(trips={"trip_1_low": (1e-3, 5e-3)}))
+
+
+def test_trip_beyond_the_servo_reach_fails():
+    with pytest.raises(MeasureError, match="trip_flash_2 did not trip"):
+        blocks.trips(table(trips={"trip_flash_2": 14.5e-3}))
+
+
+def test_missing_phase_edges_fail():
+    found = table()
+    found["v(p2e)"] = np.zeros(found["time"].shape)
+    with pytest.raises(MeasureError, match="v\\(p2e\\) falls fewer than four times"):
+        blocks.sample_and_hold(found)
