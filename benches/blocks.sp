@@ -33,8 +33,8 @@ rrefl refl vrefl 200
 crefh vrefh 0 2p
 crefl vrefl 0 2p
 
-* One signal level a conversion, applied 10 ns into p1 through the column model. The first two
-* conversions let the sample-and-hold's memory of its ties fade. The levels give every decision of every
+* One signal level a conversion, applied 10 ns into p1 through the column model. The first
+* conversion lets the sample-and-hold's memory of its ties fade. The levels give every decision of every
 * stage at least two inputs 6 mV or more from the ideal thresholds, and the steps between them vary in size
 * so that the sample-and-hold's step term can be told from its gain.
 vdark srcn 0 {vrefl_level}
@@ -61,8 +61,9 @@ xpipeline vdda vddd 0 vinp vinn vrefh vrefl en p1 p1e p2 p2e run p1eb p2eb
 + s1_1 s1_0 s2_1 s2_0 s3_1 s3_0 f2 f1 f0 pipeline
 
 * Nine more comparators, clocked as the stages' and the flash's, each on its own servo loop. A current
-* into 1 pF moves the input against the last decision, by 6 mV in the first period and 0.6 times less
-* in each after, so the input ends within a few uV of where the comparator trips.
+* into 1 pF moves the input against the last decision, by 12 mV in the first period and 0.75 times less
+* in each after. The input reaches about 30 mV from the tap and ends within 0.1 mV of where the comparator
+* trips, which is 0.003 LSB at the flash. A reach of 15 mV was too short for some draws at ff_hot.
 vtrefh trefh 0 {vrefl_level + 0.128}
 vtrefl trefl 0 {vrefl_level}
 rtrefh trefh tvrefh 200
@@ -71,7 +72,7 @@ ctrefh tvrefh 0 2p
 ctrefl tvrefl 0 2p
 xtladder tvrefh tvrefl t2 t3 t4 t5 t6 en 0 ladder
 xtbias vdda 0 en tvbp tvcp tvcn bias
-brate rate 0 v = time < start ? 0 : 6m*1p/period*pow(0.6, (time - start)/period)
+brate rate 0 v = time < start ? 0 : 12m*1p/period*pow(0.75, (time - start)/period)
 .subckt servo vdda vddd vss tap q lat vbp rate
 bpush vss trim i = v(rate)*(1 - 2*v(q, vss)/v(vddd, vss))
 ctrim trim vss 1p
@@ -98,5 +99,5 @@ xtripf2 vdda vddd 0 t6 qf2 p1eb tvbp rate servo
 run
 set wr_singlescale
 set wr_vecnames
-wrdata blocks.txt v(p1e) v(p2e) v(vinp) v(vinn) v(vrefh) v(vrefl) v(xpipeline.sh) v(xpipeline.r1) v(xpipeline.r2) v(xpipeline.r3) v(xpipeline.l2) v(xpipeline.l3) v(xpipeline.l4) v(xpipeline.l5) v(xpipeline.l6) v(s1_1) v(s1_0) v(s2_1) v(s2_0) v(s3_1) v(s3_0) v(xtrip1low.inp,t3) v(xtrip1high.inp,t5) v(xtrip2low.inp,t3) v(xtrip2high.inp,t5) v(xtrip3low.inp,t3) v(xtrip3high.inp,t5) v(xtripf0.inp,t2) v(xtripf1.inp,t4) v(xtripf2.inp,t6)
+wrdata blocks.txt v(p1e) v(p2e) v(vinp) v(vinn) v(vrefh) v(vrefl) v(xpipeline.sh) v(xpipeline.r1) v(xpipeline.r2) v(xpipeline.r3) v(xpipeline.l2) v(xpipeline.l3) v(xpipeline.l4) v(xpipeline.l5) v(xpipeline.l6) v(s1_1) v(s1_0) v(s2_1) v(s2_0) v(s3_1) v(s3_0) v(xtrip1low.inp,t3) v(xtrip1high.inp,t5) v(xtrip2low.inp,t3) v(xtrip2high.inp,t5) v(xtrip3low.inp,t3) v(xtrip3high.inp,t5) v(xtripf0.inp,t2) v(xtripf1.inp,t4) v(xtripf2.inp,t6) v(q1low) v(q1high) v(q2low) v(q2high) v(q3low) v(q3high) v(qf0) v(qf1) v(qf2)
 .endc

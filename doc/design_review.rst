@@ -50,7 +50,7 @@ The plan was reviewed before any circuit was designed, and a second review of th
    * - R8
      - high
      - At about 10 s of CPU per conversion the runs of CI need 215 to 260 core-minutes, and the agreement staircase alone fills the default time limit.
-     - The first landed staircase is timed and CI is budgeted from it. The 25 MS/s staircase uses 1 mV steps.
+     - The first landed staircase is timed and CI is budgeted from it. The 25 MS/s staircase uses 1 mV steps. The agreement staircase runs in four segments side by side. Each of the 30 linearity draws drives the pipeline from sources with the clock generator's edges, which saves the clock generator and the wake.
      - ``make cputime`` times one staircase at tt, and .ci/run prints its own time.
    * - R9
      - low

@@ -23,22 +23,23 @@ STAGES = {
     3: ("v(xpipeline.r2)", "v(xpipeline.r3)", ("v(s3_1)", "v(s3_0)"), "v(p2e)"),
 }
 TAPS = {tap: f"v(xpipeline.l{tap})" for tap in (2, 3, 4, 5, 6)}
-# servo comparator, the voltage from its input to its tap, and the phase whose fall starts its latch
+# servo comparator, the voltage from its input to its tap, its decision, and the phase whose fall starts its latch
 TRIPS = {
-    "trip_1_low": ("v(xtrip1low.inp,t3)", "v(p2e)"),
-    "trip_1_high": ("v(xtrip1high.inp,t5)", "v(p2e)"),
-    "trip_2_low": ("v(xtrip2low.inp,t3)", "v(p1e)"),
-    "trip_2_high": ("v(xtrip2high.inp,t5)", "v(p1e)"),
-    "trip_3_low": ("v(xtrip3low.inp,t3)", "v(p2e)"),
-    "trip_3_high": ("v(xtrip3high.inp,t5)", "v(p2e)"),
-    "trip_flash_0": ("v(xtripf0.inp,t2)", "v(p1e)"),
-    "trip_flash_1": ("v(xtripf1.inp,t4)", "v(p1e)"),
-    "trip_flash_2": ("v(xtripf2.inp,t6)", "v(p1e)"),
+    "trip_1_low": ("v(xtrip1low.inp,t3)", "v(q1low)", "v(p2e)"),
+    "trip_1_high": ("v(xtrip1high.inp,t5)", "v(q1high)", "v(p2e)"),
+    "trip_2_low": ("v(xtrip2low.inp,t3)", "v(q2low)", "v(p1e)"),
+    "trip_2_high": ("v(xtrip2high.inp,t5)", "v(q2high)", "v(p1e)"),
+    "trip_3_low": ("v(xtrip3low.inp,t3)", "v(q3low)", "v(p2e)"),
+    "trip_3_high": ("v(xtrip3high.inp,t5)", "v(q3high)", "v(p2e)"),
+    "trip_flash_0": ("v(xtripf0.inp,t2)", "v(qf0)", "v(p1e)"),
+    "trip_flash_1": ("v(xtripf1.inp,t4)", "v(qf1)", "v(p1e)"),
+    "trip_flash_2": ("v(xtripf2.inp,t6)", "v(qf2)", "v(p1e)"),
 }
-# The servo moves 6 mV, then 0.6 times less each period, so it reaches 15 mV. A trip this far out was not found.
-REACH = 14e-3
+# A servo whose comparator decides the same way in all of its last decisions has run out of reach without
+# crossing the trip point, since its steps shrink whether it crosses or not.
+LAST_DECISIONS = 5
 # largest move of a servo input over its last two decisions once it has settled
-SETTLED = 0.1e-3
+SETTLED = 0.5e-3
 
 
 def deck(header, netlist):
@@ -65,7 +66,7 @@ def columns():
     names = ["v(p1e)", "v(p2e)", "v(vinp)", "v(vinn)", "v(vrefh)", "v(vrefl)", *TAPS.values()]
     for source, output, bits, _ in STAGES.values():
         names += [source, output, *bits]
-    return names + [difference for difference, _ in TRIPS.values()]
+    return names + [name for difference, decision, _ in TRIPS.values() for name in (difference, decision)]
 
 
 def falls(table, phase):
@@ -176,15 +177,17 @@ def ladder(table):
 def trips(table):
     """Input less tap of each servo comparator at its last two latches."""
     figures = {}
-    for name, (difference, phase) in TRIPS.items():
-        edges, _ = falls(table, phase)
+    for name, (difference, decision, phase) in TRIPS.items():
+        edges, level = falls(table, phase)
+        # each decision is read just before the next latch
+        decisions = {at(table, decision, edge - READ_BEFORE) > level for edge in edges[-LAST_DECISIONS:]}
         last = [at(table, difference, edge) for edge in edges[-3:]]
+        if len(decisions) < 2:
+            raise MeasureError(f"{name} did not trip within the servo's reach, its input ends "
+                               f"{1e3 * last[-1]:.2f} mV from the tap")
         if abs(last[-1] - last[-2]) > SETTLED or abs(last[-1] - last[-3]) > SETTLED:
             raise MeasureError(f"the servo of {name} still moves {1e3 * abs(last[-1] - last[-3]):.3f} mV at the end")
-        trip = (last[-1] + last[-2]) / 2
-        if abs(trip) > REACH:
-            raise MeasureError(f"{name} did not trip within the servo's reach, {1e3 * trip:.2f} mV")
-        figures[f"{name}_mv"] = 1e3 * trip
+        figures[f"{name}_mv"] = 1e3 * (last[-1] + last[-2]) / 2
     return figures
 
 

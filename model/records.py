@@ -11,8 +11,8 @@ from . import emmpipe
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 TEMPERATURES = {"tt": 27.0, "ss_cold": -20.0, "ff_hot": 85.0}
-# a ramp of 100 samples an LSB with noise, the histogram test's usual density for a 5-bit converter
-HISTOGRAM_POINTS_PER_LSB = 100
+# 2000 samples an LSB leave each code width with a counting error of about 2%
+HISTOGRAM_POINTS_PER_LSB = 2000
 # 4099 samples hold 67 whole cycles, prime to the count, so the sine needs no window
 SINE_COUNT = 4099
 SINE_CYCLES = 67

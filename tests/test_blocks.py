@@ -74,11 +74,18 @@ def table(sh=(4.0, 0.02, 0.5e-3), stage=(1.99, (0.2e-3, -63.5e-3, -127e-3)), tri
         for fall in np.concatenate((samples, transfers)):
             kicked[(time > fall + 0.2e-9) & (time < fall + 2e-9)] = kick
         found[f"v(xpipeline.l{tap})"] = level + kicked
-    for name, (difference, _) in blocks.TRIPS.items():
+    # a settled servo's comparator decides high and low by turns
+    turns = VDD * (np.floor((time - START) / PERIOD) % 2)
+    for name, (difference, decision, _) in blocks.TRIPS.items():
         final = (trips or {}).get(name, 1e-3)
+        if final == "stuck":
+            found[difference] = np.full(time.shape, 26e-3)
+            found[decision] = np.full(time.shape, VDD)
+            continue
         moving = final if not isinstance(final, tuple) else final[0]
         drift = 0 if not isinstance(final, tuple) else final[1]
         found[difference] = moving + drift * time / time[-1]
+        found[decision] = turns
     return found
 
 
@@ -123,8 +130,9 @@ def test_servo_still_moving_fails():
 
 
 def test_trip_beyond_the_servo_reach_fails():
+    # the servo's steps shrink, so its input settles even when its comparator never changes its mind
     with pytest.raises(MeasureError, match="trip_flash_2 did not trip"):
-        blocks.trips(table(trips={"trip_flash_2": 14.5e-3}))
+        blocks.trips(table(trips={"trip_flash_2": "stuck"}))
 
 
 def test_missing_phase_edges_fail():
