@@ -36,6 +36,9 @@ Every figure below comes from the `signoff run` that `.ci/run` made on a clean c
 | overrange_recovery, own row | at most 1 LSB | extracted core | 5 | 1 | 13 | missed, on the pending list |
 | residue_error, own row | within 2 mV | schematic | 0.36 | 0.46 | 0.58 | 1.42 mV at ff_hot |
 | latch_after_early_p1 and p2, own rows | at least 100 ps | schematic | 206.7 | 285.9 | 153.0 | 53 ps at ff_hot |
+| dnl, 10 draws at each corner | within 0.5 LSB | model, see below | 0.633 | 0.443 | 0.985 | missed, on the pending list |
+| inl, 10 draws at each corner | within 0.5 LSB | model, see below | 0.651 | 0.481 | 1.009 | missed, on the pending list |
+| model_agreement | within 0.5 LSB | model against the extracted core | 0.130 | | | 0.370 LSB |
 
 The stage residue offsets of the same run are 0.23, 0.13 and -0.13 mV at tt, 0.29, 0.30 and 0.00 mV at ss_cold and 0.32, 0.11 and -0.39 mV at ff_hot, for stages 1 to 3. The latest decision of stage 1, from an input stepped across its upper threshold in 0.1 mV steps, comes 0.09 ns after the amplify phase has begun at ss_cold, and that sample's residue is 0.14 mV from the ideal.
 
@@ -53,6 +56,16 @@ The noise at tt is made of a p1 charge term of 251.5 uV, a p2 term of 128.3 uV, 
 A sample far above full scale still corrupts the next one: after a 64 mV sample the S/H output in p1 must reach about 0.62 V, which ota_sh cannot, as the design note "A sample far above full scale corrupts the next one at ff_hot" describes. The transfer curve at tt is doc/staircase_tt.png, drawn by doc/plots.py from the same run. doc/crossings.md holds each block's shortest bench at six crossings of the ranges, run by `make crossings` in this session with the extracted core, where all 48 runs worked and met their rows.
 
 The staircase at tt took 923 s of processor time in `make cputime` in this session, with the extracted core, xtrtol=7, reltol=1e-3 and a 0.5 ns step. On the schematic core it had taken 662 s with the same settings, and 2724 s without xtrtol, so that the digital bridges hold trtol at 1, with reltol=1e-4 and a 0.1 ns step, when 69 of its 70 codes were identical to the fast run's. The other step lay 9 uV above an ideal transition and read 20 in the slow run and 21 in the fast one. The last clean-clone run of .ci/run took 2038 s in all, with the sign-off's simulations on 8 workers and nothing else running on the machine, over the 30 minutes that CI aims at. Two earlier ones of this session took 1753 s and 1811 s and gave the same figures. The last run's staircase at tt took 955 s of wall time against 863 s in the 1811 s run, so the machine itself varied by about 10%, and CI sits at its aim with no room to spare.
+
+## Model
+
+model/emmpipe.py gives the code of each input from the figures of the blocks. The sample-and-hold gives x1 = G·Δ − k·(Δ − Δprevious) + offset, where the step term k carries the finite-gain and settling error that follows the p2 step. Each stage decides d = (x > low) + (x > high) against its ladder tap plus its comparator's trip offset, and gives the residue g·x + offset(d), with one gain for the stage and one offset for each decision, as the design note "Stage gain fitted at each decision" explains. The flash counts its three comparators, and the code is 8 d1 + 4 d2 + 2 d3 + f, as in the RTL. Transition levels come from a ramp of 1000 points an LSB by the histogram method, and DNL and INL from them with an endpoint fit. Noise enters only the long records.
+
+The linearity bench (measure.linearity) simulates the blocks of its run's corner and mismatch draw in one deck, benches/blocks.sp. The deck places the product's pipeline cell, which is the channel without its clock generator, and drives the phases from sources with the clock generator's edges and delays at tt, so that no wake is simulated. Twelve input levels give every decision of every stage, and nine more comparators on servo loops give the trip offsets. One draw takes about 140 s of one core. The agreement bench (measure.agreement) runs the whole channel, clock generator and correction RTL included, on a 0.25 mV staircase from -1.125 mV in four segments side by side, beside the same block simulations, and compares the two sets of transition levels in the channel's LSB. The 0.25 mV step places each transistor level within 0.13 LSB.
+
+The dnl and inl figures in the table are the worst of the first 10 draws at each corner in `make records` of this session, the same fixed seeds as the rows. model_agreement is the `signoff sim` run of the agreement bench at tt in this session, before the servo's reach was doubled, whose largest gap lay at transition 18. The comparators' offsets, 4.2 mV sigma at tt and 7.2 mV at ff_hot, set the DNL and INL, as the design note "Comparator offsets under mismatch far above the plan's budget" describes. doc/model-records.md holds the 20 draws at each corner with noisy histograms and a sine test.
+
+The planted stage capacitor fault, one Cf unit drawn 4.43 um square in place of 4.03 um, moves the stage gain and reference step that the model uses. It is caught by residue_error, which gave -4.6 mV at tt with it in a trial run, since the dnl row fails without it.
 
 ## Layout
 
@@ -92,6 +105,7 @@ make test       # pytest, then the sign-off runs of both configurations, then th
 make crossings  # the shortest bench of each block at the crossings of the ranges, into doc/crossings.md
 make cputime    # processor time of one staircase at tt on one core
 make switches   # on-resistance at ss_cold and leakage at ff_hot of every signal-path switch
+make records    # the model over 20 draws at each corner, into doc/model-records.md
 ```
 
 ## Tools
