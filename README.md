@@ -55,7 +55,7 @@ The noise at tt is made of a p1 charge term of 251.5 uV, a p2 term of 128.3 uV, 
 
 A sample far above full scale still corrupts the next one: after a 64 mV sample the S/H output in p1 must reach about 0.62 V, which ota_sh cannot, as the design note "A sample far above full scale corrupts the next one at ff_hot" describes. The transfer curve at tt is doc/staircase_tt.png, drawn by doc/plots.py from the same run. doc/crossings.md holds each block's shortest bench at six crossings of the ranges, run by `make crossings` in this session with the extracted core, where all 48 runs worked and met their rows.
 
-The staircase at tt took 923 s of processor time in `make cputime` in this session, with the extracted core, xtrtol=7, reltol=1e-3 and a 0.5 ns step. On the schematic core it had taken 662 s with the same settings, and 2724 s without xtrtol, so that the digital bridges hold trtol at 1, with reltol=1e-4 and a 0.1 ns step, when 69 of its 70 codes were identical to the fast run's. The other step lay 9 uV above an ideal transition and read 20 in the slow run and 21 in the fast one. The last clean-clone run of .ci/run took 2038 s in all, with the sign-off's simulations on 8 workers and nothing else running on the machine, over the 30 minutes that CI aims at. Two earlier ones of this session took 1753 s and 1811 s and gave the same figures. The last run's staircase at tt took 955 s of wall time against 863 s in the 1811 s run, so the machine itself varied by about 10%, and CI sits at its aim with no room to spare.
+The staircase at tt took 923 s of processor time in `make cputime` in this session, with the extracted core, xtrtol=7, reltol=1e-3 and a 0.5 ns step. On the schematic core it had taken 662 s with the same settings, and 2724 s without xtrtol, so that the digital bridges hold trtol at 1, with reltol=1e-4 and a 0.1 ns step, when 69 of its 70 codes were identical to the fast run's. The other step lay 9 uV above an ideal transition and read 20 in the slow run and 21 in the fast one. The last clean-clone run of .ci/run, in this session, took 2430 s in all with the sign-off's simulations on 8 workers, over the 30 minutes that CI aims at. It added 30 linearity draws of about 140 s of one core each and the agreement run, and clkgen_check's coarser step saved about 800 s of processor time. Its spec check took 2056 s and its fault runs 340 s.
 
 ## Model
 
