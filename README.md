@@ -37,7 +37,7 @@ Every figure below comes from the `signoff run` that `.ci/run` made on a clean c
 | residue_error, own row | within 2 mV | schematic | 0.36 | 0.46 | 0.58 | 1.42 mV at ff_hot |
 | latch_after_early_p1 and p2, own rows | at least 100 ps | schematic | 206.7 | 285.9 | 153.0 | 53 ps at ff_hot |
 | dnl, 10 draws at each corner | within 0.5 LSB | model, see below | 0.633 | 0.443 | 0.985 | missed, on the pending list |
-| inl, 10 draws at each corner | within 0.5 LSB | model, see below | 0.651 | 0.481 | 1.009 | missed, on the pending list |
+| inl, 10 draws at each corner | within 0.5 LSB | model, see below | 0.651 | 0.482 | 1.009 | missed, on the pending list |
 | model_agreement | within 0.5 LSB | model against the extracted core | 0.124 | | | 0.376 LSB |
 
 The stage residue offsets of the same run are 0.23, 0.13 and -0.13 mV at tt, 0.29, 0.30 and 0.00 mV at ss_cold and 0.32, 0.11 and -0.39 mV at ff_hot, for stages 1 to 3. The latest decision of stage 1, from an input stepped across its upper threshold in 0.1 mV steps, comes 0.09 ns after the amplify phase has begun at ss_cold, and that sample's residue is 0.14 mV from the ideal.
@@ -63,7 +63,7 @@ model/emmpipe.py gives the code of each input from the figures of the blocks. Th
 
 The linearity bench (measure.linearity) simulates the blocks of its run's corner and mismatch draw in one deck, benches/blocks.sp. The deck places the product's pipeline cell, which is the channel without its clock generator, and drives the phases from sources with the clock generator's edges and delays at tt, so that no wake is simulated. Twelve input levels give every decision of every stage, and nine more comparators on servo loops give the trip offsets. One draw takes about 140 s of one core. The agreement bench (measure.agreement) runs the whole channel, clock generator and correction RTL included, on a 0.25 mV staircase from -1.125 mV in four segments side by side, beside the same block simulations, and compares the two sets of transition levels in the channel's LSB. The 0.25 mV step places each transistor level within 0.13 LSB.
 
-The dnl and inl figures in the table are the worst of the first 10 draws at each corner in `make records` of this session, the same fixed seeds as the rows. model_agreement comes from the clean-clone CI run of this session, whose largest gap lay at transition 17. The same run gave dnl and inl of 0.985 and 1.009 LSB at ff_hot draw 8, as the records did. The comparators' offsets, 4.2 mV sigma at tt and 7.2 mV at ff_hot, set the DNL and INL, as the design note "Comparator offsets under mismatch far above the plan's budget" describes. doc/model-records.md holds the 20 draws at each corner with noisy histograms and a sine test.
+The dnl and inl figures in the table are the worst of the 10 draws at each corner in the clean-clone CI run of this session. `make records` gave the same figures for those seeds, except 0.481 LSB for inl at ss_cold. model_agreement comes from the clean-clone CI run of this session, whose largest gap lay at transition 17. The same run gave dnl and inl of 0.985 and 1.009 LSB at ff_hot draw 8, as the records did. The comparators' offsets, 4.2 mV sigma at tt and 7.2 mV at ff_hot, set the DNL and INL, as the design note "Comparator offsets under mismatch far above the plan's budget" describes. doc/model-records.md holds the 20 draws at each corner with noisy histograms and a sine test.
 
 The planted stage capacitor fault, one Cf unit drawn 4.43 um square in place of 4.03 um, moves the stage gain and reference step that the model uses. It is caught by residue_error, which gave -4.6 mV at tt with it in a trial run, since the dnl row fails without it.
 
