@@ -1,37 +1,9 @@
 * emmpipe block figures for the model, pipeline under bench phases and comparators on servo loops
 * measure.blocks includes this body after the corner's header and netlist.
-.param vrefl_level=0.3 period=50n start=5n
+.param vrefl_level=0.3 period=50n start=5n edge=0.1n
 .include ../circuits/pipeline.spice
 
-* The phases come from sources with the clock generator's edges and delays at tt (clkgen_check), taken
-* from the rise of clk at start + n period. Without the clock generator the supplies can stand at full
-* level from the operating point, where the bias cell sits started, so no wake is simulated.
-vsupa vdda 0 {vdd}
-vsupd vddd 0 {vddd}
-ven en 0 {vddd}
-vrun runsrc 0 PWL(0 0 {start + 25.69n} 0 {start + 25.79n} {vddd})
-vp1 p1src 0 PULSE(0 {vddd} {start + 1.55n} 0.1n 0.1n 24.14n {period})
-vp1e p1esrc 0 PULSE(0 {vddd} {start + 1.55n} 0.1n 0.1n 23.79n {period})
-vp2 p2src 0 PULSE({vddd} 0 {start + 0.74n} 0.1n 0.1n 25.76n {period})
-vp2e p2esrc 0 PULSE({vddd} 0 {start + 0.39n} 0.1n 0.1n 26.11n {period})
-vp1eb p1ebsrc 0 PULSE({vddd} 0 {start + 1.75n} 0.1n 0.1n 23.8n {period})
-vp2eb p2ebsrc 0 PULSE(0 {vddd} {start + 0.6n} 0.1n 0.1n 26.1n {period})
-* output resistance of the clock generator's drivers
-rrun runsrc run 200
-rp1 p1src p1 30
-rp1e p1esrc p1e 30
-rp2 p2src p2 30
-rp2e p2esrc p2e 30
-rp1eb p1ebsrc p1eb 60
-rp2eb p2ebsrc p2eb 60
-
-* references through their board network
-vsrefh refh 0 {vrefl_level + 0.128}
-vsrefl refl 0 {vrefl_level}
-rrefh refh vrefh 200
-rrefl refl vrefl 200
-crefh vrefh 0 2p
-crefl vrefl 0 2p
+.include settled.inc
 
 * One signal level a conversion, applied 10 ns into p1 through the column model. The first
 * conversion lets the sample-and-hold's memory of its ties fade. The levels give every decision of every
