@@ -19,7 +19,7 @@ LOG = "run.log"
 FIRST_LEVEL = -1.125e-3
 STEP = 0.25e-3
 LEVELS = 138
-SEGMENTS = 4
+SEGMENTS = 2
 # ramp timing as in the staircase, whose post reads from 635 ns
 PERIOD = 50e-9
 START = 610e-9

@@ -25,14 +25,14 @@ def ideal_codes(deltas):
 
 def test_plan_covers_every_level_once_with_shared_ends():
     segments = transitions.plan()
-    assert len(segments) == 4
+    assert len(segments) == 2
     assert segments[0].first == 0
     assert segments[-1].first + segments[-1].count - 1 == 137
     for before, after in zip(segments, segments[1:]):
         assert after.first == before.first + before.count - 1
     numbers = sorted({segment.first + place for segment in segments for place in range(segment.count)})
     assert numbers == list(range(138))
-    assert sum(segment.count for segment in segments) == 138 + 3
+    assert sum(segment.count for segment in segments) == 138 + 1
     assert segments[0].level(0) == pytest.approx(-1.125e-3)
     assert segments[-1].level(segments[-1].count - 1) == pytest.approx(33.125e-3)
 
@@ -105,7 +105,7 @@ def test_deck_includes_header_and_netlist_and_sets_root(tmp_path):
     assert lines[0].startswith("*")
     assert lines[1] == f'.include "{tmp_path / "header.spice"}"'
     assert lines[2] == f'.include "{tmp_path / "cells.spice"}"'
-    assert lines[3] == ".param period=50n step=0.25m first=7.625m start=610n stop=2520n"
+    assert lines[3] == ".param period=50n step=0.25m first=16.125m start=610n stop=4220n"
     assert [line for line in lines if ".include" in line] == lines[1:3]
     assert '.model logic d_cosim simulation="ivlng" sim_args=["/project/build/logic.vvp"]' in lines
     assert not any("$ROOT" in line for line in lines)
@@ -121,7 +121,7 @@ def test_the_project_body_resolves(tmp_path):
     assert text.count(".include") == 2
     assert "$ROOT" not in text
     assert f"{ROOT}/build/emmpipe_correct.vvp" in text
-    assert "first=-1.125m" in text and "stop=2570n" in text
+    assert "first=-1.125m" in text and "stop=4270n" in text
 
 
 def test_a_body_with_other_timing_raises(tmp_path):
@@ -141,7 +141,7 @@ def fake_ngspice(folder, script):
 
 def segment_folders(folder):
     folders = []
-    for segment in transitions.plan():
+    for segment in transitions.plan(segments=4):
         place = folder / segment.name
         place.mkdir()
         (place / "agreement.sp").write_text("* fake\n.end\n")
@@ -176,7 +176,7 @@ def test_a_missing_program_raises(tmp_path):
 
 
 def test_a_missing_table_raises_naming_the_segment(tmp_path):
-    segment = transitions.plan()[3]
+    segment = transitions.plan(segments=4)[3]
     with pytest.raises(MeasureError, match="segment_4"):
         transitions.segment_conversions(tmp_path, segment)
 
