@@ -17,7 +17,7 @@ cp2eb p2eb 0 60f
 crun run 0 20f
 * A 0.1 ns step in place of 20 ps moved no figure by more than 1 ps at tt, in a quarter of the time.
 .control
-tran 0.1n 1.05u
+tran 0.1n 1.05u 0 0.5n
 let half = vecmax(v(vddd))/2
 let low = 0.1*vecmax(v(vddd))
 let high = 0.9*vecmax(v(vddd))
