@@ -22,7 +22,6 @@ MODES = {
     "staircase_25": ["v(clk)", *INPUTS, *CODE_BITS, *SUPPLIES],
     "wake": ["v(clk)", "v(en)", *INPUTS, *CODE_BITS],
     "standby": SUPPLIES,
-    "overrange": ["v(clk)", *INPUTS, *CODE_BITS],
 }
 
 
@@ -135,15 +134,15 @@ def code_threshold(table, clock_high):
     return (high if high > clock_high / 2 else clock_high) / 2
 
 
-def conversions(table, start):
-    """Every conversion sampled at or after start (s) whose code is read within the record."""
+def conversions(table, start, until=math.inf):
+    """Every conversion sampled at or after start (s) and before until whose code is read within the record."""
     time = table["time"]
     rises, falls, clock_high = clock_edges(table)
     threshold = code_threshold(table, clock_high)
     found = []
     for cycle in range(len(rises) - 4):
         sample = falls[(falls > rises[cycle]) & (falls < rises[cycle + 1])]
-        if len(sample) == 0 or sample[0] < start:
+        if len(sample) == 0 or sample[0] < start or sample[0] >= until:
             continue
         sample = sample[0]
         read = rises[cycle + 4] - READ_BEFORE
@@ -159,7 +158,7 @@ def conversions(table, start):
         code = sum(bit << place for place, bit in zip(reversed(range(BITS)), bits))
         found.append(Conversion(cycle, rises[cycle], sample, rises[cycle + 3], read, delta, lsb, ideal, code))
     if not found:
-        raise MeasureError(f"no conversion in {TABLE} is sampled after {start * 1e9:g} ns and read within the record")
+        raise MeasureError(f"no conversion in {TABLE} is sampled from {start * 1e9:g} ns to {until * 1e9:g} ns and read within the record")
     return found, rises
 
 
@@ -176,8 +175,8 @@ def supply_voltage():
     return vdd
 
 
-def staircase(table, start):
-    counted, rises = conversions(table, start)
+def staircase(table, start, until=math.inf):
+    counted, rises = conversions(table, start, until)
     codes = [one.code for one in counted]
     # whole periods, so the clock's charge is counted once a cycle
     first, last = rises[counted[0].cycle], rises[counted[-1].cycle + 1]
@@ -234,12 +233,19 @@ def overrange(table, start):
     }
 
 
-def measure(mode, folder, start_ns=0.0):
+def measure(mode, folder, start_ns=0.0, overrange_ns=None):
+    """Figures of one mode. A staircase with samples beyond full scale appended gives the staircase's
+    figures from the conversions before overrange_ns and the overrange figures from those after it."""
     table = read_table(Path(folder) / TABLE)
     require(table, MODES[mode])
-    figures = {"staircase": staircase, "staircase_25": staircase, "wake": wake, "standby": standby,
-               "overrange": overrange}[mode]
-    return figures(table, start_ns * 1e-9)
+    if overrange_ns is None:
+        figures = {"staircase": staircase, "staircase_25": staircase, "wake": wake, "standby": standby}[mode]
+        return figures(table, start_ns * 1e-9)
+    if mode not in ("staircase", "staircase_25"):
+        raise MeasureError(f"samples beyond full scale are appended to a staircase only, not to {mode}")
+    if overrange_ns <= start_ns:
+        raise MeasureError("the samples beyond full scale must start after the staircase")
+    return {**staircase(table, start_ns * 1e-9, overrange_ns * 1e-9), **overrange(table, overrange_ns * 1e-9)}
 
 
 def run_post(prog, description, table_name, columns, figures, arguments=None):
@@ -269,14 +275,18 @@ def main(arguments=None):
     parser.add_argument("mode", choices=sorted(MODES))
     parser.add_argument("--from", dest="start", type=float, default=0.0, metavar="NS",
                         help="count conversions sampled at or after this time")
+    parser.add_argument("--overrange-from", dest="overrange", type=float, default=None, metavar="NS",
+                        help="samples beyond full scale and their followers, appended to the staircase, start here")
     options = parser.parse_args(arguments)
     try:
         if not math.isfinite(options.start):
             raise MeasureError("--from is not a finite time")
+        if options.overrange is not None and not math.isfinite(options.overrange):
+            raise MeasureError("--overrange-from is not a finite time")
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise MeasureError("SIGNOFF_DIR is not set")
-        figures = measure(options.mode, folder, options.start)
+        figures = measure(options.mode, folder, options.start, options.overrange)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

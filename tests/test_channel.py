@@ -285,6 +285,20 @@ def test_command_line(tmp_path):
 
 OVERRANGE_INPUTS = [16.5, 64.0, 2.5, 16.5, -16.0, 30.5, 16.5, 48.0, 16.5]
 OVERRANGE_IDEAL = [16, 31, 2, 16, 0, 30, 16, 31, 16]
+# three staircase conversions come first, and the samples beyond full scale start at the next fall, 180 ns
+HEAD_INPUTS = [0.5, 2.5, 4.5]
+HEAD_IDEAL = [0, 2, 4]
+OVERRANGE_FROM = "170"
+
+
+def appended_currents(time, clock):
+    # vdda draws three times as much once the samples beyond full scale begin
+    return {"i(vsupa)": np.where(time < rise(3), -100e-6, -300e-6)}
+
+
+def run_appended(folder, monkeypatch, capsys, head, tail, currents=None):
+    write(folder, record(HEAD_INPUTS + OVERRANGE_INPUTS, head + tail, currents))
+    return run(folder, monkeypatch, capsys, "staircase", "--overrange-from", OVERRANGE_FROM)
 
 
 @pytest.mark.parametrize("late", [2, 5])
@@ -294,26 +308,47 @@ def test_overrange_takes_the_worst_follower_in_either_order(tmp_path, monkeypatc
     codes[late] += 3 if codes[late] < 16 else -3  # follows a sample beyond full scale
     codes[other] += 2 if codes[other] < 16 else -2
     codes[3] += 5  # follows an in-range sample, so it is not counted
-    write(tmp_path, record(OVERRANGE_INPUTS, codes))
-    status, figures, _, _ = run(tmp_path, monkeypatch, capsys, "overrange")
+    status, figures, _, _ = run_appended(tmp_path, monkeypatch, capsys, HEAD_IDEAL, codes)
     assert status == 0
     assert figures["after_overrange_error_lsb"] == 3
     assert figures["overrange_samples"] == 3
     assert figures["overrange_code_error_lsb"] == 0
+    # the staircase's figures hold its own three conversions alone
+    assert figures["conversions"] == 3
+    assert figures["code_error"] == 0
 
 
 def test_overrange_samples_read_against_clipped_codes(tmp_path, monkeypatch, capsys):
     codes = list(OVERRANGE_IDEAL)
     codes[1] = 29  # 64 mV reads 29 where 31 is right
-    write(tmp_path, record(OVERRANGE_INPUTS, codes))
-    status, figures, _, _ = run(tmp_path, monkeypatch, capsys, "overrange")
+    status, figures, _, _ = run_appended(tmp_path, monkeypatch, capsys, HEAD_IDEAL, codes)
     assert status == 0
     assert figures["overrange_code_error_lsb"] == 2
     assert figures["after_overrange_error_lsb"] == 0
 
 
+def test_staircase_error_stays_in_the_staircase(tmp_path, monkeypatch, capsys):
+    status, figures, _, _ = run_appended(tmp_path, monkeypatch, capsys, [0, 5, 4], list(OVERRANGE_IDEAL),
+                                         appended_currents)
+    assert status == 0
+    assert figures["code_error"] == 3
+    assert figures["reversals"] == 1
+    assert figures["after_overrange_error_lsb"] == 0
+    # 1.2 V x 100 uA from t(0) to t(3), before vdda draws more
+    assert figures["power_uw"] == pytest.approx(120.0, rel=1e-3)
+
+
 def test_overrange_without_a_sample_beyond_full_scale_fails(tmp_path, monkeypatch, capsys):
     inputs = [16.5, 2.5, 30.5, 16.5]
-    write(tmp_path, record(inputs, [16, 2, 30, 16]))
-    status, figures, _, err = run(tmp_path, monkeypatch, capsys, "overrange")
+    write(tmp_path, record(HEAD_INPUTS + inputs, HEAD_IDEAL + [16, 2, 30, 16]))
+    status, figures, _, err = run(tmp_path, monkeypatch, capsys, "staircase", "--overrange-from", OVERRANGE_FROM)
     assert status == 1 and not figures and "beyond full scale" in err
+
+
+@pytest.mark.parametrize("arguments", [["staircase", "--from", "200", "--overrange-from", "170"],
+                                       ["wake", "--overrange-from", "170"],
+                                       ["staircase", "--overrange-from", "nan"]])
+def test_misplaced_overrange_start_fails(tmp_path, monkeypatch, capsys, arguments):
+    write(tmp_path, record(HEAD_INPUTS + OVERRANGE_INPUTS, HEAD_IDEAL + OVERRANGE_IDEAL, enable_at=0))
+    status, figures, _, err = run(tmp_path, monkeypatch, capsys, *arguments)
+    assert status == 1 and not figures and err
