@@ -50,7 +50,7 @@ The plan was reviewed before any circuit was designed, and a second review of th
    * - R8
      - high
      - At about 10 s of CPU per conversion the runs of CI need 215 to 260 core-minutes, and the agreement staircase alone fills the default time limit.
-     - The first landed staircase is timed and CI is budgeted from it. The 25 MS/s staircase uses 1 mV steps. The agreement staircase runs in four segments side by side. Each of the 30 linearity draws drives the pipeline from sources with the clock generator's edges, which saves the clock generator and the wake.
+     - The first landed staircase is timed and CI is budgeted from it. The 25 MS/s staircase uses 1 mV steps. The agreement staircase runs in two segments side by side. Each of the 30 linearity draws drives the pipeline from sources with the clock generator's edges, which saves the clock generator and the wake.
      - ``make cputime`` times one staircase at tt, and .ci/run prints its own time.
    * - R9
      - low
@@ -146,4 +146,14 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - medium
      - After a sample beyond full scale the S/H output in p1 left the OTA's range, and the next sample read up to 4 LSB low.
      - Not built yet. At tt and ss_cold the sample after one of -16 mV to 64 mV reads within 1 LSB, but at ff_hot a sample after 64 mV reads 14 LSB high, because the p1 output must reach about 0.62 V. The fix planned restores the islands after a sample beyond full scale, flagged by two comparators on the S/H output against vrefh and vrefl, by holding the ties through the next p1. The row is on the pending list.
-     - overrange feeds samples of -16 mV to 64 mV between in-range ones at every corner and prints after_overrange_error_lsb, judged by the project's own row overrange_recovery.
+     - The staircase at every corner is followed by samples of -16 mV to 64 mV between in-range ones, and prints after_overrange_error_lsb, judged by the project's own row overrange_recovery.
+   * - R30
+     - medium
+     - A clean-clone .ci/run took 348 minutes of processor time, over the 240 minutes that fit 30 minutes on 8 cores, and on fewer cores it runs past CI's limit. sh_offset reran the six-sample gain bench 30 times, each with the bias start-up and the clock generator's count.
+     - sh_offset has its own bench, which starts at full supply from an operating point under bench phases with the clock generator's delays and edges at tt, and counts six samples from the third conversion. Each change of a bench is compared with the old figures at every corner it runs.
+     - .ci/run prints the processor time of the whole run, and doc/runtime.py the run time of each bench group.
+   * - R35
+     - high
+     - 200 processor-minutes is below what the rows already need once the known cuts are made.
+     - The cap is 240 processor-minutes with 200 as the aim. The samples beyond full scale follow the staircase in its own run, the agreement staircase runs in two segments in place of four, and clkgen_check steps at most 0.5 ns.
+     - As R30.
