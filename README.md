@@ -69,7 +69,7 @@ The clean-clone run of .ci/run at commit ffaccfa took 2991 s of wall time and 33
 | stability, start-up and block checks | 15 | 35.8 |
 | planted faults | 6 | 21.5 |
 
-The 30 linearity draws took 117.3 minutes, 235 s a draw, and the agreement bench 37.9 minutes. One draw at tt with three other runs beside it took 173 s, so eight heavy runs side by side cost each about a third more processor time. In about half of the draws, gmin and source stepping fail after some 25 s before the transient operating point succeeds. A transient operating point with the supplies ramped over 1 us took 9 to 18 s but failed in 4 of the 30 draws, and over 5 us it failed in the same 4. On tt draw 1, node sets on the latches or on the bias lines, a higher iteration limit, more gmin steps and no first iteration did not help, so none of them is used.
+The 30 linearity draws took 117.3 minutes, 235 s a draw, and the agreement bench 37.9 minutes. One draw at tt took 173 s while the end of another sign-off run shared the machine, and the draws of the clean-clone run took 235 s on average, about a third more, with eight heavy runs side by side. In about half of the draws, gmin and source stepping fail after some 25 s before the transient operating point succeeds. A transient operating point with the supplies ramped over 1 us took 9 to 18 s but failed in 4 of the 30 draws, and over 5 us it failed in the same 4. On tt draw 1, a node set on the latches, one on the bias lines with a higher iteration limit, a higher iteration limit alone, more gmin steps and no first iteration did not help, so none of them is used.
 
 The staircase at tt took 923 s of processor time in `make cputime` at commit 79ec5e5, before the samples beyond full scale were appended, with the extracted core, xtrtol=7, reltol=1e-3 and a 0.5 ns step. On the schematic core it had taken 662 s with the same settings, and 2724 s without xtrtol, so that the digital bridges hold trtol at 1, with reltol=1e-4 and a 0.1 ns step, when 69 of its 70 codes were identical to the fast run's. The other step lay 9 uV above an ideal transition and read 20 in the slow run and 21 in the fast one. With a largest step of 2 ns in place of 0.5 ns, the staircase at tt had reached 4.06 of its 5.36 us after 846 s of processor time, no faster than with 0.5 ns, and was stopped there, and a largest step of 5 ns stopped the standby bench with too small a time step at ss_cold and ff_hot.
 
@@ -77,7 +77,7 @@ The staircase at tt took 923 s of processor time in `make cputime` at commit 79e
 
 model/emmpipe.py gives the code of each input from the figures of the blocks. The sample-and-hold gives x1 = G·Δ − k·(Δ − Δprevious) + offset, where the step term k carries the finite-gain and settling error that follows the p2 step. Each stage decides d = (x > low) + (x > high) against its ladder tap plus its comparator's trip offset, and gives the residue g·x + offset(d), with one gain for the stage and one offset for each decision, as the design note "Stage gain fitted at each decision" explains. The flash counts its three comparators, and the code is 8 d1 + 4 d2 + 2 d3 + f, as in the RTL. Transition levels come from a ramp of 1000 points an LSB by the histogram method, and DNL and INL from them with an endpoint fit. Noise enters only the long records.
 
-The linearity bench (measure.linearity) simulates the blocks of its run's corner and mismatch draw in one deck, benches/blocks.sp. The deck places the product's pipeline cell, which is the channel without its clock generator, and drives the phases from sources with the clock generator's edges and delays at tt, so that no wake is simulated. Twelve input levels give every decision of every stage, and nine more comparators on servo loops give the trip offsets. One draw takes about 173 s of one core beside three other runs. The agreement bench (measure.agreement) runs the whole channel, clock generator and correction RTL included, on a 0.25 mV staircase from -1.125 mV in two segments side by side, beside the same block simulations, and compares the two sets of transition levels in the channel's LSB. The 0.25 mV step places each transistor level within 0.13 LSB.
+The linearity bench (measure.linearity) simulates the blocks of its run's corner and mismatch draw in one deck, benches/blocks.sp. The deck places the product's pipeline cell, which is the channel without its clock generator, and drives the phases from sources with the clock generator's edges and delays at tt, so that no wake is simulated. Twelve input levels give every decision of every stage, and nine more comparators on servo loops give the trip offsets. One draw took 235 s of one core on average in the clean-clone run. The agreement bench (measure.agreement) runs the whole channel, clock generator and correction RTL included, on a 0.25 mV staircase from -1.125 mV in two segments side by side, beside the same block simulations, and compares the two sets of transition levels in the channel's LSB. The 0.25 mV step places each transistor level within 0.13 LSB.
 
 The dnl and inl figures in the table are the worst of the 10 draws at each corner in the clean-clone run at commit ffaccfa. `make records` at commit a5ac2d7 gave the same figures for those seeds, except 0.481 LSB for inl at ss_cold. model_agreement comes from the same clean-clone run, whose largest gap lay at transition 17. The same run gave dnl and inl of 0.985 and 1.009 LSB at ff_hot draw 8, as the records did. The comparators' offsets, 4.2 mV sigma at tt and 7.2 mV at ff_hot, set the DNL and INL, as the design note "Comparator offsets under mismatch far above the plan's budget" describes. doc/model-records.md holds the 20 draws at each corner with noisy histograms and a sine test.
 
