@@ -29,11 +29,7 @@ test: setup rtl layout pytest
 pytest: extracted
 	$(PYTHON) -m pytest -q tests
 
-# flat extractions of the drawn cells in build/extracted, through the sign-off's own extraction and LVS
-extracted: layout
-	signoff extract signoff/sh_core.toml
-
-signoff: setup rtl layout
+signoff: setup rtl extracted
 	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
 # the drawn core and its two cells, from the kit's generators; Magic's exit status says nothing, so the files are checked
@@ -45,6 +41,14 @@ $(LAYOUT) &: layout/sh_core.tcl layout/ota_sh.tcl layout/sh_network.tcl layout/d
 	$(MAGIC) layout/sh_core.tcl < /dev/null > build/gds/magic.log 2>&1 || true
 	@for file in $(LAYOUT); do test -s $$file || { echo "Magic wrote no $$file, see build/gds/magic.log"; exit 1; }; done
 
+# flat extractions of the drawn cells in build/extracted, through the sign-off's own extraction and LVS,
+# and the core and its amplifier with their parallel fingers merged, which the channel's benches simulate
+MERGED := build/extracted/sh_core.merged.spice build/extracted/ota_sh.merged.spice
+extracted: $(MERGED)
+$(MERGED) &: $(LAYOUT) layout/merge_parallel.py | setup
+	signoff extract signoff/sh_core.toml
+	for cell in sh_core ota_sh; do $(PYTHON) layout/merge_parallel.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; done
+
 # picture of the drawn core for the README
 picture: layout
 	$(KLAYOUT_PYTHON) doc/layout.py build/gds/sh_core.gds doc/layout_sh_core.png
@@ -53,22 +57,22 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-sim: setup rtl layout
+sim: setup rtl extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # on-resistance at ss_cold and leakage at ff_hot of every signal-path switch
-switches: setup layout
+switches: setup extracted
 	signoff sim $(CONFIG) switches --corner ss_cold --out build/switches_ss_cold
 	signoff sim $(CONFIG) switches --corner ff_hot --out build/switches_ff_hot
 
 # processor time of one staircase run at tt, on one core
-cputime: setup rtl layout
+cputime: setup rtl extracted
 	/usr/bin/time -f "staircase at tt: %U s user, %S s system, %e s elapsed" \
 	  signoff sim $(CONFIG) staircase --corner tt -j 1 --out build/cputime
 
 # long records of the model outside CI: more mismatch draws at each corner, noisy histograms and a sine test
 DRAWS ?= 20
-records: setup layout
+records: setup extracted
 	signoff sim $(CONFIG) linearity --corner tt,ss_cold,ff_hot --samples $(DRAWS) -j $(JOBS) --out build/records/linearity || true
 	signoff sim $(CONFIG) sh_noise --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/records/noise
 	$(PYTHON) -m model.records build/records/linearity build/records/noise doc/model-records.md

@@ -1,5 +1,6 @@
-* emmpipe block figures for the model, pipeline under bench phases and comparators on servo loops
-* measure.blocks includes this body after the corner's header and netlist.
+* emmpipe block figures for the model, pipeline under bench phases
+* measure.blocks includes this body after the corner's header and netlist. The comparators on servo loops,
+* benches/trips.sp, are a second circuit of the same run, so that they cost no time at the pipeline's steps.
 .param vrefl_level=0.3 period=50n start=5n edge=0.1n
 .include ../circuits/pipeline.spice
 
@@ -32,46 +33,23 @@ ccoln vinn 0 1p
 xpipeline vdda vddd 0 vinp vinn vrefh vrefl en p1 p1e p2 p2e run p1eb p2eb
 + s1_1 s1_0 s2_1 s2_0 s3_1 s3_0 f2 f1 f0 pipeline
 
-* Nine more comparators, clocked as the stages' and the flash's, each on its own servo loop. A current
-* into 1 pF moves the input against the last decision, by 12 mV in the first period and 0.75 times less
-* in each after. The input reaches about 30 mV from the tap and ends within 0.1 mV of where the comparator
-* trips, which is 0.003 LSB at the flash. A reach of 15 mV was too short for some draws at ff_hot.
-vtrefh trefh 0 {vrefl_level + 0.128}
-vtrefl trefl 0 {vrefl_level}
-rtrefh trefh tvrefh 200
-rtrefl trefl tvrefl 200
-ctrefh tvrefh 0 2p
-ctrefl tvrefl 0 2p
-xtladder tvrefh tvrefl t2 t3 t4 t5 t6 en 0 ladder
-xtbias vdda 0 en tvbp tvcp tvcn bias
-brate rate 0 v = time < start ? 0 : 12m*1p/period*pow(0.75, (time - start)/period)
-.subckt servo vdda vddd vss tap q lat vbp rate
-bpush vss trim i = v(rate)*(1 - 2*v(q, vss)/v(vddd, vss))
-ctrim trim vss 1p
-rtrim trim vss 1g
-etarget target vss vol = 'v(tap, vss) + v(trim, vss)'
-rtarget target inp 500
-xcomparator vdda vddd vss inp tap q lat vbp comparator
-.ends servo
-xtrip1low vdda vddd 0 t3 q1low p2eb tvbp rate servo
-xtrip1high vdda vddd 0 t5 q1high p2eb tvbp rate servo
-xtrip2low vdda vddd 0 t3 q2low p1eb tvbp rate servo
-xtrip2high vdda vddd 0 t5 q2high p1eb tvbp rate servo
-xtrip3low vdda vddd 0 t3 q3low p2eb tvbp rate servo
-xtrip3high vdda vddd 0 t5 q3high p2eb tvbp rate servo
-xtripf0 vdda vddd 0 t2 qf0 p1eb tvbp rate servo
-xtripf1 vdda vddd 0 t4 qf1 p1eb tvbp rate servo
-xtripf2 vdda vddd 0 t6 qf2 p1eb tvbp rate servo
-
 * A 1 Tohm shunt on every node gives the switched islands a path to ground, without which no way to the
 * operating point converged at ss_cold in one draw. It leaks 0.3 pA, 0.3 uV on 50 fF over a period.
 .option reltol=3e-4 rshunt=1e12
+* Gmin and source stepping fail in about half of the draws before the transient operating point succeeds,
+* so that is tried first. On tt draw 1 the operating point took 10 s this way and 38 s by stepping.
+.option noopiter gminsteps=0 srcsteps=0
 .tran 0.5n {start + 16*period}
 .control
-* the table's nodes alone, which cut a run's memory from 270 MB to 100 MB and its time by 5%
-save v(p1e) v(p2e) v(vinp) v(vinn) v(vrefh) v(vrefl) v(xpipeline.sh) v(xpipeline.r1) v(xpipeline.r2) v(xpipeline.r3) v(xpipeline.l2) v(xpipeline.l3) v(xpipeline.l4) v(xpipeline.l5) v(xpipeline.l6) v(s1_1) v(s1_0) v(s2_1) v(s2_0) v(s3_1) v(s3_0) v(xtrip1low.inp) v(t3) v(xtrip1high.inp) v(t5) v(xtrip2low.inp) v(xtrip2high.inp) v(xtrip3low.inp) v(xtrip3high.inp) v(xtripf0.inp) v(t2) v(xtripf1.inp) v(t4) v(xtripf2.inp) v(t6) v(q1low) v(q1high) v(q2low) v(q2high) v(q3low) v(q3high) v(qf0) v(qf1) v(qf2)
+save v(p1e) v(p2e) v(vinp) v(vinn) v(vrefh) v(vrefl) v(xpipeline.sh) v(xpipeline.r1) v(xpipeline.r2) v(xpipeline.r3) v(xpipeline.l2) v(xpipeline.l3) v(xpipeline.l4) v(xpipeline.l5) v(xpipeline.l6) v(s1_1) v(s1_0) v(s2_1) v(s2_0) v(s3_1) v(s3_0)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata blocks.txt v(p1e) v(p2e) v(vinp) v(vinn) v(vrefh) v(vrefl) v(xpipeline.sh) v(xpipeline.r1) v(xpipeline.r2) v(xpipeline.r3) v(xpipeline.l2) v(xpipeline.l3) v(xpipeline.l4) v(xpipeline.l5) v(xpipeline.l6) v(s1_1) v(s1_0) v(s2_1) v(s2_0) v(s3_1) v(s3_0) v(xtrip1low.inp,t3) v(xtrip1high.inp,t5) v(xtrip2low.inp,t3) v(xtrip2high.inp,t5) v(xtrip3low.inp,t3) v(xtrip3high.inp,t5) v(xtripf0.inp,t2) v(xtripf1.inp,t4) v(xtripf2.inp,t6) v(q1low) v(q1high) v(q2low) v(q2high) v(q3low) v(q3high) v(qf0) v(qf1) v(qf2)
+wrdata blocks.txt v(p1e) v(p2e) v(vinp) v(vinn) v(vrefh) v(vrefl) v(xpipeline.sh) v(xpipeline.r1) v(xpipeline.r2) v(xpipeline.r3) v(xpipeline.l2) v(xpipeline.l3) v(xpipeline.l4) v(xpipeline.l5) v(xpipeline.l6) v(s1_1) v(s1_0) v(s2_1) v(s2_0) v(s3_1) v(s3_0)
+* The trip circuit's header sets no seed, so its mismatch draws follow the pipeline's in the same sequence,
+* as when both stood in one circuit.
+source trips.cir
+save v(p1e) v(p2e) v(xtrip1low.inp) v(t3) v(xtrip1high.inp) v(t5) v(xtrip2low.inp) v(xtrip2high.inp) v(xtrip3low.inp) v(xtrip3high.inp) v(xtripf0.inp) v(t2) v(xtripf1.inp) v(t4) v(xtripf2.inp) v(t6) v(q1low) v(q1high) v(q2low) v(q2high) v(q3low) v(q3high) v(qf0) v(qf1) v(qf2)
+run
+wrdata trips.txt v(p1e) v(p2e) v(xtrip1low.inp,t3) v(xtrip1high.inp,t5) v(xtrip2low.inp,t3) v(xtrip2high.inp,t5) v(xtrip3low.inp,t3) v(xtrip3high.inp,t5) v(xtripf0.inp,t2) v(xtripf1.inp,t4) v(xtripf2.inp,t6) v(q1low) v(q1high) v(q2low) v(q2high) v(q3low) v(q3high) v(qf0) v(qf1) v(qf2)
 .endc

@@ -12,7 +12,13 @@ from .channel import MeasureError, crossings, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 BODY = ROOT / "benches" / "blocks.sp"
+TRIP_BODY = ROOT / "benches" / "trips.sp"
 TABLE = "blocks.txt"
+TRIP_TABLE = "trips.txt"
+# the second circuit, which the first one's control block sources by this name
+TRIP_DECK = "trips.cir"
+TRIP_HEADER = "header_continued.spice"
+SEED = re.compile(r"(?i)\bseed\s*=\s*\S+")
 READ_BEFORE = 1e-9  # a level is read this long before the edge that acts on it
 # conversions before this one still remember the ties that held the summing nodes at the start
 FIRST = 1
@@ -47,26 +53,52 @@ def deck(header, netlist):
                       ".end", ""])
 
 
+def continued_header(text):
+    """The corner's header without its seed, so that a second circuit goes on with the first one's draws."""
+    lines = []
+    for line in text.splitlines():
+        if line.lstrip().lower().startswith(".option"):
+            line = SEED.sub("", line)
+            if line.split() == [".option"]:
+                continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def trip_deck(header, netlist):
+    return "\n".join(["* emmpipe comparator trips", f".include {header}", f".include {netlist}",
+                      f".include {TRIP_BODY}", ".end", ""])
+
+
 def simulate(folder, header, netlist):
     folder = Path(folder).resolve()
     path = folder / "blocks.sp"
     path.write_text(deck(header, netlist))
+    (folder / TRIP_HEADER).write_text(continued_header(Path(header).read_text()))
+    (folder / TRIP_DECK).write_text(trip_deck(folder / TRIP_HEADER, netlist))
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "blocks.log").write_text(log)
     if done.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b", log):
         raise MeasureError(f"ngspice failed on {path}, see blocks.log")
-    table = read_table(folder / TABLE)
-    if missing := [name for name in columns() if name not in table]:
-        raise MeasureError(f"{TABLE} has no column {', '.join(missing)}")
-    return table
+    tables = []
+    for name, wanted in ((TABLE, columns()), (TRIP_TABLE, trip_columns())):
+        table = read_table(folder / name)
+        if missing := [column for column in wanted if column not in table]:
+            raise MeasureError(f"{name} has no column {', '.join(missing)}")
+        tables.append(table)
+    return tables
 
 
 def columns():
     names = ["v(p1e)", "v(p2e)", "v(vinp)", "v(vinn)", "v(vrefh)", "v(vrefl)", *TAPS.values()]
     for source, output, bits, _ in STAGES.values():
         names += [source, output, *bits]
-    return names + [name for difference, decision, _ in TRIPS.values() for name in (difference, decision)]
+    return names
+
+
+def trip_columns():
+    return ["v(p1e)", "v(p2e)"] + [name for difference, decision, _ in TRIPS.values() for name in (difference, decision)]
 
 
 def falls(table, phase):
@@ -191,18 +223,19 @@ def trips(table):
     return figures
 
 
-def figures(table):
+def figures(table, trip_table=None):
+    """Block figures from the pipeline's table, and the trips from the trip circuit's (or the same) table."""
     found = {**ladder(table), **sample_and_hold(table)}
     for number in STAGES:
         found.update(stage(table, number))
-    found.update(trips(table))
+    found.update(trips(table if trip_table is None else trip_table))
     if bad := [name for name, value in found.items() if not np.isfinite(value)]:
         raise MeasureError(f"block figures {', '.join(bad)} are not finite")
     return found
 
 
 def measure(folder, header, netlist):
-    return figures(simulate(folder, header, netlist))
+    return figures(*simulate(folder, header, netlist))
 
 
 def main():

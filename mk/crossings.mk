@@ -4,7 +4,7 @@ CROSSING_BENCHES := sh_loop stage_loop bias_start ladder_check comparator_check 
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).out))
 
 .PHONY: crossings
-crossings: setup rtl layout
+crossings: setup rtl extracted
 	rm -rf build/crossings && mkdir -p build/crossings
 	printf '%s\n' $(CROSSING_RUNS) | xargs -P $(JOBS) -I{} $(MAKE) --no-print-directory {}
 	$(PYTHON) doc/crossings.py build/crossings > doc/crossings.md

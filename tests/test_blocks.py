@@ -140,3 +140,12 @@ def test_missing_phase_edges_fail():
     found["v(p2e)"] = np.zeros(found["time"].shape)
     with pytest.raises(MeasureError, match="v\\(p2e\\) falls fewer than four times"):
         blocks.sample_and_hold(found)
+
+
+def test_the_trip_circuit_goes_on_with_the_draws_of_the_first():
+    header = ("* tt sample 3\n.lib models.lib mos_tt_mismatch\n.option seed=3 reltol=1e-4 method=gear\n"
+              ".OPTION SEED = 3\n.temp 27\n")
+    continued = blocks.continued_header(header)
+    assert "seed" not in continued.lower()
+    assert ".option  reltol=1e-4 method=gear" in continued
+    assert ".lib models.lib mos_tt_mismatch" in continued and ".temp 27" in continued

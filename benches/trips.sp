@@ -1,0 +1,41 @@
+* emmpipe comparator trips for the model, nine comparators on servo loops under bench phases
+* measure.blocks writes this body as the second circuit of the block run.
+.param vrefl_level=0.3 period=50n start=5n edge=0.1n
+
+.include settled.inc
+
+* Nine more comparators, clocked as the stages' and the flash's, each on its own servo loop. A current
+* into 1 pF moves the input against the last decision, by 12 mV in the first period and 0.75 times less
+* in each after. The input reaches about 30 mV from the tap and ends within 0.1 mV of where the comparator
+* trips, which is 0.003 LSB at the flash. A reach of 15 mV was too short for some draws at ff_hot.
+vtrefh trefh 0 {vrefl_level + 0.128}
+vtrefl trefl 0 {vrefl_level}
+rtrefh trefh tvrefh 200
+rtrefl trefl tvrefl 200
+ctrefh tvrefh 0 2p
+ctrefl tvrefl 0 2p
+xtladder tvrefh tvrefl t2 t3 t4 t5 t6 en 0 ladder
+xtbias vdda 0 en tvbp tvcp tvcn bias
+brate rate 0 v = time < start ? 0 : 12m*1p/period*pow(0.75, (time - start)/period)
+.subckt servo vdda vddd vss tap q lat vbp rate
+bpush vss trim i = v(rate)*(1 - 2*v(q, vss)/v(vddd, vss))
+ctrim trim vss 1p
+rtrim trim vss 1g
+etarget target vss vol = 'v(tap, vss) + v(trim, vss)'
+rtarget target inp 500
+xcomparator vdda vddd vss inp tap q lat vbp comparator
+.ends servo
+xtrip1low vdda vddd 0 t3 q1low p2eb tvbp rate servo
+xtrip1high vdda vddd 0 t5 q1high p2eb tvbp rate servo
+xtrip2low vdda vddd 0 t3 q2low p1eb tvbp rate servo
+xtrip2high vdda vddd 0 t5 q2high p1eb tvbp rate servo
+xtrip3low vdda vddd 0 t3 q3low p2eb tvbp rate servo
+xtrip3high vdda vddd 0 t5 q3high p2eb tvbp rate servo
+xtripf0 vdda vddd 0 t2 qf0 p1eb tvbp rate servo
+xtripf1 vdda vddd 0 t4 qf1 p1eb tvbp rate servo
+xtripf2 vdda vddd 0 t6 qf2 p1eb tvbp rate servo
+
+* as in the pipeline's circuit
+.option reltol=3e-4 rshunt=1e12
+.option noopiter gminsteps=0 srcsteps=0
+.tran 0.5n {start + 16*period}
