@@ -36,9 +36,6 @@ xpipeline vdda vddd 0 vinp vinn vrefh vrefl en p1 p1e p2 p2e run p1eb p2eb
 * A 1 Tohm shunt on every node gives the switched islands a path to ground, without which no way to the
 * operating point converged at ss_cold in one draw. It leaks 0.3 pA, 0.3 uV on 50 fF over a period.
 .option reltol=3e-4 rshunt=1e12
-* Gmin and source stepping fail in about half of the draws before the transient operating point succeeds,
-* so that is tried first. On tt draw 1 the operating point took 10 s this way and 38 s by stepping.
-.option noopiter gminsteps=0 srcsteps=0
 .tran 0.5n {start + 16*period}
 .control
 save v(p1e) v(p2e) v(vinp) v(vinn) v(vrefh) v(vrefl) v(xpipeline.sh) v(xpipeline.r1) v(xpipeline.r2) v(xpipeline.r3) v(xpipeline.l2) v(xpipeline.l3) v(xpipeline.l4) v(xpipeline.l5) v(xpipeline.l6) v(s1_1) v(s1_0) v(s2_1) v(s2_0) v(s3_1) v(s3_0)

@@ -21,7 +21,5 @@ vbeyond srcp level PWL(
 + 850n -8m 850.1n 16.5m 900n 16.5m 900.1n 40m 950n 40m 950.1n 16.5m 1000n 16.5m 1000.1n 64m
 + 1050n 64m 1050.1n 16.5m
 + ) td={beyond}
-* A largest step of 1 ns in place of 0.5 ns took 10% fewer iterations on the first 1.5 us at tt, and
-* each conversion's input moved by less than 1 uV.
-.tran 0.5n {stop} 0 1n
+.tran 0.5n {stop}
 .end

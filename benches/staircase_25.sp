@@ -4,7 +4,5 @@
 .include fixture.inc
 .include ramp.inc
 ven en 0 PWL(0 0 20n {vddd})
-* A largest step of 1 ns in place of 0.5 ns took 10% fewer iterations on the first 1.5 us at tt, and
-* each conversion's input moved by less than 1 uV.
-.tran 0.5n {stop} 0 1n
+.tran 0.5n {stop}
 .end

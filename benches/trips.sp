@@ -35,7 +35,13 @@ xtripf0 vdda vddd 0 t2 qf0 p1eb tvbp rate servo
 xtripf1 vdda vddd 0 t4 qf1 p1eb tvbp rate servo
 xtripf2 vdda vddd 0 t6 qf2 p1eb tvbp rate servo
 
-* as in the pipeline's circuit
-.option reltol=3e-4 rshunt=1e12
-.option noopiter gminsteps=0 srcsteps=0
+* The gate load of the pipeline's five comparators on each clock, which these clock lines carried while both
+* circuits were one.
+cp1eb p1eb 0 25f
+cp2eb p2eb 0 25f
+
+* At the pipeline's reltol of 3e-4 this circuit alone stopped with too small a time step at a latch in 2 of
+* the 30 draws, even with the clock load. At 1e-4 both ran through, in about 40 s in place of 30 s. The
+* shunt is the pipeline circuit's.
+.option reltol=1e-4 rshunt=1e12
 .tran 0.5n {start + 16*period}
