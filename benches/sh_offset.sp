@@ -12,7 +12,5 @@ vclk clk 0 PULSE(0 {vddd} {start} 0.1n 0.1n {period/2 - 0.1n} {period})
 
 * The shunt gives the switched islands a path to ground at the operating point, as in the block bench.
 .option reltol=3e-4 rshunt=1e12
-* straight to the transient operating point, which took 8 s less than gmin stepping at tt
-.option noopiter gminsteps=0 srcsteps=0
 .tran 0.5n {start + 9*period}
 .end
