@@ -155,5 +155,5 @@ The plan was reviewed before any circuit was designed, and a second review of th
    * - R35
      - high
      - 200 processor-minutes is below what the rows already need once the known cuts are made.
-     - The cap is 240 processor-minutes with 200 as the aim. The samples beyond full scale follow the staircase in its own run, the agreement staircase runs in two segments in place of four, and clkgen_check steps at most 0.5 ns.
-     - As R30.
+     - The cap is 240 processor-minutes with 200 as the aim. The samples beyond full scale follow the staircase in its own run, the agreement staircase runs in two segments in place of four, and clkgen_check steps at most 0.5 ns. The channel's benches simulate the core with its parallel fingers merged, and the linearity bench runs its servo comparators as a second circuit of the same run, as the design note "New mismatch draws after the core's fingers were merged" describes.
+     - As R30. The clean-clone run at commit 3713379 printed 174.7 minutes of processor time.

@@ -1,6 +1,6 @@
 # emmpipe
 
-emmpipe is a 5-bit, 20 MS/s pipelined ADC channel for the column foot of a monolithic active pixel sensor, on IHP SG13G2 sg13_lv devices at 1.14 to 1.26 V and -20 to 85 C. A gain-4 non-resetting pseudo-differential sample-and-hold feeds three 1.5-bit stages and a 2-bit flash, SystemVerilog logic aligns and corrects the decisions, and a bias cell sleeps between beam trains. Every analog block is hand-written SPICE on the kit's transistors, resistors and capacitors. The sample-and-hold core is drawn from the kit's device generators by a Magic script, and every bench that holds it simulates its extraction. The other blocks are simulated from their schematics.
+emmpipe is a 5-bit, 20 MS/s pipelined ADC channel for the column foot of a monolithic active pixel sensor, on IHP SG13G2 sg13_lv devices at 1.14 to 1.26 V and -20 to 85 C. A gain-4 non-resetting pseudo-differential sample-and-hold feeds three 1.5-bit stages and a 2-bit flash, SystemVerilog logic aligns and corrects the decisions, and a bias cell sleeps between beam trains. Every analog block is hand-written SPICE on the kit's transistors, resistors and capacitors. The sample-and-hold core is drawn from the kit's device generators by a Magic script, and every bench that holds it simulates its extraction, with the fingers of each transistor merged into one device. The other blocks are simulated from their schematics.
 
 ```
  vinp ─┐  ┌── sh_core ───────────┐  sh   ┌── stage ×3 ─────────────────┐ r3 ┌──────────┐
@@ -15,7 +15,7 @@ Each stage is pseudo-differential like the sample-and-hold: ota_st's other input
 
 ## Results
 
-Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone at commit ffaccfa, at the corner each column names (tt at 1.2 V and 27 C, ss_cold at 1.14 V and -20 C, ff_hot at 1.26 V and 85 C). The netlist column says what each row's benches simulate. "Extracted core" means the flat extraction of the drawn sample-and-hold core, capacitance only, with every other block on its schematic. The loop bench of the sample-and-hold uses the extractions of its two cells with the joint's extracted wiring added. The correction logic runs in Icarus through d_cosim and draws no simulated power, so the power figure leaves it out. The noise is an estimate from .noise of each phase frozen, at 85 C. Rows that miss are listed in signoff/pending with their reasons.
+Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone at commit 3713379, at the corner each column names (tt at 1.2 V and 27 C, ss_cold at 1.14 V and -20 C, ff_hot at 1.26 V and 85 C). The netlist column says what each row's benches simulate. "Extracted core" means the flat extraction of the drawn sample-and-hold core, capacitance only, with every other block on its schematic. layout/merge_parallel.py merges the parallel fingers of that extraction into one device each, with their junctions and every wiring capacitance kept, which the sign-off's LVS matches to the schematic. The loop bench of the sample-and-hold uses the extractions of its two cells with the joint's extracted wiring added. The correction logic runs in Icarus through d_cosim and draws no simulated power, so the power figure leaves it out. The noise is an estimate from .noise of each phase frozen, at 85 C. Rows that miss are listed in signoff/pending with their reasons.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot | Margin at the worst corner |
 |---|---|---|---|---|---|---|
@@ -27,7 +27,7 @@ Every figure below comes from the `signoff run` that `.ci/run` made on a clean c
 | wake, settling time | at most 1000 ns | extracted core | 610 | 660 | 610 | 340 ns at ss_cold |
 | sh_gain | 3.92 to 4.08 | extracted core | 3.966 to 3.967 | 3.937 to 3.941 | 3.961 | 0.017 at ss_cold |
 | sh_noise at 85 C | at most 300 uV | extracted core | 284.7 | 282.6 | 239.3 | 15.3 uV at tt |
-| sh_offset, 30 samples at tt | within 3 mV, mean and 3 sigma | extracted core | 0.239 to 0.383 mV | | | 2.6 mV |
+| sh_offset, 30 samples at tt | within 3 mV, mean and 3 sigma | extracted core | 0.229 to 0.406 mV | | | 2.6 mV |
 | sh_phase_margin | at least 60 deg | extracted cells and joint | 75.7 | 66.7 | 81.8 | 6.7 deg at ss_cold |
 | stage_phase_margin | at least 60 deg | schematic | 80.5 | 65.0 | 86.1 | 5.0 deg at ss_cold |
 | bias_start | started | schematic | yes | yes | yes | met |
@@ -36,9 +36,9 @@ Every figure below comes from the `signoff run` that `.ci/run` made on a clean c
 | overrange_recovery, own row | at most 1 LSB | extracted core | 6 | 1 | 13 | missed, on the pending list |
 | residue_error, own row | within 2 mV | schematic | 0.36 | 0.46 | 0.58 | 1.42 mV at ff_hot |
 | latch_after_early_p1 and p2, own rows | at least 100 ps | schematic | 206.7 | 285.9 | 153.0 | 53 ps at ff_hot |
-| dnl, 10 draws at each corner | within 0.5 LSB | model, see below | 0.633 | 0.443 | 0.985 | missed, on the pending list |
-| inl, 10 draws at each corner | within 0.5 LSB | model, see below | 0.651 | 0.482 | 1.009 | missed, on the pending list |
-| model_agreement | within 0.5 LSB | model against the extracted core | 0.124 | | | 0.376 LSB |
+| dnl, 10 draws at each corner | within 0.5 LSB | model, see below | 0.440 | 0.364 | 0.987 | missed, on the pending list |
+| inl, 10 draws at each corner | within 0.5 LSB | model, see below | 0.440 | 0.364 | 0.992 | missed, on the pending list |
+| model_agreement | within 0.5 LSB | model against the extracted core | 0.125 | | | 0.375 LSB |
 
 The stage residue offsets of the same run are 0.23, 0.13 and -0.13 mV at tt, 0.29, 0.30 and 0.00 mV at ss_cold and 0.32, 0.11 and -0.39 mV at ff_hot, for stages 1 to 3. The latest decision of stage 1, from an input stepped across its upper threshold in 0.1 mV steps, comes 0.09 ns after the amplify phase has begun at ss_cold, and that sample's residue is 0.14 mV from the ideal.
 
@@ -55,21 +55,33 @@ The noise at tt is made of a p1 charge term of 251.5 uV, a p2 term of 128.3 uV, 
 
 A sample far above full scale still corrupts the next one: after a 64 mV sample the S/H output in p1 must reach about 0.62 V, which ota_sh cannot, as the design note "A sample far above full scale corrupts the next one at ff_hot" describes. The transfer curve at tt is doc/staircase_tt.png, drawn by doc/plots.py from the same run. doc/crossings.md holds each block's shortest bench at six crossings of the ranges, from the `make crossings` run recorded at commit 79ec5e5 with the extracted core, where all 48 runs worked and met their rows.
 
-The sample-and-hold's offset under mismatch has a bench of its own, benches/sh_offset.sp. It starts at full supply from an operating point under bench phases with the clock generator's delays and 35 ps edges at tt, and counts six samples from the third conversion, so a sample takes about 23 s of one core in place of the gain bench's 125 s. Its 30 samples give 0.239 to 0.383 mV where the gain bench gave 0.232 to 0.376 mV, as the design note "Offset bench phases with slow edges" describes. The samples beyond full scale follow the staircase's 70 conversions in the same run, from 4135 ns.
+The sample-and-hold's offset under mismatch has a bench of its own, benches/sh_offset.sp. It starts at full supply from an operating point under bench phases with the clock generator's delays and 35 ps edges at tt, and counts six samples from the third conversion, so a sample took about 23 s of one core in place of the gain bench's 125 s before the core's fingers were merged. Its 30 samples gave 0.239 to 0.383 mV where the gain bench gave 0.232 to 0.376 mV, as the design note "Offset bench phases with slow edges" describes, and give 0.229 to 0.406 mV on the merged core, whose mismatch draws are new. The samples beyond full scale follow the staircase's 70 conversions in the same run, from 4135 ns.
 
 ## Processor time
 
-The clean-clone run of .ci/run at commit ffaccfa took 2991 s of wall time and 334.0 minutes of processor time (19983 s user, 56 s system), with the sign-off's simulations on 8 workers on 8 cores. That is over the 240 minutes that fit CI's 30-minute aim on 8 cores. The run time of each bench group in the same run, the time from the first to the last file of each run folder summed by doc/runtime.py, is given below. Each run is one ngspice process on a worker of its own, except the agreement bench, whose two segments and block deck run side by side and are counted one at a time, so the sum exceeds the processor time.
+The clean-clone run of .ci/run at commit 3713379 took 1677 s of wall time and 174.7 minutes of processor time (10444 s user, 36 s system), with the sign-off's simulations on 8 workers on 8 cores. That is within the 240 minutes that fit CI's 30-minute aim on 8 cores. The run time of each bench group in the same run, the time from the first to the last file of each run folder summed by doc/runtime.py, is given below. Each run is one ngspice process on a worker of its own, except the agreement bench, whose two segments and block run go side by side and are counted one at a time.
 
 | Bench group | Runs | Run time (min) |
 |---|---|---|
-| whole channel (staircase, staircase_25, standby, wake) | 12 | 115.3 |
-| sample-and-hold (sh_gain, sh_offset, sh_noise) | 36 | 19.8 |
-| model (linearity, agreement) | 31 | 155.2 |
-| stability, start-up and block checks | 15 | 35.8 |
-| planted faults | 6 | 21.5 |
+| whole channel (staircase, staircase_25, standby, wake) | 12 | 64.0 |
+| sample-and-hold (sh_gain, sh_offset, sh_noise) | 36 | 7.7 |
+| model (linearity, agreement) | 31 | 68.2 |
+| stability, start-up and block checks | 15 | 24.6 |
+| planted faults | 6 | 16.4 |
 
-The 30 linearity draws took 117.3 minutes, 235 s a draw, and the agreement bench 37.9 minutes. One draw at tt took 173 s while the end of another sign-off run shared the machine, and the draws of the clean-clone run took 235 s on average, about a third more, with eight heavy runs side by side. In about half of the draws, gmin and source stepping fail after some 25 s before the transient operating point succeeds. A transient operating point with the supplies ramped over 1 us took 9 to 18 s but failed in 4 of the 30 draws, and over 5 us it failed in the same 4. On tt draw 1, a node set on the latches, one on the bias lines with a higher iteration limit, a higher iteration limit alone, more gmin steps and no first iteration did not help, so none of them is used.
+The clean-clone run at commit ffaccfa had taken 334.0 minutes with the same rows, corners, samples and draws. Two changes made most of the difference.
+
+- The channel's benches simulate the core from its extraction with the parallel fingers merged, 46 transistors in place of 297. Run side by side on tt draw 1, a linearity draw took 129 s in place of 184 s, and the first 1.5 us of the staircase at tt took 201 s in place of 254 s. At every corner the staircase's 91 codes, samples beyond full scale included, are those of commit 0e8489a, and each conversion's input moved by at most 0.21 uV. The mismatch draws are new, as the design note "New mismatch draws after the core's fingers were merged" describes.
+- The linearity bench runs its nine servo comparators as a second circuit after the pipeline's, in the same ngspice run, so that they no longer take every one of the pipeline's time steps. On tt draw 1 before the merge, run side by side, the pipeline alone took 138 s and the comparators alone 23 s, where the one circuit had taken 205 s.
+
+The 30 linearity draws took 45.9 minutes in the run above, 92 s a draw, where the run at commit ffaccfa spent 235 s a draw. Eight heavy runs side by side cost each run about a third more processor time than three do, so the figure depends on how many runs share the machine.
+
+These trials were not kept.
+
+- The transient operating point alone, without gmin and source stepping, took 10 s in place of 38 s on tt draw 1 of the block deck, but it failed in 4 of the 30 draws of the pipeline circuit. For sh_offset its 30 offsets in the clean-clone run at commit bb6da11 lay within 0.11 uV of those above, but the sign-off noted that a node may be left unsettled, so that bench keeps ngspice's usual order too.
+- A largest step of 1 ns for the staircases took 10% fewer iterations on the first 1.5 us at tt, but stopped the staircase and staircase_25 at ff_hot at 7.7 ns, in the supply ramp.
+- The trip circuit at the pipeline's reltol of 3e-4 stopped with too small a time step at a latch in 2 of the 30 draws, both without the clock load and with it. With the load, a largest step of 0.25 ns still stopped one of those two, and reltol 1e-4 ran both through.
+- Before these changes, a transient operating point with the supplies ramped over 1 us took 9 to 18 s but failed in 4 of the 30 draws, and over 5 us in the same 4. On tt draw 1, a node set on the latches, one on the bias lines with a higher iteration limit, a higher iteration limit alone, more gmin steps and no first iteration did not help. KLU and trap integration were within 3% on the first 500 ns of the old gain deck.
 
 The staircase at tt took 923 s of processor time in `make cputime` at commit 79ec5e5, before the samples beyond full scale were appended, with the extracted core, xtrtol=7, reltol=1e-3 and a 0.5 ns step. On the schematic core it had taken 662 s with the same settings, and 2724 s without xtrtol, so that the digital bridges hold trtol at 1, with reltol=1e-4 and a 0.1 ns step, when 69 of its 70 codes were identical to the fast run's. The other step lay 9 uV above an ideal transition and read 20 in the slow run and 21 in the fast one. With a largest step of 2 ns in place of 0.5 ns, the staircase at tt had reached 4.06 of its 5.36 us after 846 s of processor time, no faster than with 0.5 ns, and was stopped there, and a largest step of 5 ns stopped the standby bench with too small a time step at ss_cold and ff_hot.
 
@@ -77,9 +89,9 @@ The staircase at tt took 923 s of processor time in `make cputime` at commit 79e
 
 model/emmpipe.py gives the code of each input from the figures of the blocks. The sample-and-hold gives x1 = G·Δ − k·(Δ − Δprevious) + offset, where the step term k carries the finite-gain and settling error that follows the p2 step. Each stage decides d = (x > low) + (x > high) against its ladder tap plus its comparator's trip offset, and gives the residue g·x + offset(d), with one gain for the stage and one offset for each decision, as the design note "Stage gain fitted at each decision" explains. The flash counts its three comparators, and the code is 8 d1 + 4 d2 + 2 d3 + f, as in the RTL. Transition levels come from a ramp of 1000 points an LSB by the histogram method, and DNL and INL from them with an endpoint fit. Noise enters only the long records.
 
-The linearity bench (measure.linearity) simulates the blocks of its run's corner and mismatch draw in one deck, benches/blocks.sp. The deck places the product's pipeline cell, which is the channel without its clock generator, and drives the phases from sources with the clock generator's edges and delays at tt, so that no wake is simulated. Twelve input levels give every decision of every stage, and nine more comparators on servo loops give the trip offsets. One draw took 235 s of one core on average in the clean-clone run. The agreement bench (measure.agreement) runs the whole channel, clock generator and correction RTL included, on a 0.25 mV staircase from -1.125 mV in two segments side by side, beside the same block simulations, and compares the two sets of transition levels in the channel's LSB. The 0.25 mV step places each transistor level within 0.13 LSB.
+The linearity bench (measure.linearity) simulates the blocks of its run's corner and mismatch draw in one ngspice run of two circuits. The first, benches/blocks.sp, places the product's pipeline cell, which is the channel without its clock generator, and drives the phases from sources with the clock generator's edges and delays at tt, so that no wake is simulated. Twelve input levels give every decision of every stage. The second, benches/trips.sp, holds nine more comparators on servo loops under the same phases, which give the trip offsets. It sets no seed of its own, so its mismatch draws follow the pipeline's as if both were one circuit, as the design note "New mismatch draws after the core's fingers were merged" describes. The agreement bench (measure.agreement) runs the whole channel, clock generator and correction RTL included, on a 0.25 mV staircase from -1.125 mV in two segments side by side, beside the same block simulations, and compares the two sets of transition levels in the channel's LSB. The 0.25 mV step places each transistor level within 0.13 LSB.
 
-The dnl and inl figures in the table are the worst of the 10 draws at each corner in the clean-clone run at commit ffaccfa. `make records` at commit a5ac2d7 gave the same figures for those seeds, except 0.481 LSB for inl at ss_cold. model_agreement comes from the same clean-clone run, whose largest gap lay at transition 17. The same run gave dnl and inl of 0.985 and 1.009 LSB at ff_hot draw 8, as the records did. The comparators' offsets, 4.2 mV sigma at tt and 7.2 mV at ff_hot, set the DNL and INL, as the design note "Comparator offsets under mismatch far above the plan's budget" describes. doc/model-records.md holds the 20 draws at each corner with noisy histograms and a sine test.
+The dnl and inl figures in the table are the worst of the 10 draws at each corner in the clean-clone run at commit 3713379, and both worst figures at ff_hot come from draw 3. These draws are new since the core's fingers were merged, and the design note "New mismatch draws after the core's fingers were merged" compares them with those before. model_agreement comes from the same clean-clone run, whose largest gap lay at transition 17. The comparators' offsets, 4.0 mV sigma at tt and 7.4 mV at ff_hot over the nine servo comparators of the ten draws, set the DNL and INL, as the design note "Comparator offsets under mismatch far above the plan's budget" describes. doc/model-records.md holds `make records` at commit a5ac2d7, 20 draws at each corner with noisy histograms and a sine test. It was made on the netlist before the merge, so its draws are not the sign-off's.
 
 The planted stage capacitor fault, one Cf unit drawn 4.43 um square in place of 4.03 um, moves the stage gain and reference step that the model uses. It is caught by residue_error, which gave -4.6 mV at tt with it in a trial run, since the dnl row fails without it.
 
@@ -115,7 +127,7 @@ The estimates on the islands and on out stood for the joint alone, whose extract
 ```
 make setup      # Python environment and the correction logic's simulation build
 make layout     # the drawn core and its two cells, into build/gds
-make extracted  # their extractions through the sign-off's own LVS, into build/extracted
+make extracted  # their extractions through the sign-off's own LVS, and the core's and amplifier's with fingers merged
 make picture    # doc/layout_sh_core.png from the drawn core, with KLayout's Python module
 make test       # pytest, then the sign-off runs of both configurations, then the open list
 make crossings  # the shortest bench of each block at the crossings of the ranges, into doc/crossings.md
