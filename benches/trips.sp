@@ -35,13 +35,14 @@ xtripf0 vdda vddd 0 t2 qf0 p1eb tvbp rate servo
 xtripf1 vdda vddd 0 t4 qf1 p1eb tvbp rate servo
 xtripf2 vdda vddd 0 t6 qf2 p1eb tvbp rate servo
 
-* The gate load of the pipeline's five comparators on each clock, which these clock lines carried while both
-* circuits were one.
+* clock load of the pipeline's comparators
+* These clock lines carried that load while both circuits were one. A comparator's clock takes 7.2 fC at tt for a 1.2 V edge, about 6 fF, so the pipeline's four on p2eb
+* and five on p1eb load them with about 24 and 30 fF.
 cp1eb p1eb 0 25f
 cp2eb p2eb 0 25f
 
 * At the pipeline's reltol of 3e-4 this circuit alone stopped with too small a time step at a latch in 2 of
-* the 30 draws, even with the clock load. At 1e-4 both ran through, in about 40 s in place of 30 s. The
-* shunt is the pipeline circuit's.
+* the 30 draws, even with the clock load. At 1e-4 both of them ran through, in about 40 s of processor
+* time each. The shunt is the pipeline circuit's.
 .option reltol=1e-4 rshunt=1e12
 .tran 0.5n {start + 16*period}

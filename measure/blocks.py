@@ -19,6 +19,8 @@ TRIP_TABLE = "trips.txt"
 TRIP_DECK = "trips.cir"
 TRIP_HEADER = "header_continued.spice"
 SEED = re.compile(r"(?i)\bseed\s*=\s*\S+")
+# An aborted run still writes what it reached, so its table alone does not show that it stopped.
+FAILURE = re.compile(r"(?mi)^\s*error\b|timestep too small|simulation\(s\) aborted")
 READ_BEFORE = 1e-9  # a level is read this long before the edge that acts on it
 # conversions before this one still remember the ties that held the summing nodes at the start
 FIRST = 1
@@ -79,15 +81,24 @@ def simulate(folder, header, netlist):
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "blocks.log").write_text(log)
-    if done.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b", log):
-        raise MeasureError(f"ngspice failed on {path}, see blocks.log")
+    if done.returncode or (found := FAILURE.search(log)):
+        said = f", its log says '{found[0].strip()}'" if done.returncode == 0 else ""
+        raise MeasureError(f"ngspice failed on {path}{said}, see blocks.log")
     tables = []
     for name, wanted in ((TABLE, columns()), (TRIP_TABLE, trip_columns())):
         table = read_table(folder / name)
         if missing := [column for column in wanted if column not in table]:
             raise MeasureError(f"{name} has no column {', '.join(missing)}")
         tables.append(table)
+    same_end(*tables)
     return tables
+
+
+def same_end(table, trip_table):
+    """Both circuits run to the same stop, so a table that ends early belongs to a run that stopped."""
+    ends = [float(table["time"][-1]), float(trip_table["time"][-1])]
+    if abs(ends[0] - ends[1]) > 1e-12:
+        raise MeasureError(f"{TABLE} ends at {1e9 * ends[0]:.3f} ns and {TRIP_TABLE} at {1e9 * ends[1]:.3f} ns")
 
 
 def columns():

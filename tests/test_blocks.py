@@ -149,3 +149,21 @@ def test_the_trip_circuit_goes_on_with_the_draws_of_the_first():
     assert "seed" not in continued.lower()
     assert ".option  reltol=1e-4 method=gear" in continued
     assert ".lib models.lib mos_tt_mismatch" in continued and ".temp 27" in continued
+
+
+@pytest.mark.parametrize("log", ["doAnalyses: TRAN:  Timestep too small; time = 5.06e-07",
+                                 "run simulation(s) aborted",
+                                 "Error: no such vector v(p1e)"])
+def test_a_stopped_run_is_told_by_its_log(log):
+    assert blocks.FAILURE.search("Note: Transient op finished successfully\n" + log)
+
+
+def test_a_clean_log_is_not_a_failure():
+    assert not blocks.FAILURE.search("Note: Dynamic gmin stepping completed\nWarning: redefinition of .subckt ota_st, ignored\n")
+
+
+def test_a_trip_table_that_ends_early_fails():
+    time = np.linspace(0, 805e-9, 50)
+    with pytest.raises(MeasureError, match="ends at"):
+        blocks.same_end({"time": time}, {"time": time[:40]})
+    blocks.same_end({"time": time}, {"time": time.copy()})

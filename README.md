@@ -91,7 +91,7 @@ model/emmpipe.py gives the code of each input from the figures of the blocks. Th
 
 The linearity bench (measure.linearity) simulates the blocks of its run's corner and mismatch draw in one ngspice run of two circuits. The first, benches/blocks.sp, places the product's pipeline cell, which is the channel without its clock generator, and drives the phases from sources with the clock generator's edges and delays at tt, so that no wake is simulated. Twelve input levels give every decision of every stage. The second, benches/trips.sp, holds nine more comparators on servo loops under the same phases, which give the trip offsets. It sets no seed of its own, so its mismatch draws follow the pipeline's as if both were one circuit, as the design note "New mismatch draws after the core's fingers were merged" describes. The agreement bench (measure.agreement) runs the whole channel, clock generator and correction RTL included, on a 0.25 mV staircase from -1.125 mV in two segments side by side, beside the same block simulations, and compares the two sets of transition levels in the channel's LSB. The 0.25 mV step places each transistor level within 0.13 LSB.
 
-The dnl and inl figures in the table are the worst of the 10 draws at each corner in the clean-clone run at commit 3713379, and both worst figures at ff_hot come from draw 3. These draws are new since the core's fingers were merged, and the design note "New mismatch draws after the core's fingers were merged" compares them with those before. model_agreement comes from the same clean-clone run, whose largest gap lay at transition 17. The comparators' offsets, 4.0 mV sigma at tt and 7.4 mV at ff_hot over the nine servo comparators of the ten draws, set the DNL and INL, as the design note "Comparator offsets under mismatch far above the plan's budget" describes. doc/model-records.md holds `make records` at commit a5ac2d7, 20 draws at each corner with noisy histograms and a sine test. It was made on the netlist before the merge, so its draws are not the sign-off's.
+The dnl and inl figures in the table are the worst of the 10 draws at each corner in the clean-clone run at commit 3713379, and both worst figures at ff_hot come from draw 3. These draws are new since the core's fingers were merged, and the design note "New mismatch draws after the core's fingers were merged" compares them with those before. model_agreement comes from the same clean-clone run, whose largest gap lay at transition 17. The comparators' offsets set the DNL and INL, with an rms trip offset of 4.0 mV at tt and 7.4 mV at ff_hot over the 90 trips that the nine servo comparators gave in the ten draws, worked out from the run's printed trips, as the design note "Comparator offsets under mismatch far above the plan's budget" describes. doc/model-records.md holds `make records` at commit a5ac2d7, 20 draws at each corner with noisy histograms and a sine test. It was made on the netlist before the merge, so its draws are not the sign-off's.
 
 The planted stage capacitor fault, one Cf unit drawn 4.43 um square in place of 4.03 um, moves the stage gain and reference step that the model uses. It is caught by residue_error, which gave -4.6 mV at tt with it in a trial run, since the dnl row fails without it.
 
