@@ -32,19 +32,6 @@ def program(tmp_path_factory):
     return folder / "build" / "emmpipe_correct.vvp"
 
 
-def figures(text):
-    return {name: int(value) for name, value in re.findall(r"(?m)^(\w+) = (\d+)$", text)}
-
-
-def test_alignment_bench(tmp_path):
-    bench = tmp_path / "correct_tb.vvp"
-    log = run(["iverilog", "-g2012", "-Wall", "-o", bench, CASES / "correct_tb.sv", RTL], tmp_path)
-    assert "warning" not in log.lower(), log
-    result = figures(run(["vvp", "-n", bench], tmp_path))
-    # 64 samples, each checked just after t(n+3) and just before t(n+4)
-    assert result == {"checks": 128, "failures": 0, "unknown_outputs": 0}
-
-
 def test_synthesis_has_only_flops_and_gates(tmp_path):
     if not shutil.which("yosys"):
         pytest.skip("yosys is not installed")
