@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 BENCH ?= staircase
 CORNER ?= tt
 
-.PHONY: all setup test pytest signoff pending sim switches cputime records layout extracted picture clean
+.PHONY: all setup test pytest signoff pending sim switches cputime records layout extracted picture plots flow logic clean
 all: rtl
 
 include mk/rtl.mk
@@ -52,6 +52,17 @@ $(MERGED) &: $(LAYOUT) layout/merge_parallel.py | setup
 # picture of the drawn core for the README
 picture: layout
 	$(KLAYOUT_PYTHON) doc/layout.py build/gds/sh_core.gds doc/layout_sh_core.png
+
+# the datasheet's curves from a finished sign-off run, by default the last one here
+RUN ?= build/signoff/emmpipe/spec
+plots: setup
+	PYTHONPATH=. $(PYTHON) doc/plots.py $(RUN)
+
+# the correction logic's bench and its flow alone, each with the row it feeds
+logic: setup
+	signoff sim $(CONFIG) logic --out build/logic
+flow: setup
+	signoff sim $(CONFIG) flow --out build/flow
 
 pending:
 	@echo "signoff/pending:"
