@@ -9,6 +9,7 @@ GROUPS = {
     "model": ["linearity", "agreement"],
     "stability, start-up and block checks": ["stage_residue", "sh_loop", "stage_loop", "bias_start", "ladder_check",
                                              "comparator_check", "switches", "clkgen_check"],
+    "correction logic": ["logic", "flow"],
 }
 DECKS = ("*.sp", "*.cir")
 
