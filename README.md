@@ -1,6 +1,6 @@
 # emmpipe
 
-emmpipe is a 5-bit, 20 MS/s pipelined ADC channel for the column foot of a monolithic active pixel sensor, on IHP SG13G2 sg13_lv devices at 1.14 to 1.26 V and -20 to 85 C. A gain-4 non-resetting pseudo-differential sample-and-hold feeds three 1.5-bit stages and a 2-bit flash, SystemVerilog logic aligns and corrects the decisions, and a bias cell sleeps between beam trains. Every analog block is hand-written SPICE on the kit's transistors, resistors and capacitors. The sample-and-hold core is drawn from the kit's device generators by a Magic script, and every bench that holds it simulates its extraction, with the fingers of each transistor merged into one device. The other blocks are simulated from their schematics.
+emmpipe is a 5-bit, 20 MS/s pipelined ADC channel for the column foot of a monolithic active pixel sensor, on IHP SG13G2 sg13_lv devices at 1.14 to 1.26 V and -20 to 85 C. A gain-4 non-resetting pseudo-differential sample-and-hold feeds three 1.5-bit stages and a 2-bit flash, SystemVerilog logic aligns and corrects the decisions, and a bias cell sleeps between beam trains. Every analog block is hand-written SPICE on the kit's transistors, resistors and capacitors. The sample-and-hold core is drawn from the kit's device generators by a Magic script, and every bench that holds it simulates its extraction, with the fingers of each transistor merged into one device. The other blocks are simulated from their schematics. doc/datasheet.md gives the pins, the operating conditions, the results at each corner, the power by block, the area and the main curves, and what changed from the published 0.35 um design.
 
 ```
  vinp ─┐  ┌── sh_core ───────────┐  sh   ┌── stage ×3 ─────────────────┐ r3 ┌──────────┐
@@ -39,6 +39,11 @@ Every figure below comes from the `signoff run` that `.ci/run` made on a clean c
 | dnl, 10 draws at each corner | within 0.5 LSB | model, see below | 0.440 | 0.364 | 0.987 | missed, on the pending list |
 | inl, 10 draws at each corner | within 0.5 LSB | model, see below | 0.440 | 0.364 | 0.992 | missed, on the pending list |
 | model_agreement | within 0.5 LSB | model against the extracted core | 0.125 | | | 0.375 LSB |
+| logic_bench | no mismatch | Icarus, RTL | 0 | | | met |
+| logic_reset | no unknown output | Icarus, RTL | 0 | | | met |
+| logic_setup_slack, slow and fast | at least 0 ns | routed netlist | 13.957 | | | 13.957 ns |
+| logic_hold_slack, slow and fast | at least 0 ns | routed netlist | 0.157 | | | 0.157 ns |
+| logic_route | no violation | routed layout | 0 | | | met |
 
 The stage residue offsets of the same run are 0.23, 0.13 and -0.13 mV at tt, 0.29, 0.30 and 0.00 mV at ss_cold and 0.32, 0.11 and -0.39 mV at ff_hot, for stages 1 to 3. The latest decision of stage 1, from an input stepped across its upper threshold in 0.1 mV steps, comes 0.09 ns after the amplify phase has begun at ss_cold, and that sample's residue is 0.14 mV from the ideal.
 
@@ -53,7 +58,7 @@ The noise at tt is made of a p1 charge term of 251.5 uV, a p2 term of 128.3 uV, 
 | stage amplify and reset crossovers (MHz) | 33.5, 104.5 | 37.7, 99.7 | 31.9, 101.6 |
 | ota_sh and ota_st supply currents (uA) | 204.0, 25.5 | 145.2, 17.9 | 284.9, 36.0 |
 
-A sample far above full scale still corrupts the next one: after a 64 mV sample the S/H output in p1 must reach about 0.62 V, which ota_sh cannot, as the design note "A sample far above full scale corrupts the next one at ff_hot" describes. The transfer curve at tt is doc/staircase_tt.png, drawn by doc/plots.py from the same run. doc/crossings.md holds each block's shortest bench at six crossings of the ranges, from the `make crossings` run recorded at commit 79ec5e5 with the extracted core, where all 48 runs worked and met their rows.
+A sample far above full scale still corrupts the next one: after a 64 mV sample the S/H output in p1 must reach about 0.62 V, which ota_sh cannot, as the design note "A sample far above full scale corrupts the next one at ff_hot" describes. The transfer curve at tt, the DNL and INL of every draw and the S/H settling at tt are drawn by doc/plots.py from the same run, into doc/ beside the datasheet. doc/crossings.md holds each block's shortest bench at six crossings of the ranges, from the `make crossings` run recorded at commit 79ec5e5 with the extracted core, where all 48 runs worked and met their rows.
 
 The sample-and-hold's offset under mismatch has a bench of its own, benches/sh_offset.sp. It starts at full supply from an operating point under bench phases with the clock generator's delays and 35 ps edges at tt, and counts six samples from the third conversion, so a sample took about 23 s of one core in place of the gain bench's 125 s before the core's fingers were merged. Its 30 samples gave 0.239 to 0.383 mV where the gain bench gave 0.232 to 0.376 mV, as the design note "Offset bench phases with slow edges" describes, and give 0.229 to 0.406 mV on the merged core, whose mismatch draws are new. The samples beyond full scale follow the staircase's 70 conversions in the same run, from 4135 ns.
 
@@ -95,6 +100,14 @@ The dnl and inl figures in the table are the worst of the 10 draws at each corne
 
 The planted stage capacitor fault, one Cf unit drawn 4.43 um square in place of 4.03 um, moves the stage gain and reference step that the model uses. It is caught by residue_error, which gave -4.6 mV at tt with it in a trial run, since the dnl row fails without it.
 
+## Correction logic
+
+rtl/emmpipe_correct.sv adds each sample's decisions as they arrive, stages 1 and 3 on the falling edge of clk and stage 2 and the flash on the rising edge, and registers the code at t(n+3). Its bench, benches/logic_tb.sv, runs in Icarus (measure.logic, `make logic`) on 4672 vectors that model/vectors.py writes, each with the model's code. They are the 512 words of s1, s2, s3 and f, bubbles included, 64 samples from 6 LSB below zero to 6 LSB above full scale, and a record of 4096 random samples from -8 mV to 40 mV with the model's noise after a fixed seed. The bench drives each decision at its analog time and checks each code just after t(n+3) and just before t(n+4).
+
+The same bench is the reset test. Every input is unknown until reset falls, with the clock stopped. The inputs become known during reset, and reset is released a quarter period before the clock restarts. A register left without reset shows at the output only when the clock restarts with the edge that reads it before the one that writes it, so the bench runs twice, with the clock restarting falling and then rising, and its figures are the sums of both runs. At the end of the record it resets the logic again between edges and checks that the code clears at once. Any check that finds an unknown or high-impedance bit in the code after reset counts one unknown output, and tests/test_logic.py shows that a register without its reset is counted. The planted fault tests/faults/stage2_wrong_edge.patch captures stage 2 on the falling edge, and logic_bench must fail with it. In a trial run of the bench it gave 6584 mismatches in each of the two runs.
+
+flow/ takes the logic through the kit's stock OpenROAD flow scripts in one run (measure.flow, `make flow`). flow/config.mk loads the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries of the kit's cells together, so that repair sees setup at the one and hold at the other. flow/constraint.sdc sets the clock at 40 ns, which is 25 MS/s, a 5% derate early and late on cells and nets, inputs that change 0.3 ns to 5 ns after their edge (s1, s3 and rst_n after the rise, s2 and f after the fall), and code due 10 ns before the next rise into 10 fF. The port delays count from the built clock tree's mean arrival, so the SDC is read again after clock tree synthesis. The flow's final report gives only the worst slack over both corners, so flow/corner_slack.tcl reports each corner's, and the route violations come from the detailed router's metrics. The routed logic has 69 cells with 1210 um2 of cell area, in a die of 145 um square that the kit's power ring sets. One run takes about 50 s of one core.
+
 ## Layout
 
 ![The drawn sample-and-hold core](doc/layout_sh_core.png)
@@ -129,6 +142,9 @@ make setup      # Python environment and the correction logic's simulation build
 make layout     # the drawn core and its two cells, into build/gds
 make extracted  # their extractions through the sign-off's own LVS, and the core's and amplifier's with fingers merged
 make picture    # doc/layout_sh_core.png from the drawn core, with KLayout's Python module
+make plots      # the datasheet's curves from a finished sign-off run, RUN=build/signoff/emmpipe/spec by default
+make logic      # the correction logic's bench and reset test in Icarus
+make flow       # the correction logic through the stock OpenROAD flow
 make test       # pytest, then the sign-off runs of both configurations, then the open list
 make crossings  # the shortest bench of each block at the crossings of the ranges, into doc/crossings.md
 make cputime    # processor time of one staircase at tt on one core
@@ -138,4 +154,4 @@ make records    # the model over 20 draws at each corner, into doc/model-records
 
 ## Tools
 
-The project needs ngspice with the kit's OSDI models, Icarus Verilog, Magic, Python 3 with the packages of requirements.txt, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make test` prints. `make picture` also needs a Python with the klayout module, PYTHON_EXE by default.
+The project needs ngspice with the kit's OSDI models, Icarus Verilog, Magic, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, Python 3 with the packages of requirements.txt, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which `make test` prints. `make picture` also needs a Python with the klayout module, PYTHON_EXE by default.

@@ -1,0 +1,126 @@
+# emmpipe datasheet
+
+emmpipe is one column channel of a 5-bit, 20 MS/s pipelined ADC for the column foot of a monolithic active pixel sensor, on IHP SG13G2 sg13_lv devices. It converts the correlated-double-sampled difference vinp − vinn, with a 1 mV LSB and a 32 mV full scale, through a gain-4 non-resetting pseudo-differential sample-and-hold, three 1.5-bit stages and a 2-bit flash. Its correction logic, emmpipe_correct, aligns the decisions and gives code = 8·d1 + 4·d2 + 2·d3 + f. The analog part sleeps while en is low, and its bias cell restarts it within 1 us.
+
+Every figure below names the run that made it. "The sign-off" is the `signoff run` that `.ci/run` made on a clean clone at commit 65358c0. "Extracted" means the drawn sample-and-hold core simulated from its extraction, capacitance only, with every other block on its schematic. "Schematic" means that no drawn block is in the bench, and "model" means model/emmpipe.py fed from block simulations of the same run.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdda | supply | 1.14 to 1.26 V | amplifiers, preamplifiers, bias cell |
+| vddd | supply | equal to vdda | latches, clock generator, correction logic |
+| vss | supply | 0 V | ground |
+| vinp | analog input | 0.30 V common mode, column source of 2 kOhm and 1 pF | signal sample of the column |
+| vinn | analog input | as vinp | dark sample of the column |
+| vrefh | reference | vrefl + 128 mV, through 200 Ohm with 2 pF | top of the range, ladder |
+| vrefl | reference | 0.30 V, through 200 Ohm with 2 pF | bottom of the range, level of every summing node |
+| clk | digital input | 0 to vddd, 50% duty, 20 MHz | conversion clock, p1 while high |
+| en | digital input | 0 to vddd | high to convert, low for standby |
+| rst_n | digital input | 0 to vddd | asynchronous reset of the correction logic, low to clear |
+| code[4:0] | digital output | 0 to vddd | output code, registered on the rising edge of clk |
+
+The code of the sample taken at the fall of clk in cycle n leaves the register at the rising edge t(n+3). The ideal code is floor((vinp − vinn)/LSB) limited to 0 and 31, with LSB = (vrefh − vrefl)/128 taken at the pins.
+
+## Operating conditions
+
+| Corner | Process | vdda and vddd | Temperature | Resistors, capacitors, HBT |
+|---|---|---|---|---|
+| tt | typical | 1.20 V | 27 C | typical |
+| ss_cold | slow | 1.14 V | -20 C | worst |
+| ff_hot | fast | 1.26 V | 85 C | best |
+
+## Results
+
+Rows marked with a limit are the specification's. The noise is an estimate from .noise of each phase frozen, at 85 C at every corner, since ngspice has no periodic noise analysis.
+
+| Figure | Limit | Source | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| distinct codes on a 0.5 mV staircase | at least 32 | extracted | 32 | | |
+| code reversals on the staircase | none | extracted | 0 | | |
+| largest code error at 20 MS/s (LSB) | at most 1 | extracted | 1 | 1 | 1 |
+| largest code error at 25 MS/s (LSB) | at most 1, stretch | extracted | 0 | 0 | 1 |
+| power at 20 MS/s (uW) | at most 900 | extracted | 478 | | |
+| analog standby current (uA) | at most 1 | extracted | 0.044 | 0.033 | 0.118 |
+| wake, en rising to codes within 1 LSB (ns) | at most 1000 | extracted | 610 | 660 | 610 |
+| S/H gain | 3.92 to 4.08 | extracted | 3.966 to 3.967 | 3.937 to 3.941 | 3.961 |
+| S/H input noise at 85 C (uV rms) | at most 300, stretch 200 | extracted | 284.7 | 282.6 | 239.3 |
+| S/H offset, mean and 3 sigma of 30 samples (mV) | within 3 | extracted | 0.229 to 0.406 | | |
+| S/H amplifier phase margin (deg) | at least 60 | extracted cells and joint | 75.7 | 66.7 | 81.8 |
+| stage amplifier phase margin (deg) | at least 60 | schematic | 80.5 | 65.0 | 86.1 |
+| bias cell starts | started | schematic | yes | yes | yes |
+| DNL, worst of 10 draws (LSB) | within 0.5 | model | 0.440 | 0.364 | 0.987 |
+| INL, worst of 10 draws (LSB) | within 0.5 | model | 0.440 | 0.364 | 0.992 |
+| model against transistors on a 0.25 mV staircase (LSB) | within 0.5 | model and extracted | 0.125 | | |
+| logic against the model, mismatches | none | Icarus | 0 | | |
+| unknown logic outputs after reset | none | Icarus | 0 | | |
+| logic setup slack, slow and fast, 25 MS/s, 5% derate (ns) | at least 0 | routed | 13.957 | | |
+| logic hold slack, slow and fast (ns) | at least 0 | routed | 0.157 | | |
+| logic route violations | none | routed | 0 | | |
+
+DNL and INL miss their limit at ff_hot, where the comparators' trip offsets reach 7.4 mV rms against 4.0 mV at tt, as the design note "Comparator offsets under mismatch far above the plan's budget" describes. The three logic figures come from the logic bench's Icarus runs and the stock OpenROAD flow in the sign-off, whose slow and fast corners are the kit's cell libraries at 1.08 V and 125 C and at 1.32 V and -40 C.
+
+## Power by block
+
+The channel's power at tt is the sign-off's 477.6 uW, counted at the pins of vdda, vddd and both references. The split below comes from each block's own bench at tt, with the block alone and its bench's loads, so its sum differs from the channel's by 2%. The sign-off's benches give the amplifiers, the bias cell and the clock generator. The comparator and the ladder come from `signoff sim` runs of comparator_check and ladder_check at tt on the circuits of commit 65358c0, whose comparator bench makes its bias from a diode-connected PMOS rather than the product's bias cell.
+
+| Block | Count | Current each (uA) | Power at 1.2 V (uW) |
+|---|---|---|---|
+| ota_sh | 1 | 204.0 | 244.8 |
+| ota_st | 3 | 25.5 | 91.7 |
+| comparator, preamplifier and latch | 9 | 7.9 | 84.7 |
+| clock generator and switch drivers on vddd | 1 | 40.7 | 48.9 |
+| bias cell | 1 | 10.2 | 12.2 |
+| ladder | 1 | 4.0 | 4.8 |
+| sum | | | 487.1 |
+
+The correction logic draws no power in the channel's benches, where it runs in Icarus. OpenROAD's report of the routed logic gives 38 uW at its default switching activity, which is not a measured figure.
+
+## Area
+
+| Part | Size (um) | Area (um2) | Source |
+|---|---|---|---|
+| sh_core, drawn | 66.4 x 145.4 | 9655 | Magic layout, DRC and LVS clean in the sign-off |
+| correction logic, 69 cells | | 1210 of cells | OpenROAD flow in the sign-off, placed in a 145 um square die that the kit's power ring sets |
+
+The stages, comparators, ladder, clock generator and bias cell are not drawn, so the channel's area is not known. The plan's width of 43 um for the core is missed, as the design note "The drawn core is 66.4 um wide, not 43 um" explains.
+
+## Standby, wake and samples beyond full scale
+
+With en low and clk stopped, the bias cell, the amplifiers and the ladder are off, and the analog current is the standby row above. When en rises with clk running, the clock generator holds p1 and the summing-node ties for about 480 ns while the bias settles, and codes are within 1 LSB from the wake figure above. A sample beyond full scale still corrupts the next one. After a 64 mV sample, the next in-range sample read 6 LSB from its ideal code at tt, 1 at ss_cold and 13 at ff_hot in the sign-off's staircase, because the S/H output in p1 must reach about 0.62 V, which ota_sh cannot. The design note "A sample far above full scale corrupts the next one at ff_hot" gives the cause. Samples beyond full scale themselves read their end code in the same run.
+
+## Curves
+
+The curves are drawn by doc/plots.py from the sign-off's run folders (`make plots RUN=...`), and the layout by doc/layout.py from the drawn GDS (`make picture`).
+
+![Transfer curve at tt](staircase_tt.png)
+
+![DNL of every draw](dnl_draws.png)
+
+![INL of every draw](inl_draws.png)
+
+![S/H output settling at tt](sh_settling_tt.png)
+
+![Drawn sample-and-hold core](layout_sh_core.png)
+
+## What changed from the 0.35 um design, and why
+
+The published design (Design of a very low power pipeline ADC for CMOS monolithic active pixel sensors dedicated to particle physics and biomedical imaging, sections 2 to 4) ran on 3.3 V in a 0.35 um process, at 25 MS/s and 1.7 mW a channel. Its architecture is kept. At 1.14 V the signal path has room only near 0.3 V, so every node of the sample-and-hold and the stages stays within a window about 200 mV wide above vrefl, the amplifiers have PMOS input pairs, and the four points below were budgeted again.
+
+| Point | 0.35 um, 3.3 V design | emmpipe at 1.14 to 1.26 V | Reason |
+|---|---|---|---|
+| Switch charge injection | controlled by non-overlapping clocks of several phases, with the amplifier offset stored on the feedback capacitor of a symmetric pseudo-differential S/H (section 2.1) | the same, with every signal switch matched by one on the dark side, the input switches of both samples equal, early phases that open the summing-node switches 0.3 ns first, and a dark node in each stage reset by a switch identical to the summing node's | a 2 x 0.13 um input switch holds about 1.5 fC in its channel at tt by hand estimate, about 2 mV if half of it lands on 400 fF, which is above the 1 mV LSB, so it must cancel between the two sides rather than be made small |
+| kT/C noise | 400 fF of sampling capacitance, 0.1 mV rms (section 2.2) | the same four 100 fF units, with an estimate of 284.7 uV at tt and 85 C, of which the p1 holding charge gives 251.5 uV and the p2 transfer 128.3 uV | the non-resetting S/H adds the noise of its holding loop in p1, which the kT/C of the sampling capacitance leaves out |
+| OTA gain | telescopic cascode, 50 dB and 100 MHz into 1 pF (section 2.3) | telescopic cascode with a low-voltage NMOS cascode mirror and gain boosters, ota_sh 76.9, 80.4 and 65.3 dB at tt, ss_cold and ff_hot with its output at 0.47 V, and 274 to 321 MHz into 630 fF | the p2 step is five times the change of the sample, so the gain error needs 62 dB at the hot corner, where the constant-gm bias gives the least gain |
+| Switch on-resistance | switch type and size not given in the paper | NMOS switches only, 0.13 um long where the node sits near vrefl and 0.2 um long where it rises to 0.47 V, where the longer device has the lower threshold | at 1.14 V, -20 C and slow, a PMOS or transmission gate is off at these levels, and a short NMOS nearly off at the top of the window |
+
+The switches bench (`make switches`) gives each signal-path switch's on-resistance at ss_cold and its leakage at ff_hot, at the highest level its node reaches in operation. The figures below come from `signoff sim` runs of it on the circuits of commit 65358c0.
+
+| Switch | Node level (V) | On-resistance at ss_cold (kOhm) | Off leakage at ff_hot (pA) |
+|---|---|---|---|
+| S/H input, vinp and vinn to the Cs bottom plates | 0.333 | 1.20 | 1.19 |
+| S/H output to Cf in p2 | 0.468 | 2.36 | 1.85 |
+| S/H Cf to vrefl in p1 | 0.468 | 9.62 | 0.93 |
+| stage input to Cs and Cf, stage Cf to output | 0.468 | 2.36 | 1.85 |
+| stage reference, series pair | 0.468 and 0.428 | 5.38 and 3.90 | 0.93 and 0.79 |
+| stage summing node to output | 0.468 | 23.6 | 0.48 |
