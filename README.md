@@ -15,7 +15,7 @@ Each stage is pseudo-differential like the sample-and-hold: ota_st's other input
 
 ## Results
 
-Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone at commit 3713379, at the corner each column names (tt at 1.2 V and 27 C, ss_cold at 1.14 V and -20 C, ff_hot at 1.26 V and 85 C). The netlist column says what each row's benches simulate. "Extracted core" means the flat extraction of the drawn sample-and-hold core, capacitance only, with every other block on its schematic. layout/merge_parallel.py merges the parallel fingers of that extraction into one device each, with their junctions and every wiring capacitance kept, which the sign-off's LVS matches to the schematic. The loop bench of the sample-and-hold uses the extractions of its two cells with the joint's extracted wiring added. The correction logic runs in Icarus through d_cosim and draws no simulated power, so the power figure leaves it out. The noise is an estimate from .noise of each phase frozen, at 85 C. Rows that miss are listed in signoff/pending with their reasons.
+Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone at commit 65358c0, at the corner each column names (tt at 1.2 V and 27 C, ss_cold at 1.14 V and -20 C, ff_hot at 1.26 V and 85 C). The netlist column says what each row's benches simulate. "Extracted core" means the flat extraction of the drawn sample-and-hold core, capacitance only, with every other block on its schematic. layout/merge_parallel.py merges the parallel fingers of that extraction into one device each, with their junctions and every wiring capacitance kept, which the sign-off's LVS matches to the schematic. The loop bench of the sample-and-hold uses the extractions of its two cells with the joint's extracted wiring added. The correction logic runs in Icarus through d_cosim and draws no simulated power, so the power figure leaves it out. The noise is an estimate from .noise of each phase frozen, at 85 C. Rows that miss are listed in signoff/pending with their reasons.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot | Margin at the worst corner |
 |---|---|---|---|---|---|---|
@@ -64,22 +64,23 @@ The sample-and-hold's offset under mismatch has a bench of its own, benches/sh_o
 
 ## Processor time
 
-The clean-clone run of .ci/run at commit 3713379 took 1677 s of wall time and 174.7 minutes of processor time (10444 s user, 36 s system), with the sign-off's simulations on 8 workers on 8 cores. That is within the 240 minutes that fit CI's 30-minute aim on 8 cores. The run time of each bench group in the same run, the time from the first to the last file of each run folder summed by doc/runtime.py, is given below. Each run is one ngspice process on a worker of its own, except the agreement bench, whose two segments and block run go side by side and are counted one at a time.
+The clean-clone run of .ci/run at commit 65358c0 took 2269 s of wall time and 193.3 minutes of processor time (11546 s user, 52 s system), with the sign-off's simulations on 8 workers on 8 cores. That is within the 240 minutes that fit CI's 30-minute aim on 8 cores. The run time of each bench group in the same run, the time from the first to the last file of each run folder summed by doc/runtime.py, is given below. Each run is one ngspice process on a worker of its own, except the agreement bench, whose two segments and block run go side by side and are counted one at a time, and the flow, which runs Yosys and OpenROAD on one core.
 
 | Bench group | Runs | Run time (min) |
 |---|---|---|
-| whole channel (staircase, staircase_25, standby, wake) | 12 | 64.0 |
-| sample-and-hold (sh_gain, sh_offset, sh_noise) | 36 | 7.7 |
-| model (linearity, agreement) | 31 | 68.2 |
-| stability, start-up and block checks | 15 | 24.6 |
-| planted faults | 6 | 16.4 |
+| whole channel (staircase, staircase_25, standby, wake) | 12 | 71.1 |
+| sample-and-hold (sh_gain, sh_offset, sh_noise) | 36 | 8.3 |
+| model (linearity, agreement) | 31 | 72.0 |
+| stability, start-up and block checks | 15 | 27.8 |
+| correction logic (logic, flow) | 2 | 0.9 |
+| planted faults | 7 | 20.1 |
 
-The clean-clone run at commit ffaccfa had taken 334.0 minutes with the same rows, corners, samples and draws. Two changes made most of the difference.
+The same analog simulations took 174.7 minutes in the clean-clone run at commit 3713379 and 199.6 minutes in the one at commit 181764e, with every figure equal, so the total moves with the machine's load. The correction logic's bench, flow and planted fault add about one minute. The clean-clone run at commit ffaccfa had taken 334.0 minutes with the same analog rows, corners, samples and draws. Two changes made most of the difference.
 
 - The channel's benches simulate the core from its extraction with the parallel fingers merged, 46 transistors in place of 297. Run side by side on tt draw 1, a linearity draw took 129 s in place of 184 s, and the first 1.5 us of the staircase at tt took 201 s in place of 254 s. At every corner the staircase's 91 codes, samples beyond full scale included, are those of commit 0e8489a, and each conversion's input moved by at most 0.21 uV. The mismatch draws are new, as the design note "New mismatch draws after the core's fingers were merged" describes.
 - The linearity bench runs its nine servo comparators as a second circuit after the pipeline's, in the same ngspice run, so that they no longer take every one of the pipeline's time steps. On tt draw 1 before the merge, run side by side, the pipeline alone took 138 s and the comparators alone 23 s, where the one circuit had taken 205 s.
 
-The 30 linearity draws took 45.9 minutes in the run above, 92 s a draw, where the run at commit ffaccfa spent 235 s a draw. Eight heavy runs side by side cost each run about a third more processor time than three do, so the figure depends on how many runs share the machine.
+The 30 linearity draws took 47.0 minutes in the run above, 94 s a draw, where the run at commit ffaccfa spent 235 s a draw. Eight heavy runs side by side cost each run about a third more processor time than three do, so the figure depends on how many runs share the machine.
 
 These trials were not kept.
 
@@ -96,7 +97,7 @@ model/emmpipe.py gives the code of each input from the figures of the blocks. Th
 
 The linearity bench (measure.linearity) simulates the blocks of its run's corner and mismatch draw in one ngspice run of two circuits. The first, benches/blocks.sp, places the product's pipeline cell, which is the channel without its clock generator, and drives the phases from sources with the clock generator's edges and delays at tt, so that no wake is simulated. Twelve input levels give every decision of every stage. The second, benches/trips.sp, holds nine more comparators on servo loops under the same phases, which give the trip offsets. It sets no seed of its own, so its mismatch draws follow the pipeline's as if both were one circuit, as the design note "New mismatch draws after the core's fingers were merged" describes. The agreement bench (measure.agreement) runs the whole channel, clock generator and correction RTL included, on a 0.25 mV staircase from -1.125 mV in two segments side by side, beside the same block simulations, and compares the two sets of transition levels in the channel's LSB. The 0.25 mV step places each transistor level within 0.13 LSB.
 
-The dnl and inl figures in the table are the worst of the 10 draws at each corner in the clean-clone run at commit 3713379, and both worst figures at ff_hot come from draw 3. These draws are new since the core's fingers were merged, and the design note "New mismatch draws after the core's fingers were merged" compares them with those before. model_agreement comes from the same clean-clone run, whose largest gap lay at transition 17. The comparators' offsets set the DNL and INL, with an rms trip offset of 4.0 mV at tt and 7.4 mV at ff_hot over the 90 trips that the nine servo comparators gave in the ten draws, worked out from the run's printed trips, as the design note "Comparator offsets under mismatch far above the plan's budget" describes. doc/model-records.md holds `make records` at commit a5ac2d7, 20 draws at each corner with noisy histograms and a sine test. It was made on the netlist before the merge, so its draws are not the sign-off's.
+The dnl and inl figures in the table are the worst of the 10 draws at each corner in the clean-clone run at commit 65358c0, and both worst figures at ff_hot come from draw 3. These draws are new since the core's fingers were merged, and the design note "New mismatch draws after the core's fingers were merged" compares them with those before. model_agreement comes from the same clean-clone run, whose largest gap lay at transition 17. The comparators' offsets set the DNL and INL, with an rms trip offset of 4.0 mV at tt and 7.4 mV at ff_hot over the 90 trips that the nine servo comparators gave in the ten draws, worked out from the run's printed trips, as the design note "Comparator offsets under mismatch far above the plan's budget" describes. doc/model-records.md holds `make records` at commit a5ac2d7, 20 draws at each corner with noisy histograms and a sine test. It was made on the netlist before the merge, so its draws are not the sign-off's.
 
 The planted stage capacitor fault, one Cf unit drawn 4.43 um square in place of 4.03 um, moves the stage gain and reference step that the model uses. It is caught by residue_error, which gave -4.6 mV at tt with it in a trial run, since the dnl row fails without it.
 
@@ -104,7 +105,7 @@ The planted stage capacitor fault, one Cf unit drawn 4.43 um square in place of 
 
 rtl/emmpipe_correct.sv adds each sample's decisions as they arrive, stages 1 and 3 on the falling edge of clk and stage 2 and the flash on the rising edge, and registers the code at t(n+3). Its bench, benches/logic_tb.sv, runs in Icarus (measure.logic, `make logic`) on 4672 vectors that model/vectors.py writes, each with the model's code. They are the 512 words of s1, s2, s3 and f, bubbles included, 64 samples from 6 LSB below zero to 6 LSB above full scale, and a record of 4096 random samples from -8 mV to 40 mV with the model's noise after a fixed seed. The bench drives each decision at its analog time and checks each code just after t(n+3) and just before t(n+4).
 
-The same bench is the reset test. Every input is unknown until reset falls, with the clock stopped. The inputs become known during reset, and reset is released a quarter period before the clock restarts. A register left without reset shows at the output only when the clock restarts with the edge that reads it before the one that writes it, so the bench runs twice, with the clock restarting falling and then rising, and its figures are the sums of both runs. At the end of the record it resets the logic again between edges and checks that the code clears at once. Any check that finds an unknown or high-impedance bit in the code after reset counts one unknown output, and tests/test_logic.py shows that a register without its reset is counted. The planted fault tests/faults/stage2_wrong_edge.patch captures stage 2 on the falling edge, and logic_bench must fail with it. In a trial run of the bench it gave 6584 mismatches in each of the two runs.
+The same bench is the reset test. Every input is unknown until reset falls, with the clock stopped. The inputs become known during reset, and reset is released a quarter period before the clock restarts. A register left without reset shows at the output only when the clock restarts with the edge that reads it before the one that writes it, so the bench runs twice, with the clock restarting falling and then rising, and its figures are the sums of both runs. At the end of the record it resets the logic again between edges and checks that the code clears at once. Any check that finds an unknown or high-impedance bit in the code after reset counts one unknown output, and tests/test_logic.py shows that a register without its reset is counted. The planted fault tests/faults/stage2_wrong_edge.patch captures stage 2 on the falling edge, and logic_bench must fail with it. In the faults check of the clean-clone run at commit 65358c0 it gave 13168 mismatches, 6584 in each of the two runs.
 
 flow/ takes the logic through the kit's stock OpenROAD flow scripts in one run (measure.flow, `make flow`). flow/config.mk loads the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries of the kit's cells together, so that repair sees setup at the one and hold at the other. flow/constraint.sdc sets the clock at 40 ns, which is 25 MS/s, a 5% derate early and late on cells and nets, inputs that change 0.3 ns to 5 ns after their edge (s1, s3 and rst_n after the rise, s2 and f after the fall), and code due 10 ns before the next rise into 10 fF. The port delays count from the built clock tree's mean arrival, so the SDC is read again after clock tree synthesis. The flow's final report gives only the worst slack over both corners, so flow/corner_slack.tcl reports each corner's, and the route violations come from the detailed router's metrics. The routed logic has 69 cells with 1210 um2 of cell area, in a die of 145 um square that the kit's power ring sets. One run takes about 50 s of one core.
 

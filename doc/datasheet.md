@@ -58,7 +58,7 @@ Rows marked with a limit are the specification's. The noise is an estimate from 
 | logic hold slack, slow and fast (ns) | at least 0 | routed | 0.157 | | |
 | logic route violations | none | routed | 0 | | |
 
-DNL and INL miss their limit at ff_hot, where the comparators' trip offsets reach 7.4 mV rms against 4.0 mV at tt, as the design note "Comparator offsets under mismatch far above the plan's budget" describes. The three logic figures come from the logic bench's Icarus runs and the stock OpenROAD flow in the sign-off, whose slow and fast corners are the kit's cell libraries at 1.08 V and 125 C and at 1.32 V and -40 C.
+DNL and INL miss their limit at ff_hot, where the comparators' trip offsets reach 7.4 mV rms against 4.0 mV at tt, as the design note "Comparator offsets under mismatch far above the plan's budget" describes. The logic figures come from the logic bench's Icarus runs and the stock OpenROAD flow in the sign-off, whose slow and fast corners are the kit's cell libraries at 1.08 V and 125 C and at 1.32 V and -40 C.
 
 ## Power by block
 
