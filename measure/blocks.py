@@ -234,16 +234,6 @@ def trips(table):
     return figures
 
 
-def trip_offsets(found):
-    """The servo comparators' trips in mV, the stages' and the flash's apart."""
-    offsets = {"stage": [], "flash": []}
-    for name in TRIPS:
-        if f"{name}_mv" not in found:
-            raise MeasureError(f"{name}_mv is missing")
-        offsets["flash" if name.startswith("trip_flash") else "stage"].append(found[f"{name}_mv"])
-    return offsets
-
-
 def figures(table, trip_table=None):
     """Block figures from the pipeline's table, and the trips from the trip circuit's (or the same) table."""
     found = {**ladder(table), **sample_and_hold(table)}

@@ -14,10 +14,6 @@ def main():
         found = blocks.measure(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
         for name, value in found.items():
             print(f"{name} = {value:.6g}")
-        # every trip again under its kind's name, for the offset rows over all draws
-        for kind, trips in blocks.trip_offsets(found).items():
-            for value in trips:
-                print(f"{kind}_trip_mv = {value:.6g}")
         result, _ = emmpipe.linearity(found)
     except KeyError as error:
         print(f"linearity: {error} is not set", file=sys.stderr)

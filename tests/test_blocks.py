@@ -167,17 +167,3 @@ def test_a_trip_table_that_ends_early_fails():
     with pytest.raises(MeasureError, match="ends at"):
         blocks.same_end({"time": time}, {"time": time[:40]})
     blocks.same_end({"time": time}, {"time": time.copy()})
-
-
-def test_trip_offsets_split_stages_from_flash():
-    found = {f"{name}_mv": float(index) for index, name in enumerate(blocks.TRIPS)}
-    found["sh_gain"] = 4.0
-    offsets = blocks.trip_offsets(found)
-    assert offsets == {"stage": [0.0, 1.0, 2.0, 3.0, 4.0, 5.0], "flash": [6.0, 7.0, 8.0]}
-
-
-def test_a_missing_trip_fails():
-    found = {f"{name}_mv": 0.0 for name in blocks.TRIPS}
-    del found["trip_flash_1_mv"]
-    with pytest.raises(MeasureError):
-        blocks.trip_offsets(found)
