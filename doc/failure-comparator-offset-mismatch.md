@@ -26,3 +26,30 @@ Three resizings of the latch were tried at ff_hot, and none is kept.
 | latch inputs and kick cancellation three times as wide, XM7 likewise | 8.1 |
 
 In the first trial the regenerative PMOS share fell only from 5.5 to 4.6 mV and the NMOS share rose from 3.1 to 3.8 mV, so a larger latch also loads and kicks the preamplifier more. The comparator needs a preamplifier that keeps its gain through the latch kick, a second gain stage or a buffer between the preamplifier and the latch. Until then the dnl and inl rows stay on the pending list.
+
+## The fix
+
+The comparator now has a second resistor-loaded stage between the preamplifier and the latch. Its PMOS pair takes the preamplifier's outputs, and its outputs drive the latch inputs and the kick cancellation devices, so the latch kick lands on the second stage and the preamplifier's outputs stay put. Runs of the nine servo comparators alone (benches/trips.sp with the product's bias cell, fixed seeds, 12 draws) gave the following rms trip offsets, with the stage comparators' six and the flash's three apart.
+
+| Trial | tt (mV) | ss_cold (mV) | ff_hot, stage and flash (mV) |
+|---|---|---|---|
+| second pair 8/1 um, 100 kOhm loads | | | 2.09 and 1.96 |
+| second pair 16/0.5 um in weak inversion | | | 1.66 and 1.60 |
+| the same with the first pair at 32/0.5 um, not kept | | | 2.82 and 2.75 |
+| second pair 16/0.5 um, 150 kOhm loads, kept | 0.86 and 0.89 | 0.82 and 0.88 | 1.27 and 1.33 |
+
+With the kept circuit, runs at ff_hot with mismatch left on in one group of the comparator's devices at a time (8 draws, the other groups with mm_ok=0, the resistors and the bias cell keeping theirs) gave the following.
+
+| Devices with mismatch | Offset rms at ff_hot, stage and flash (mV) |
+|---|---|
+| first pair XM1, XM2 | 1.01 and 0.84 |
+| second pair XM32, XM33 | 0.61 and 0.74 |
+| tails and cascodes | 0.57 and 0.74 |
+| regenerative NMOS pair XM12, XM13 | 0.55 and 0.62 |
+| latch inputs XM8, XM9 | 0.53 and 0.54 |
+| regenerative PMOS pair XM10, XM11 | 0.52 and 0.67 |
+| resets XM14 to XM17 | 0.40 and 0.44 |
+| clock, latch tail and set-reset latch | 0.40 and 0.45 |
+| kick cancellation XM26, XM27 | 0.40 and 0.39 |
+
+The last three groups sit at the floor of about 0.40 mV that the resistors and the bias cell leave. Taken above that floor in quadrature, the latch's groups now give about 0.7 mV together at ff_hot where they gave about 7 mV, and the first pair is the largest share. The kit's mismatch model varies each device's length by a fixed 2 nm whatever its area, which may be why the shorter first pair of the third trial was worse.
