@@ -33,9 +33,11 @@ ccoln vinn 0 1p
 xpipeline vdda vddd 0 vinp vinn vrefh vrefl en p1 p1e p2 p2e run p1eb p2eb
 + s1_1 s1_0 s2_1 s2_0 s3_1 s3_0 f2 f1 f0 pipeline
 
-* A 1 Tohm shunt on every node gives the switched islands a path to ground, without which no way to the
-* operating point converged at ss_cold in one draw. It leaks 0.3 pA, 0.3 uV on 50 fF over a period.
-.option reltol=3e-4 rshunt=1e12
+* A 100 Gohm shunt on every node gives the switched islands a path to ground, without which no way to the
+* operating point converged at ss_cold in one draw. It leaks 3 pA, 1.5 uV on 50 fF over half a period.
+* With the comparators' second stage, 1 Tohm lost the operating point of ss_cold draw 8 in one circuit or
+* the other, and 100 Gohm found both.
+.option reltol=3e-4 rshunt=1e11
 .tran 0.5n {start + 16*period}
 .control
 save v(p1e) v(p2e) v(vinp) v(vinn) v(vrefh) v(vrefl) v(xpipeline.sh) v(xpipeline.r1) v(xpipeline.r2) v(xpipeline.r3) v(xpipeline.l2) v(xpipeline.l3) v(xpipeline.l4) v(xpipeline.l5) v(xpipeline.l6) v(s1_1) v(s1_0) v(s2_1) v(s2_0) v(s3_1) v(s3_0)

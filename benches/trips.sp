@@ -44,5 +44,5 @@ cp2eb p2eb 0 25f
 * At the pipeline's reltol of 3e-4 this circuit alone stopped with too small a time step at a latch in 2 of
 * the 30 draws, even with the clock load. At 1e-4 both of them ran through, in about 40 s of processor
 * time each. The shunt is the pipeline circuit's.
-.option reltol=1e-4 rshunt=1e12
+.option reltol=1e-4 rshunt=1e11
 .tran 0.5n {start + 16*period}
