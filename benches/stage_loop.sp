@@ -67,6 +67,10 @@ Xai vdda vddd en vrefl vrefh frozen amplify=1 iac=1
 Xrv vdda vddd en vrefl vrefh frozen amplify=0 vac=1
 Xri vdda vddd en vrefl vrefh frozen amplify=0 iac=1
 
+* With the comparators' second stage, the operating point at ss_cold was lost without a 100 Gohm shunt on
+* every node, which moves no loop figure that the bench prints by a visible amount.
+.option rshunt=1e11
+
 .control
 op
 let ota_ua = -i(vopen)*1e6

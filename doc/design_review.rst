@@ -147,6 +147,21 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - After a sample beyond full scale the S/H output in p1 left the OTA's range, and the next sample read up to 4 LSB low.
      - Not built yet. At tt and ss_cold the sample after one of -16 mV to 64 mV reads within 1 LSB, but at ff_hot a sample after 64 mV reads 14 LSB high, because the p1 output must reach about 0.62 V. The fix planned restores the islands after a sample beyond full scale, flagged by two comparators on the S/H output against vrefh and vrefl, by holding the ties through the next p1. The row is on the pending list.
      - The staircase at every corner is followed by samples of -16 mV to 64 mV between in-range ones, and prints after_overrange_error_lsb, judged by the project's own row overrange_recovery.
+   * - R27
+     - high
+     - The comparators' offsets were 4.2 mV rms at tt and 7.2 mV at ff_hot, nearly all from the latch, which the gain-4 preamplifier hardly divided and whose kick cut off the preamplifier's cascodes as it decided, so the model's DNL and INL missed 0.5 LSB at ff_hot.
+     - A second resistor-loaded stage between the preamplifier and the latch takes the kick and divides the latch's offset by a gain of about 12 at tt and 7 at ff_hot in all, as the design note "Comparator offsets under mismatch far above the plan's budget" records with the offset of each device group.
+     - Each servo comparator's trip has a row of the project's own over the linearity bench's 10 draws at every corner, and dnl and inl are judged over the same draws. In the clean-clone run at commit RUN_COMMIT RESULT_R27
+   * - R29
+     - medium
+     - The planted fault that moves a figure of the model, a stage Cf unit drawn large, was caught by residue_error, because dnl failed without it.
+     - With dnl and inl met, the fault is aimed at inl. A row fault would rerun all 30 draws, so it runs two draws at tt through signoff sim.
+     - The faults check. RESULT_R29
+   * - R33
+     - medium
+     - The comparator budget allowed 2 mV of systematic offset with a 4 mV sigma, so mean plus 3 sigma could reach 14 mV against 12 mV, and a bench on comparator_check would bias from an ideal source rather than the bias cell.
+     - The rows take the trips that the linearity bench's nine servo comparators measure with the product's bias cell in every draw, and judge mean plus and minus 3 sigma within 12 mV in the stages and 6 mV in the flash. signoff judges a statistic over one value a draw, so each comparator has its row over the 10 draws, in place of one row for the 60 stage trips and one for the 30 flash trips of a corner.
+     - The offset rows in the linearity bench's runs, at every corner.
    * - R30
      - medium
      - A clean-clone .ci/run took 348 minutes of processor time, over the 240 minutes that fit 30 minutes on 8 cores, and on fewer cores it runs past CI's limit. sh_offset reran the six-sample gain bench 30 times, each with the bias start-up and the clock generator's count.
