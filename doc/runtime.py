@@ -63,6 +63,11 @@ def table(report):
     if faults.is_dir():
         seconds = runs = 0
         for fault in sorted(place for place in faults.iterdir() if place.is_dir()):
+            if not (fault / "run").exists():
+                # A fault with a command of its own leaves only its logs, so its wall time is counted once.
+                seconds += span(fault)
+                runs += 1
+                continue
             for bench, (part, count) in bench_seconds(fault / "run" / "spec").items():
                 seconds += part
                 runs += count

@@ -73,3 +73,10 @@ def test_an_empty_run_fails(tmp_path):
 def test_a_missing_report_fails(tmp_path, capsys):
     assert runtime.main([str(tmp_path / "nothing")]) == 1
     assert "does not exist" in capsys.readouterr().err
+
+
+def test_a_fault_with_its_own_command_counts_its_logs(tmp_path):
+    report(tmp_path)
+    put(tmp_path / "faults" / "own" / "patch.log", 4000)
+    put(tmp_path / "faults" / "own" / "command.log", 4200)
+    assert rows(tmp_path)["planted faults"] == (2, pytest.approx(206))

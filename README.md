@@ -15,30 +15,32 @@ Each stage is pseudo-differential like the sample-and-hold: ota_st's other input
 
 ## Results
 
-Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone at commit 65358c0, at the corner each column names (tt at 1.2 V and 27 C, ss_cold at 1.14 V and -20 C, ff_hot at 1.26 V and 85 C). The netlist column says what each row's benches simulate. "Extracted core" means the flat extraction of the drawn sample-and-hold core, capacitance only, with every other block on its schematic. layout/merge_parallel.py merges the parallel fingers of that extraction into one device each, with their junctions and every wiring capacitance kept, which the sign-off's LVS matches to the schematic. The loop bench of the sample-and-hold uses the extractions of its two cells with the joint's extracted wiring added. The correction logic runs in Icarus through d_cosim and draws no simulated power, so the power figure leaves it out. The noise is an estimate from .noise of each phase frozen, at 85 C. Rows that miss are listed in signoff/pending with their reasons.
+Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone at commit a6dea6a, at the corner each column names (tt at 1.2 V and 27 C, ss_cold at 1.14 V and -20 C, ff_hot at 1.26 V and 85 C). The netlist column says what each row's benches simulate. "Extracted core" means the flat extraction of the drawn sample-and-hold core, capacitance only, with every other block on its schematic. layout/merge_parallel.py merges the parallel fingers of that extraction into one device each, with their junctions and every wiring capacitance kept, which the sign-off's LVS matches to the schematic. The loop bench of the sample-and-hold uses the extractions of its two cells with the joint's extracted wiring added. The correction logic runs in Icarus through d_cosim and draws no simulated power, so the power figure leaves it out. The noise is an estimate from .noise of each phase frozen, at 85 C. Rows that miss are listed in signoff/pending with their reasons.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot | Margin at the worst corner |
 |---|---|---|---|---|---|---|
 | all_codes | at least 32 codes | extracted core | 32 | | | met |
 | monotonic | no reversal | extracted core | 0 | | | met |
 | code_error | at most 1 LSB | extracted core | 1 | 1 | 1 | met, 0 LSB to spare |
-| power | at most 900 uW | extracted core | 478 | | | 422 uW |
-| standby | at most 1.0 uA | extracted core | 0.044 | 0.033 | 0.118 | 0.882 uA at ff_hot |
-| wake, settling time | at most 1000 ns | extracted core | 610 | 660 | 610 | 340 ns at ss_cold |
+| power | at most 900 uW | extracted core | 518 | | | 382 uW |
+| standby | at most 1.0 uA | extracted core | 0.044 | 0.033 | 0.121 | 0.879 uA at ff_hot |
+| wake, settling time | at most 1000 ns | extracted core | 660 | 660 | 610 | 340 ns at tt and ss_cold |
 | sh_gain | 3.92 to 4.08 | extracted core | 3.966 to 3.967 | 3.937 to 3.941 | 3.961 | 0.017 at ss_cold |
 | sh_noise at 85 C | at most 300 uV | extracted core | 284.7 | 282.6 | 239.3 | 15.3 uV at tt |
-| sh_offset, 30 samples at tt | within 3 mV, mean and 3 sigma | extracted core | 0.229 to 0.406 mV | | | 2.6 mV |
+| sh_offset, 30 samples at tt | within 3 mV, mean and 3 sigma | extracted core | 0.240 to 0.408 mV | | | 2.6 mV |
 | sh_phase_margin | at least 60 deg | extracted cells and joint | 75.7 | 66.7 | 81.8 | 6.7 deg at ss_cold |
-| stage_phase_margin | at least 60 deg | schematic | 80.5 | 65.0 | 86.1 | 5.0 deg at ss_cold |
+| stage_phase_margin | at least 60 deg | schematic | 80.5 | 65.0 | 86.0 | 5.0 deg at ss_cold |
 | bias_start | started | schematic | yes | yes | yes | met |
 | code_error_25msps, stretch | at most 1 LSB | extracted core | 0 | 0 | 1 | met |
 | sh_noise_low, stretch | at most 200 uV | extracted core | 284.7 | 282.6 | 239.3 | missed by 84.7 uV |
-| overrange_recovery, own row | at most 1 LSB | extracted core | 6 | 1 | 13 | missed, on the pending list |
-| residue_error, own row | within 2 mV | schematic | 0.36 | 0.46 | 0.58 | 1.42 mV at ff_hot |
+| overrange_recovery, own row | at most 1 LSB | extracted core | 13 | 5 | 13 | missed, on the pending list |
+| residue_error, own row | within 2 mV | schematic | 0.36 | 0.46 | 0.55 | 1.45 mV at ff_hot |
 | latch_after_early_p1 and p2, own rows | at least 100 ps | schematic | 206.7 | 285.9 | 153.0 | 53 ps at ff_hot |
-| dnl, 10 draws at each corner | within 0.5 LSB | model, see below | 0.440 | 0.364 | 0.987 | missed, on the pending list |
-| inl, 10 draws at each corner | within 0.5 LSB | model, see below | 0.440 | 0.364 | 0.992 | missed, on the pending list |
-| model_agreement | within 0.5 LSB | model against the extracted core | 0.125 | | | 0.375 LSB |
+| dnl, 10 draws at each corner | within 0.5 LSB | model, see below | 0.120 | 0.111 | 0.253 | 0.247 LSB at ff_hot |
+| inl, 10 draws at each corner | within 0.5 LSB | model, see below | 0.127 | 0.124 | 0.230 | 0.270 LSB at ff_hot |
+| model_agreement | within 0.5 LSB | model against the extracted core | 0.294 | | | 0.206 LSB |
+| stage comparator offsets, six own rows | mean and 3 sigma within 12 mV | schematic, 10 draws | 3.51 | 3.42 | 5.04 | 6.96 mV at ff_hot |
+| flash comparator offsets, three own rows | mean and 3 sigma within 6 mV | schematic, 10 draws | 3.48 | 3.48 | 5.40 | 0.60 mV at ff_hot |
 | logic_bench | no mismatch | Icarus, RTL | 0 | | | met |
 | logic_reset | no unknown output | Icarus, RTL | 0 | | | met |
 | logic_setup_slack, slow and fast | at least 0 ns | routed netlist | 13.957 | | | 13.957 ns |
@@ -75,7 +77,7 @@ The clean-clone run of .ci/run at commit 65358c0 took 2269 s of wall time and 19
 | correction logic (logic, flow) | 2 | 0.9 |
 | planted faults | 7 | 20.1 |
 
-The same analog simulations took 174.7 minutes in the clean-clone run at commit 3713379 and 199.6 minutes in the one at commit 181764e, with every figure equal, so the total moves with the machine's load. The correction logic's bench, flow and planted fault add about one minute. The clean-clone run at commit ffaccfa had taken 334.0 minutes with the same analog rows, corners, samples and draws. Two changes made most of the difference.
+The clean-clone run at commit a6dea6a, with the comparators' second stage, printed 216.1 minutes (12911 s user, 58 s system) in 1996 s of wall time. The same analog simulations as at 65358c0 took 174.7 minutes in the clean-clone run at commit 3713379 and 199.6 minutes in the one at commit 181764e, with every figure equal, so the total moves with the machine's load. The correction logic's bench, flow and planted fault add about one minute. The clean-clone run at commit ffaccfa had taken 334.0 minutes with the same analog rows, corners, samples and draws. Two changes made most of the difference.
 
 - The channel's benches simulate the core from its extraction with the parallel fingers merged, 46 transistors in place of 297. Run side by side on tt draw 1, a linearity draw took 129 s in place of 184 s, and the first 1.5 us of the staircase at tt took 201 s in place of 254 s. At every corner the staircase's 91 codes, samples beyond full scale included, are those of commit 0e8489a, and each conversion's input moved by at most 0.21 uV. The mismatch draws are new, as the design note "New mismatch draws after the core's fingers were merged" describes.
 - The linearity bench runs its nine servo comparators as a second circuit after the pipeline's, in the same ngspice run, so that they no longer take every one of the pipeline's time steps. On tt draw 1 before the merge, run side by side, the pipeline alone took 138 s and the comparators alone 23 s, where the one circuit had taken 205 s.
@@ -97,9 +99,9 @@ model/emmpipe.py gives the code of each input from the figures of the blocks. Th
 
 The linearity bench (measure.linearity) simulates the blocks of its run's corner and mismatch draw in one ngspice run of two circuits. The first, benches/blocks.sp, places the product's pipeline cell, which is the channel without its clock generator, and drives the phases from sources with the clock generator's edges and delays at tt, so that no wake is simulated. Twelve input levels give every decision of every stage. The second, benches/trips.sp, holds nine more comparators on servo loops under the same phases, which give the trip offsets. It sets no seed of its own, so its mismatch draws follow the pipeline's as if both were one circuit, as the design note "New mismatch draws after the core's fingers were merged" describes. The agreement bench (measure.agreement) runs the whole channel, clock generator and correction RTL included, on a 0.25 mV staircase from -1.125 mV in two segments side by side, beside the same block simulations, and compares the two sets of transition levels in the channel's LSB. The 0.25 mV step places each transistor level within 0.13 LSB.
 
-The dnl and inl figures in the table are the worst of the 10 draws at each corner in the clean-clone run at commit 65358c0, and both worst figures at ff_hot come from draw 3. These draws are new since the core's fingers were merged, and the design note "New mismatch draws after the core's fingers were merged" compares them with those before. model_agreement comes from the same clean-clone run, whose largest gap lay at transition 17. The comparators' offsets set the DNL and INL, with an rms trip offset of 4.0 mV at tt and 7.4 mV at ff_hot over the 90 trips that the nine servo comparators gave in the ten draws, worked out from the run's printed trips, as the design note "Comparator offsets under mismatch far above the plan's budget" describes. doc/model-records.md holds `make records` at commit a5ac2d7, 20 draws at each corner with noisy histograms and a sine test. It was made on the netlist before the merge, so its draws are not the sign-off's.
+The dnl and inl figures in the table are the worst of the 10 draws at each corner in the clean-clone run at commit a6dea6a, and both worst figures at ff_hot come from draw 7. Each comparator now has a second resistor-loaded gain stage between its preamplifier and its latch, which takes the latch kick and divides the latch's offset by the gain of both stages. The nine servo comparators' trips of the same run have an rms of 0.88 mV in the stages and 0.94 mV in the flash at tt, and 1.28 mV and 1.40 mV at ff_hot, where both kinds together had 4.0 mV at tt and 7.4 mV at ff_hot before. The design note "Comparator offsets under mismatch far above the plan's budget" gives the trials and the offset of each device group. Each comparator's trip has a row of the project's own over the 10 draws at every corner, and the table gives the worst mean plus or minus 3 sigma of each kind. One row over all 60 stage trips and one over the 30 flash trips of a corner were planned, but signoff judges a statistic over one value a draw, so that item stays on the pending list with a reason that starts with 'tool:'. model_agreement comes from the same run, where it was 0.125 LSB before the second stage. doc/model-records.md holds `make records` at commit a5ac2d7, 20 draws at each corner with noisy histograms and a sine test, made on the netlist before the core's fingers were merged and before the second stage, so its figures are not those of the present comparator. A `make records` run on the comparator with its second stage, made before the block runs' shunt was raised to 100 Gohm, lost draws to a line that the bench printed twice at the time and one to a lost operating point, and was not repeated.
 
-The planted stage capacitor fault, one Cf unit drawn 4.43 um square in place of 4.03 um, moves the stage gain and reference step that the model uses. It is caught by residue_error, which gave -4.6 mV at tt with it in a trial run, since the dnl row fails without it.
+The planted stage capacitor fault, one Cf unit drawn 4.43 um square in place of 4.03 um, moves the stage gain and reference step that the model uses, and with them its linearity. In a trial run of two draws at tt it raised the worst DNL from 0.109 LSB to 0.454 LSB and the worst INL from 0.100 LSB to 0.524 LSB, so the fault is aimed at inl. A row fault would rerun all 30 draws, so its entry runs those two draws through signoff sim, which exits non-zero on a missed row, and the faults check of the run above caught it.
 
 ## Correction logic
 

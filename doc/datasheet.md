@@ -2,7 +2,7 @@
 
 emmpipe is one column channel of a 5-bit, 20 MS/s pipelined ADC for the column foot of a monolithic active pixel sensor, on IHP SG13G2 sg13_lv devices. It converts the correlated-double-sampled difference vinp − vinn, with a 1 mV LSB and a 32 mV full scale, through a gain-4 non-resetting pseudo-differential sample-and-hold, three 1.5-bit stages and a 2-bit flash. Its correction logic, emmpipe_correct, aligns the decisions and gives code = 8·d1 + 4·d2 + 2·d3 + f. The analog part sleeps while en is low, and its bias cell restarts it within 1 us.
 
-Every figure below names the run that made it. "The sign-off" is the `signoff run` that `.ci/run` made on a clean clone at commit 65358c0. "Extracted" means the drawn sample-and-hold core simulated from its extraction, capacitance only, with every other block on its schematic. "Schematic" means that no drawn block is in the bench, and "model" means model/emmpipe.py fed from block simulations of the same run.
+Every figure below names the run that made it. "The sign-off" is the `signoff run` that `.ci/run` made on a clean clone at commit a6dea6a. "Extracted" means the drawn sample-and-hold core simulated from its extraction, capacitance only, with every other block on its schematic. "Schematic" means that no drawn block is in the bench, and "model" means model/emmpipe.py fed from block simulations of the same run.
 
 ## Pins
 
@@ -40,39 +40,41 @@ Rows marked with a limit are the specification's. The noise is an estimate from 
 | code reversals on the staircase | none | extracted | 0 | | |
 | largest code error at 20 MS/s (LSB) | at most 1 | extracted | 1 | 1 | 1 |
 | largest code error at 25 MS/s (LSB) | at most 1, stretch | extracted | 0 | 0 | 1 |
-| power at 20 MS/s (uW) | at most 900 | extracted | 478 | | |
-| analog standby current (uA) | at most 1 | extracted | 0.044 | 0.033 | 0.118 |
-| wake, en rising to codes within 1 LSB (ns) | at most 1000 | extracted | 610 | 660 | 610 |
+| power at 20 MS/s (uW) | at most 900 | extracted | 518 | | |
+| analog standby current (uA) | at most 1 | extracted | 0.044 | 0.033 | 0.121 |
+| wake, en rising to codes within 1 LSB (ns) | at most 1000 | extracted | 660 | 660 | 610 |
 | S/H gain | 3.92 to 4.08 | extracted | 3.966 to 3.967 | 3.937 to 3.941 | 3.961 |
 | S/H input noise at 85 C (uV rms) | at most 300, stretch 200 | extracted | 284.7 | 282.6 | 239.3 |
-| S/H offset, mean and 3 sigma of 30 samples (mV) | within 3 | extracted | 0.229 to 0.406 | | |
+| S/H offset, mean and 3 sigma of 30 samples (mV) | within 3 | extracted | 0.240 to 0.408 | | |
 | S/H amplifier phase margin (deg) | at least 60 | extracted cells and joint | 75.7 | 66.7 | 81.8 |
-| stage amplifier phase margin (deg) | at least 60 | schematic | 80.5 | 65.0 | 86.1 |
+| stage amplifier phase margin (deg) | at least 60 | schematic | 80.5 | 65.0 | 86.0 |
 | bias cell starts | started | schematic | yes | yes | yes |
-| DNL, worst of 10 draws (LSB) | within 0.5 | model | 0.440 | 0.364 | 0.987 |
-| INL, worst of 10 draws (LSB) | within 0.5 | model | 0.440 | 0.364 | 0.992 |
-| model against transistors on a 0.25 mV staircase (LSB) | within 0.5 | model and extracted | 0.125 | | |
+| DNL, worst of 10 draws (LSB) | within 0.5 | model | 0.120 | 0.111 | 0.253 |
+| INL, worst of 10 draws (LSB) | within 0.5 | model | 0.127 | 0.124 | 0.230 |
+| stage comparator offset, worst mean and 3 sigma of 10 draws (mV) | within 12 | schematic | 3.51 | 3.42 | 5.04 |
+| flash comparator offset, worst mean and 3 sigma of 10 draws (mV) | within 6 | schematic | 3.48 | 3.48 | 5.40 |
+| model against transistors on a 0.25 mV staircase (LSB) | within 0.5 | model and extracted | 0.294 | | |
 | logic against the model, mismatches | none | Icarus | 0 | | |
 | unknown logic outputs after reset | none | Icarus | 0 | | |
 | logic setup slack, slow and fast, 25 MS/s, 5% derate (ns) | at least 0 | routed | 13.957 | | |
 | logic hold slack, slow and fast (ns) | at least 0 | routed | 0.157 | | |
 | logic route violations | none | routed | 0 | | |
 
-DNL and INL miss their limit at ff_hot, where the comparators' trip offsets reach 7.4 mV rms against 4.0 mV at tt, as the design note "Comparator offsets under mismatch far above the plan's budget" describes. The logic figures come from the logic bench's Icarus runs and the stock OpenROAD flow in the sign-off, whose slow and fast corners are the kit's cell libraries at 1.08 V and 125 C and at 1.32 V and -40 C.
+The comparators' trip offsets have an rms of 0.88 mV in the stages and 0.94 mV in the flash at tt, and 1.28 mV and 1.40 mV at ff_hot, over the linearity bench's servo comparators, which are biased by the product's bias cell. The logic figures come from the logic bench's Icarus runs and the stock OpenROAD flow in the sign-off, whose slow and fast corners are the kit's cell libraries at 1.08 V and 125 C and at 1.32 V and -40 C.
 
 ## Power by block
 
-The channel's power at tt is the sign-off's 477.6 uW, counted at the pins of vdda, vddd and both references. The split below comes from each block's own bench at tt, with the block alone and its bench's loads, so its sum differs from the channel's by 2%. The sign-off's benches give the amplifiers, the bias cell and the clock generator. The comparator and the ladder come from `signoff sim` runs of comparator_check and ladder_check at tt on the circuits of commit 65358c0, whose comparator bench makes its bias from a diode-connected PMOS rather than the product's bias cell.
+The channel's power at tt is the sign-off's 517.5 uW, counted at the pins of vdda, vddd and both references. The split below comes from each block's own bench at tt, with the block alone and its bench's loads, so its sum differs from the channel's by 2%. The sign-off's benches give the amplifiers, the bias cell and the clock generator. The comparator comes from a `signoff sim` run of comparator_check at tt on the circuits of commit a6dea6a and the ladder from one of ladder_check at tt on those of commit 65358c0, whose comparator bench makes its bias from a diode-connected PMOS rather than the product's bias cell.
 
 | Block | Count | Current each (uA) | Power at 1.2 V (uW) |
 |---|---|---|---|
 | ota_sh | 1 | 204.0 | 244.8 |
 | ota_st | 3 | 25.5 | 91.7 |
-| comparator, preamplifier and latch | 9 | 7.9 | 84.7 |
+| comparator, two gain stages and latch | 9 | 11.45 | 123.7 |
 | clock generator and switch drivers on vddd | 1 | 40.7 | 48.9 |
 | bias cell | 1 | 10.2 | 12.2 |
 | ladder | 1 | 4.0 | 4.8 |
-| sum | | | 487.1 |
+| sum | | | 526.1 |
 
 The correction logic draws no power in the channel's benches, where it runs in Icarus. OpenROAD's report of the routed logic gives 38 uW at its default switching activity, which is not a measured figure.
 
@@ -87,7 +89,7 @@ The stages, comparators, ladder, clock generator and bias cell are not drawn, so
 
 ## Standby, wake and samples beyond full scale
 
-With en low and clk stopped, the bias cell, the amplifiers and the ladder are off, and the analog current is the standby row above. When en rises with clk running, the clock generator holds p1 and the summing-node ties for about 480 ns while the bias settles, and codes are within 1 LSB from the wake figure above. A sample beyond full scale still corrupts the next one. After a 64 mV sample, the next in-range sample read 6 LSB from its ideal code at tt, 1 at ss_cold and 13 at ff_hot in the sign-off's staircase, because the S/H output in p1 must reach about 0.62 V, which ota_sh cannot. The design note "A sample far above full scale corrupts the next one at ff_hot" gives the cause. Samples beyond full scale themselves read their end code in the same run.
+With en low and clk stopped, the bias cell, the amplifiers and the ladder are off, and the analog current is the standby row above. When en rises with clk running, the clock generator holds p1 and the summing-node ties for about 480 ns while the bias settles, and codes are within 1 LSB from the wake figure above. A sample beyond full scale still corrupts the next one. After a 64 mV sample, the next in-range sample read 13 LSB from its ideal code at tt, 5 at ss_cold and 13 at ff_hot in the sign-off's staircase, because the S/H output in p1 must reach about 0.62 V, which ota_sh cannot. The design note "A sample far above full scale corrupts the next one at ff_hot" gives the cause. Samples beyond full scale themselves read their end code in the same run.
 
 ## Curves
 
