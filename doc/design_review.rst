@@ -151,12 +151,12 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - high
      - The comparators' offsets were 4.2 mV rms at tt and 7.2 mV at ff_hot, nearly all from the latch, which the gain-4 preamplifier hardly divided and whose kick cut off the preamplifier's cascodes as it decided, so the model's DNL and INL missed 0.5 LSB at ff_hot.
      - A second resistor-loaded stage between the preamplifier and the latch takes the kick and divides the latch's offset by a gain of about 12 at tt and 7 at ff_hot in all, as the design note "Comparator offsets under mismatch far above the plan's budget" records with the offset of each device group.
-     - Each servo comparator's trip has a row of the project's own over the linearity bench's 10 draws at every corner, and dnl and inl are judged over the same draws. In the clean-clone run at commit a6dea6a the worst mean plus or minus 3 sigma was 5.04 mV in the stages and 5.40 mV in the flash, both at ff_hot, and the worst DNL and INL 0.253 and 0.230 LSB.
+     - Each servo comparator's trip has a row of the project's own over the linearity bench's 10 draws at every corner, and dnl and inl are judged over the same draws. In the clean-clone run at commit 709a8be the worst mean plus or minus 3 sigma was 5.04 mV in the stages and 5.40 mV in the flash, both at ff_hot, and the worst DNL and INL 0.253 and 0.230 LSB.
    * - R29
      - medium
      - The planted fault that moves a figure of the model, a stage Cf unit drawn large, was caught by residue_error, because dnl failed without it.
      - With dnl and inl met, the fault is aimed at inl. A row fault would rerun all 30 draws, so it runs two draws at tt through signoff sim.
-     - The faults check, which caught it in the clean-clone run at commit a6dea6a.
+     - The faults check, which caught it in the clean-clone run at commit 709a8be.
    * - R33
      - medium
      - The comparator budget allowed 2 mV of systematic offset with a 4 mV sigma, so mean plus 3 sigma could reach 14 mV against 12 mV, and a bench on comparator_check would bias from an ideal source rather than the bias cell.

@@ -15,7 +15,7 @@ Each stage is pseudo-differential like the sample-and-hold: ota_st's other input
 
 ## Results
 
-Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone at commit a6dea6a, at the corner each column names (tt at 1.2 V and 27 C, ss_cold at 1.14 V and -20 C, ff_hot at 1.26 V and 85 C). The netlist column says what each row's benches simulate. "Extracted core" means the flat extraction of the drawn sample-and-hold core, capacitance only, with every other block on its schematic. layout/merge_parallel.py merges the parallel fingers of that extraction into one device each, with their junctions and every wiring capacitance kept, which the sign-off's LVS matches to the schematic. The loop bench of the sample-and-hold uses the extractions of its two cells with the joint's extracted wiring added. The correction logic runs in Icarus through d_cosim and draws no simulated power, so the power figure leaves it out. The noise is an estimate from .noise of each phase frozen, at 85 C. Rows that miss are listed in signoff/pending with their reasons.
+Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone at commit 709a8be, at the corner each column names (tt at 1.2 V and 27 C, ss_cold at 1.14 V and -20 C, ff_hot at 1.26 V and 85 C). The netlist column says what each row's benches simulate. "Extracted core" means the flat extraction of the drawn sample-and-hold core, capacitance only, with every other block on its schematic. layout/merge_parallel.py merges the parallel fingers of that extraction into one device each, with their junctions and every wiring capacitance kept, which the sign-off's LVS matches to the schematic. The loop bench of the sample-and-hold uses the extractions of its two cells with the joint's extracted wiring added. The correction logic runs in Icarus through d_cosim and draws no simulated power, so the power figure leaves it out. The noise is an estimate from .noise of each phase frozen, at 85 C. Rows that miss are listed in signoff/pending with their reasons.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot | Margin at the worst corner |
 |---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ Every figure below comes from the `signoff run` that `.ci/run` made on a clean c
 | logic_hold_slack, slow and fast | at least 0 ns | routed netlist | 0.157 | | | 0.157 ns |
 | logic_route | no violation | routed layout | 0 | | | met |
 
-The stage residue offsets of the same run are 0.23, 0.13 and -0.13 mV at tt, 0.29, 0.30 and 0.00 mV at ss_cold and 0.32, 0.11 and -0.39 mV at ff_hot, for stages 1 to 3. The latest decision of stage 1, from an input stepped across its upper threshold in 0.1 mV steps, comes 0.09 ns after the amplify phase has begun at ss_cold, and that sample's residue is 0.14 mV from the ideal.
+The stage residue offsets of the same run are 0.21, 0.17 and -0.16 mV at tt, 0.25, 0.33 and -0.04 mV at ss_cold and 0.26, 0.14 and -0.50 mV at ff_hot, for stages 1 to 3. The latest decision of stage 1, from an input stepped across its upper threshold in 0.1 mV steps, comes 0.54 ns before the amplify phase begins at ss_cold, where it came 0.09 ns after with the comparator before its second stage, and that sample's residue is 0.14 mV from the ideal.
 
 The noise at tt is made of a p1 charge term of 251.5 uV, a p2 term of 128.3 uV, flicker after the double sampling of 36.6 uV and gate leakage of 1.8 uV. The amplifiers in the loop benches of the same run give the following.
 
@@ -77,7 +77,7 @@ The clean-clone run of .ci/run at commit 65358c0 took 2269 s of wall time and 19
 | correction logic (logic, flow) | 2 | 0.9 |
 | planted faults | 7 | 20.1 |
 
-The clean-clone run at commit a6dea6a, with the comparators' second stage, printed 216.1 minutes (12911 s user, 58 s system) in 1996 s of wall time. The same analog simulations as at 65358c0 took 174.7 minutes in the clean-clone run at commit 3713379 and 199.6 minutes in the one at commit 181764e, with every figure equal, so the total moves with the machine's load. The correction logic's bench, flow and planted fault add about one minute. The clean-clone run at commit ffaccfa had taken 334.0 minutes with the same analog rows, corners, samples and draws. Two changes made most of the difference.
+The clean-clone run at commit 709a8be, with the comparators' second stage, printed 206.5 minutes (12335 s user, 56 s system) in 1877 s of wall time, and one at a6dea6a with the same simulations 216.1 minutes. The same analog simulations as at 65358c0 took 174.7 minutes in the clean-clone run at commit 3713379 and 199.6 minutes in the one at commit 181764e, with every figure equal, so the total moves with the machine's load. The correction logic's bench, flow and planted fault add about one minute. The clean-clone run at commit ffaccfa had taken 334.0 minutes with the same analog rows, corners, samples and draws. Two changes made most of the difference.
 
 - The channel's benches simulate the core from its extraction with the parallel fingers merged, 46 transistors in place of 297. Run side by side on tt draw 1, a linearity draw took 129 s in place of 184 s, and the first 1.5 us of the staircase at tt took 201 s in place of 254 s. At every corner the staircase's 91 codes, samples beyond full scale included, are those of commit 0e8489a, and each conversion's input moved by at most 0.21 uV. The mismatch draws are new, as the design note "New mismatch draws after the core's fingers were merged" describes.
 - The linearity bench runs its nine servo comparators as a second circuit after the pipeline's, in the same ngspice run, so that they no longer take every one of the pipeline's time steps. On tt draw 1 before the merge, run side by side, the pipeline alone took 138 s and the comparators alone 23 s, where the one circuit had taken 205 s.
@@ -99,7 +99,7 @@ model/emmpipe.py gives the code of each input from the figures of the blocks. Th
 
 The linearity bench (measure.linearity) simulates the blocks of its run's corner and mismatch draw in one ngspice run of two circuits. The first, benches/blocks.sp, places the product's pipeline cell, which is the channel without its clock generator, and drives the phases from sources with the clock generator's edges and delays at tt, so that no wake is simulated. Twelve input levels give every decision of every stage. The second, benches/trips.sp, holds nine more comparators on servo loops under the same phases, which give the trip offsets. It sets no seed of its own, so its mismatch draws follow the pipeline's as if both were one circuit, as the design note "New mismatch draws after the core's fingers were merged" describes. The agreement bench (measure.agreement) runs the whole channel, clock generator and correction RTL included, on a 0.25 mV staircase from -1.125 mV in two segments side by side, beside the same block simulations, and compares the two sets of transition levels in the channel's LSB. The 0.25 mV step places each transistor level within 0.13 LSB.
 
-The dnl and inl figures in the table are the worst of the 10 draws at each corner in the clean-clone run at commit a6dea6a, and both worst figures at ff_hot come from draw 7. Each comparator now has a second resistor-loaded gain stage between its preamplifier and its latch, which takes the latch kick and divides the latch's offset by the gain of both stages. The nine servo comparators' trips of the same run have an rms of 0.88 mV in the stages and 0.94 mV in the flash at tt, and 1.28 mV and 1.40 mV at ff_hot, where both kinds together had 4.0 mV at tt and 7.4 mV at ff_hot before. The design note "Comparator offsets under mismatch far above the plan's budget" gives the trials and the offset of each device group. Each comparator's trip has a row of the project's own over the 10 draws at every corner, and the table gives the worst mean plus or minus 3 sigma of each kind. One row over all 60 stage trips and one over the 30 flash trips of a corner were planned, but signoff judges a statistic over one value a draw, so that item stays on the pending list with a reason that starts with 'tool:'. model_agreement comes from the same run, where it was 0.125 LSB before the second stage. doc/model-records.md holds `make records` at commit a5ac2d7, 20 draws at each corner with noisy histograms and a sine test, made on the netlist before the core's fingers were merged and before the second stage, so its figures are not those of the present comparator. A `make records` run on the comparator with its second stage, made before the block runs' shunt was raised to 100 Gohm, lost draws to a line that the bench printed twice at the time and one to a lost operating point, and was not repeated.
+The dnl and inl figures in the table are the worst of the 10 draws at each corner in the clean-clone run at commit 709a8be, and both worst figures at ff_hot come from draw 7. Each comparator now has a second resistor-loaded gain stage between its preamplifier and its latch, which takes the latch kick and divides the latch's offset by the gain of both stages. The nine servo comparators' trips of the same run have an rms of 0.88 mV in the stages and 0.94 mV in the flash at tt, and 1.28 mV and 1.40 mV at ff_hot, where both kinds together had 4.0 mV at tt and 7.4 mV at ff_hot before. The design note "Comparator offsets under mismatch far above the plan's budget" gives the trials and the offset of each device group. Each comparator's trip has a row of the project's own over the 10 draws at every corner, and the table gives the worst mean plus or minus 3 sigma of each kind. One row over all 60 stage trips and one over the 30 flash trips of a corner were planned, but signoff judges a statistic over one value a draw, so that item stays on the pending list with a reason that starts with 'tool:'. model_agreement comes from the same run, where it was 0.125 LSB before the second stage. doc/model-records.md holds `make records` at commit a5ac2d7, 20 draws at each corner with noisy histograms and a sine test, made on the netlist before the core's fingers were merged and before the second stage, so its figures are not those of the present comparator. A `make records` run on the comparator with its second stage, made before the block runs' shunt was raised to 100 Gohm, lost draws to a line that the bench printed twice at the time and one to a lost operating point, and was not repeated.
 
 The planted stage capacitor fault, one Cf unit drawn 4.43 um square in place of 4.03 um, moves the stage gain and reference step that the model uses, and with them its linearity. In a trial run of two draws at tt it raised the worst DNL from 0.109 LSB to 0.454 LSB and the worst INL from 0.100 LSB to 0.524 LSB, so the fault is aimed at inl. A row fault would rerun all 30 draws, so its entry runs those two draws through signoff sim, which exits non-zero on a missed row, and the faults check of the run above caught it.
 

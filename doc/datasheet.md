@@ -2,7 +2,7 @@
 
 emmpipe is one column channel of a 5-bit, 20 MS/s pipelined ADC for the column foot of a monolithic active pixel sensor, on IHP SG13G2 sg13_lv devices. It converts the correlated-double-sampled difference vinp − vinn, with a 1 mV LSB and a 32 mV full scale, through a gain-4 non-resetting pseudo-differential sample-and-hold, three 1.5-bit stages and a 2-bit flash. Its correction logic, emmpipe_correct, aligns the decisions and gives code = 8·d1 + 4·d2 + 2·d3 + f. The analog part sleeps while en is low, and its bias cell restarts it within 1 us.
 
-Every figure below names the run that made it. "The sign-off" is the `signoff run` that `.ci/run` made on a clean clone at commit a6dea6a. "Extracted" means the drawn sample-and-hold core simulated from its extraction, capacitance only, with every other block on its schematic. "Schematic" means that no drawn block is in the bench, and "model" means model/emmpipe.py fed from block simulations of the same run.
+Every figure below names the run that made it. "The sign-off" is the `signoff run` that `.ci/run` made on a clean clone at commit 709a8be. "Extracted" means the drawn sample-and-hold core simulated from its extraction, capacitance only, with every other block on its schematic. "Schematic" means that no drawn block is in the bench, and "model" means model/emmpipe.py fed from block simulations of the same run.
 
 ## Pins
 
@@ -64,7 +64,7 @@ The comparators' trip offsets have an rms of 0.88 mV in the stages and 0.94 mV i
 
 ## Power by block
 
-The channel's power at tt is the sign-off's 517.5 uW, counted at the pins of vdda, vddd and both references. The split below comes from each block's own bench at tt, with the block alone and its bench's loads, so its sum differs from the channel's by 2%. The sign-off's benches give the amplifiers, the bias cell and the clock generator. The comparator comes from a `signoff sim` run of comparator_check at tt on the circuits of commit a6dea6a and the ladder from one of ladder_check at tt on those of commit 65358c0, whose comparator bench makes its bias from a diode-connected PMOS rather than the product's bias cell.
+The channel's power at tt is the sign-off's 517.5 uW, counted at the pins of vdda, vddd and both references. The split below comes from each block's own bench at tt, with the block alone and its bench's loads, so its sum differs from the channel's by 2%. The sign-off's benches give the amplifiers, the bias cell and the clock generator. The comparator comes from a `signoff sim` run of comparator_check at tt on the circuits of commit 709a8be and the ladder from one of ladder_check at tt on those of commit 65358c0, whose comparator bench makes its bias from a diode-connected PMOS rather than the product's bias cell.
 
 | Block | Count | Current each (uA) | Power at 1.2 V (uW) |
 |---|---|---|---|
