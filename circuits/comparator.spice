@@ -6,8 +6,8 @@ XM1 drainp inp tail tail sg13_lv_pmos w=16u l=1u ng=4 $ large area for 0.8 mV pa
 XM2 drainn inn tail tail sg13_lv_pmos w=16u l=1u ng=4 $ large area for 0.8 mV pair sigma
 XM3 outn vss drainp drainp sg13_lv_pmos w=1u l=1u $ narrow long cascode, which the second stage now shields from the latch kick
 XM4 outp vss drainn drainn sg13_lv_pmos w=1u l=1u $ narrow long cascode, which the second stage now shields from the latch kick
-XR1 outn vss vss rppd w=0.5u l=40u b=2 $ 62 kOhm gives a gain near 3 at a low output level
-XR2 outp vss vss rppd w=0.5u l=40u b=2 $ 62 kOhm gives a gain near 3 at a low output level
+XR1 outn vss vss rppd w=0.5u l=40u b=2 $ 62 kOhm gives a gain of about 2.5 at tt at a low output level
+XR2 outp vss vss rppd w=0.5u l=40u b=2 $ 62 kOhm gives a gain of about 2.5 at tt at a low output level
 * A second resistor-loaded stage takes the latch kick in place of the preamplifier, whose outputs stay
 * put, and divides the latch's offset by a gain of 12 at tt and 7 at ff_hot in all.
 XMT2 tail2 vbp vdda vdda sg13_lv_pmos w=2u l=1u $ twice the bias unit gives 4 uA

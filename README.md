@@ -101,7 +101,7 @@ The linearity bench (measure.linearity) simulates the blocks of its run's corner
 
 The dnl and inl figures in the table are the worst of the 10 draws at each corner in the clean-clone run at commit 709a8be, and both worst figures at ff_hot come from draw 7. Each comparator now has a second resistor-loaded gain stage between its preamplifier and its latch, which takes the latch kick and divides the latch's offset by the gain of both stages. The nine servo comparators' trips of the same run have an rms of 0.88 mV in the stages and 0.94 mV in the flash at tt, and 1.28 mV and 1.40 mV at ff_hot, where both kinds together had 4.0 mV at tt and 7.4 mV at ff_hot before. The design note "Comparator offsets under mismatch far above the plan's budget" gives the trials and the offset of each device group. Each comparator's trip has a row of the project's own over the 10 draws at every corner, and the table gives the worst mean plus or minus 3 sigma of each kind. One row over all 60 stage trips and one over the 30 flash trips of a corner were planned, but signoff judges a statistic over one value a draw, so that item stays on the pending list with a reason that starts with 'tool:'. model_agreement comes from the same run, where it was 0.125 LSB before the second stage. doc/model-records.md holds `make records` at commit a5ac2d7, 20 draws at each corner with noisy histograms and a sine test, made on the netlist before the core's fingers were merged and before the second stage, so its figures are not those of the present comparator. A `make records` run on the comparator with its second stage, made before the block runs' shunt was raised to 100 Gohm, lost draws to a line that the bench printed twice at the time and one to a lost operating point, and was not repeated.
 
-The planted stage capacitor fault, one Cf unit drawn 4.43 um square in place of 4.03 um, moves the stage gain and reference step that the model uses, and with them its linearity. In a trial run of two draws at tt it raised the worst DNL from 0.109 LSB to 0.454 LSB and the worst INL from 0.100 LSB to 0.524 LSB, so the fault is aimed at inl. A row fault would rerun all 30 draws, so its entry runs those two draws through signoff sim, which exits non-zero on a missed row, and the faults check of the run above caught it.
+The planted stage capacitor fault, one Cf unit drawn 4.43 um square in place of 4.03 um, moves the stage gain and reference step that the model uses, and with them its linearity. In the faults check of the run above, its two draws at tt gave a worst DNL of 0.454 LSB and INL of 0.525 LSB, where the sign-off's same draws gave 0.109 and 0.100 LSB, so the fault is aimed at inl, which it misses by only 0.025 LSB. A row fault would rerun all 30 draws, so its entry runs those two draws through signoff sim, which exits non-zero on a missed row, and the faults check of the run above caught it.
 
 ## Correction logic
 
