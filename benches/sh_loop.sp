@@ -10,15 +10,16 @@ Vrefh vrefh 0 0.428
 
 * One phase of the sample-and-hold, frozen with its gates at the rails. The loop is broken between
 * ota_sh and sh_network by the probe at the amplifier output. Stage 1 loads the output as in the channel.
-.subckt frozen vdda vddd en vrefl vrefh params: phase1=0 vac=0 iac=0
+.subckt frozen vdda vddd en vrefl vrefh params: phase1=0 vac=0 iac=0 hold=1
 Xbias vdda 0 en vbp vcp vcn bias
 Xladder vrefh vrefl l2 l3 l4 l5 l6 en 0 ladder
 Vp1 p1 0 {phase1*vdd}
 Vp2 p2 0 {(1 - phase1)*vdd}
+Vrun run 0 {hold*vdd}
 Xota vdda 0 xp xm amp vbp vcp vcn ota_sh
 Vz out amp dc 0 ac {vac}
 Iz 0 out dc 0 ac {iac}
-Xnetwork 0 vinp vinn vrefl out xm xp p1 p1 p2 p2 vdda vdda sh_network
+Xnetwork 0 vinp vinn vrefl out xm xp p1 p1 p2 p2 run vdda sh_network
 * Both cells are their own extractions, which leave out the joint of the drawn sh_core. The joint's
 * wiring is added here as measure.joint gives it from the extracted core, each net's total to every
 * other net put to ground, and tests/test_joint.py holds these values to the present extraction. The last line is the column-foot wiring of the channel.
@@ -41,7 +42,15 @@ Vcoln columnn 0 0.3
 * Its comparators sit latched, because with the latch clock low their set-reset latches settle at
 * the metastable point, whose gain feeds back to the inputs and corrupts the loop gain.
 Xstage vdda vddd 0 out r1 vrefh vrefl l3 l5 t1 t0 p2 vdda 0 vddd vbp vcp vcn stage
+* The flag latches load the output in both phases and sit latched like the comparators. Their low
+* reference sits 50 mV under vrefl here, so that the latch has decided at the operating point.
+Vflag flaglow 0 0.25
+Xrestore vddd 0 out vrefh flaglow p1 p2 vddd run restored restore
 .ends
+
+* With the restore cell's latches and the restore loop in place, the operating point at ss_cold was
+* lost without a 100 Gohm shunt on every node, far above every impedance of the loops.
+.option rshunt=1e11
 
 * open loop copy for dc gain and unity-gain frequency into 630 fF
 * every copy has its own bias cell and ladder, so no injected signal reaches another copy through the bias lines or taps
@@ -72,6 +81,9 @@ Xp2v vdda vddd en vrefl vrefh frozen phase1=0 vac=1
 Xp2i vdda vddd en vrefl vrefh frozen phase1=0 iac=1
 Xp1v vdda vddd en vrefl vrefh frozen phase1=1 vac=1
 Xp1i vdda vddd en vrefl vrefh frozen phase1=1 iac=1
+* the restore window after a flagged sample, p1 with the ties and the short closed
+Xrv vdda vddd en vrefl vrefh frozen phase1=1 hold=0 vac=1
+Xri vdda vddd en vrefl vrefh frozen phase1=1 hold=0 iac=1
 
 .control
 op
@@ -123,6 +135,14 @@ let t1ph = 180*cph(t1)/pi
 meas ac p1_fc when t1mag=1 fall=1
 meas ac p1_ph find t1ph when t1mag=1 fall=1
 meas ac p1_t find t1mag at=1k
+let tvr = -v(xrv.amp)/v(xrv.out)
+let tir = i(v.xri.vz)/(1 - i(v.xri.vz))
+let tr = (tvr*tir - 1)/(tvr + tir + 2)
+let trmag = mag(tr)
+let trph = 180*cph(tr)/pi
+meas ac restore_fc when trmag=1 fall=1
+meas ac restore_ph find trph when trmag=1 fall=1
+meas ac restore_t find trmag at=1k
 let pm2 = 180 + p2_ph
 let pm1 = 180 + p1_ph
 let fc2 = p2_fc/1e6
@@ -135,5 +155,11 @@ echo "p2_loop_gain_db = $&lg2"
 echo "pm_deg = $&pm1"
 echo "p1_crossover_mhz = $&fc1"
 echo "p1_loop_gain_db = $&lg1"
+let pmr = 180 + restore_ph
+let fcr = restore_fc/1e6
+let lgr = 20*log10(restore_t)
+echo "pm_deg = $&pmr"
+echo "restore_crossover_mhz = $&fcr"
+echo "restore_loop_gain_db = $&lgr"
 .endc
 .end

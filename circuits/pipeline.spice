@@ -1,6 +1,7 @@
 * pipeline
 .include stage.spice
 .include flash.spice
+.include restore.spice
 .subckt pipeline vdda vddd vss vinp vinn vrefh vrefl en p1 p1e p2 p2e run p1eb p2eb s1_1 s1_0 s2_1 s2_0 s3_1 s3_0 f2 f1 f0
 
 * shared cells
@@ -8,11 +9,14 @@ xbias vdda vss en vbp vcp vcn bias
 xladder vrefh vrefl l2 l3 l4 l5 l6 en vss ladder
 
 * signal path
-xsh vdda vss vinp vinn vrefl sh p1 p1e p2 p2e run vbp vcp vcn sh_core
+xsh vdda vss vinp vinn vrefl sh p1 p1e p2 p2e hold vbp vcp vcn sh_core
 xstage1 vdda vddd vss sh r1 vrefh vrefl l3 l5 s1_1 s1_0 p2 p2e p1 p2eb vbp vcp vcn stage
 xstage2 vdda vddd vss r1 r2 vrefh vrefl l3 l5 s2_1 s2_0 p1 p1e p2 p1eb vbp vcp vcn stage
 xstage3 vdda vddd vss r2 r3 vrefh vrefl l3 l5 s3_1 s3_0 p2 p2e p1 p2eb vbp vcp vcn stage
 xflash vdda vddd vss r3 l2 l4 l6 f2 f1 f0 p1eb vbp flash
+
+* restore after a sample beyond full scale
+xrestore vddd vss sh vrefh vrefl p1 p2 p2eb run hold restore
 
 * estimated wiring along the column foot
 xwsh sh vss cparasitic c=15f

@@ -13,6 +13,10 @@ xsinn bs p2 vinn vss sg13_lv_nmos w=2u l=0.13u  $ same as xsinp so both samples 
 xcf xm bf cap_cmim w=8.11u l=8.11u
 xsfr bf p1 vrefl vss sg13_lv_nmos w=1u l=0.13u  $ sits at vrefl, short device conducts
 xsfo bf p2 out vss sg13_lv_nmos w=2u l=0.2u  $ out reaches 0.47 V, where 0.2 um has the lower threshold
+* After a sample far below zero the output starts p2 near 0.75 V, where xsfo is all but off at ss_cold,
+* and the output crept down through the amplifier's small-signal current alone. A PMOS beside it
+* closes the loop there, and is off in the residue window.
+xsfop bf p2b out vdda sg13_lv_pmos w=4u l=0.13u  $ about 3 kOhm at 0.75 V and ss_cold
 
 * holding capacitor keeps the loop closed in p1, so the output is never reset
 xch1 bh out cap_cmim w=8.11u l=8.11u  $ four units give out(p1) = vrefl + 5 old - new
@@ -32,11 +36,19 @@ xsdn bd p2 vinn vss sg13_lv_nmos w=2u l=0.13u  $ matches xsinn
 xcfd xp bfd cap_cmim w=8.11u l=8.11u
 xsfdr bfd p1 vrefl vss sg13_lv_nmos w=1u l=0.13u  $ matches xsfr
 xsfdo bfd p2 vrefl vss sg13_lv_nmos w=2u l=0.2u  $ matches xsfo
+xsfdop bfd p2b vrefl vdda sg13_lv_pmos w=4u l=0.13u  $ matches xsfop
 xsxp xp p1e vrefl vss sg13_lv_nmos w=1u l=0.13u  $ matches xsxm
 
-* summing nodes held at vrefl until run
-xinvn runb run vss vss sg13_lv_nmos w=0.3u l=0.13u  $ gate drive for the ties only
+* complement of p2 for the feedback switches
+xinv2n p2b p2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xinv2p p2b p2 vdda vdda sg13_lv_pmos w=1u l=0.13u
+
+* summing nodes held at vrefl and Ch's plates shorted until run, and in the window after a flagged sample
+* With xsxm closed, the ties and the short close a resistive loop round ota_sh that brings its output
+* near vrefl whatever Ch held, and the p1 loop takes over once run rises again.
+xinvn runb run vss vss sg13_lv_nmos w=0.3u l=0.13u  $ gate drive for the ties and the short only
 xinvp runb run vdda vdda sg13_lv_pmos w=0.6u l=0.13u
-xtiem xm runb vrefl vss sg13_lv_nmos w=0.15u l=0.13u  $ minimum size, off in operation
-xtiep xp runb vrefl vss sg13_lv_nmos w=0.15u l=0.13u
+xtiem xm runb vrefl vss sg13_lv_nmos w=2u l=0.13u  $ about 1 kOhm at ss_cold, so the loop's feedback stays near 0.2
+xtiep xp runb vrefl vss sg13_lv_nmos w=2u l=0.13u  $ matches xtiem
+xshort bh runb out vss sg13_lv_nmos w=1u l=0.13u  $ empties Ch in well under a nanosecond
 .ends sh_network

@@ -14,6 +14,7 @@ LAST_CODE = 2**BITS - 1
 STEPS = 128  # LSB = (vrefh - vrefl) / 128
 READ_BEFORE = 1e-9  # code read this long before t(n+4)
 STANDBY_WINDOW = 200e-9
+GUARD_BAND = 4  # LSB beyond each end of the range
 CODE_BITS = [f"v(code{bit})" for bit in reversed(range(BITS))]
 SUPPLIES = ["i(vsupa)", "i(vsupd)", "i(vsrefh)", "i(vsrefl)"]
 INPUTS = ["v(vinp)", "v(vinn)", "v(vrefh)", "v(vrefl)"]
@@ -226,10 +227,15 @@ def overrange(table, start):
                  if was_beyond and one.cycle == before.cycle + 1]
     if not following:
         raise MeasureError(f"no conversion in {TABLE} follows one beyond full scale")
+    # inside the guard band code_error's tolerance applies, beyond it the end code alone is right
+    outside = [one for one in counted
+               if one.delta < -GUARD_BAND * one.lsb or one.delta > (LAST_CODE + 1 + GUARD_BAND) * one.lsb]
+    if not outside:
+        raise MeasureError(f"no conversion in {TABLE} lies more than {GUARD_BAND} LSB beyond full scale")
     return {
         "overrange_samples": sum(beyond),
         "after_overrange_error_lsb": max(one.error for one in following),
-        "overrange_code_error_lsb": max(one.error for one, was_beyond in zip(counted, beyond) if was_beyond),
+        "overrange_code_error_lsb": max(one.error for one in outside),
     }
 
 

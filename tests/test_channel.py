@@ -296,8 +296,8 @@ def appended_currents(time, clock):
     return {"i(vsupa)": np.where(time < rise(3), -100e-6, -300e-6)}
 
 
-def run_appended(folder, monkeypatch, capsys, head, tail, currents=None):
-    write(folder, record(HEAD_INPUTS + OVERRANGE_INPUTS, head + tail, currents))
+def run_appended(folder, monkeypatch, capsys, head, tail, currents=None, inputs=OVERRANGE_INPUTS):
+    write(folder, record(HEAD_INPUTS + inputs, head + tail, currents))
     return run(folder, monkeypatch, capsys, "staircase", "--overrange-from", OVERRANGE_FROM)
 
 
@@ -336,6 +336,24 @@ def test_staircase_error_stays_in_the_staircase(tmp_path, monkeypatch, capsys):
     assert figures["after_overrange_error_lsb"] == 0
     # 1.2 V x 100 uA from t(0) to t(3), before vdda draws more
     assert figures["power_uw"] == pytest.approx(120.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("inside, code", [(-2.0, 2), (34.5, 29)])
+def test_overrange_code_skips_the_guard_band(tmp_path, monkeypatch, capsys, inside, code):
+    inputs = OVERRANGE_INPUTS + [inside, 16.5]
+    codes = OVERRANGE_IDEAL + [code, 19]  # the follower reads 3 high
+    status, figures, _, _ = run_appended(tmp_path, monkeypatch, capsys, HEAD_IDEAL, codes, inputs=inputs)
+    assert status == 0
+    assert figures["overrange_code_error_lsb"] == 0
+    assert figures["after_overrange_error_lsb"] == 3
+    assert figures["overrange_samples"] == 4
+
+
+def test_overrange_without_a_sample_beyond_the_guard_band_fails(tmp_path, monkeypatch, capsys):
+    inputs = [16.5, -3.5, 2.5, 35.5, 16.5]
+    write(tmp_path, record(HEAD_INPUTS + inputs, HEAD_IDEAL + [16, 0, 2, 31, 16]))
+    status, figures, _, err = run(tmp_path, monkeypatch, capsys, "staircase", "--overrange-from", OVERRANGE_FROM)
+    assert status == 1 and not figures and "4 LSB beyond" in err
 
 
 def test_overrange_without_a_sample_beyond_full_scale_fails(tmp_path, monkeypatch, capsys):
