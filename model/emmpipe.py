@@ -10,6 +10,7 @@ BITS = 5
 LAST_CODE = 2**BITS - 1
 STEPS = 128  # LSB = span / 128
 MID_SCALE = 16  # LSB
+FULL_SCALE = 32  # LSB
 SAMPLE_RATE = 20e6
 STAGES = (1, 2, 3)
 DECISIONS = (0, 1, 2)
@@ -104,9 +105,9 @@ def parse_log(text):
     return figures
 
 
-def checked(figures):
+def checked(figures, names=None):
     values = {}
-    for name in figure_names():
+    for name in figure_names() if names is None else names:
         if name not in figures:
             raise ModelError(f"{name} is missing")
         try:
@@ -116,7 +117,7 @@ def checked(figures):
         if not math.isfinite(number):
             raise ModelError(f"{name} is {number}")
         values[name] = number
-    if values["span_mv"] <= 0:
+    if "span_mv" in values and values["span_mv"] <= 0:
         raise ModelError(f"span_mv is {values['span_mv']:g}, not positive")
     return values
 
@@ -140,6 +141,42 @@ def build(figures):
 
 def sample_and_hold(delta, previous, channel):
     return channel.sh_gain * delta - channel.sh_step * (delta - previous) + channel.sh_offset
+
+
+def flagged(x, channel):
+    """The flag comparators' verdict on the S/H output x (V above vrefl) at the end of p2."""
+    return (x > channel.span) | (x < 0)
+
+
+def restored(delta, previous, previous_x, channel):
+    """The previous delta that a sample's p2 step follows, given the previous sample's S/H output."""
+    # Early in p1 after a flagged sample the restore starts the S/H output from vrefl, so the p2 step is 4 delta
+    # instead of 5 (delta - previous), the step that an in-range previous sample of delta / 5 would give.
+    return np.where(flagged(previous_x, channel), delta / 5, previous)
+
+
+def record_previous(delta, channel):
+    """The restored previous delta of each sample in a record, the first sample following itself."""
+    # each sample's flag rests on the restore of the one before, so the record is taken in order
+    effective = []
+    before = delta[0]
+    before_x = sample_and_hold(before, before, channel)
+    for now in delta.tolist():
+        effective.append(float(restored(now, before, before_x, channel)))
+        before, before_x = now, sample_and_hold(now, effective[-1], channel)
+    return np.array(effective)
+
+
+def memory(figures):
+    """Shift (LSB at the input) of a sample read after a full-scale previous sample against a zero one, and the
+    part of the previous sample's delta that a sample reads as its own."""
+    values = checked(figures, ["sh_gain", "sh_step"])
+    # x = (G - k) delta + k previous + offset, so the previous sample moves the read input by k previous / (G - k)
+    gain = values["sh_gain"] - values["sh_step"]
+    if gain <= 0:
+        raise ModelError(f"sh_gain {values['sh_gain']:g} less sh_step {values['sh_step']:g} is not positive")
+    fraction = values["sh_step"] / gain
+    return {"memory_lsb": fraction * FULL_SCALE, "memory_fraction": fraction}
 
 
 def comparators(x, thresholds):
@@ -168,13 +205,18 @@ def kt_over_c(noise):
 
 
 def codes(channel, delta, previous=None, noise=None, rng=None):
-    """Codes and decisions of each sample delta (V). previous defaults to the sample before in the array."""
+    """Codes and decisions of each sample delta (V). previous defaults to the sample before in the array, and a
+    flagged previous sample is restored."""
     delta = np.atleast_1d(np.asarray(delta, dtype=float))
     if noise is not None:
         rng = np.random.default_rng(SEED) if rng is None else rng
         delta = delta + rng.normal(0.0, noise.input_rms, delta.shape)
     if previous is None:
-        previous = np.concatenate((delta[:1], delta[:-1]))
+        previous = record_previous(delta, channel)
+    else:
+        # A given previous sample's own previous is unknown, so its output is taken as if it had followed itself.
+        previous = np.broadcast_to(np.asarray(previous, dtype=float), delta.shape)
+        previous = restored(delta, previous, sample_and_hold(previous, previous, channel), channel)
     x = sample_and_hold(delta, previous, channel)
     residues = [x]
     stage_bits = []

@@ -231,3 +231,87 @@ def test_full_scale_sine_without_noise():
     code, cycles = emmpipe.sine(channel(), 4096, 20e6 * 1021 / 4096, 15.9e-3)
     _, enob = emmpipe.sinad(code, cycles)
     assert math.isclose(enob, 5.0, abs_tol=0.1)
+
+
+BELOW = [-0.3, -0.2, -0.1, -0.04, -0.0045]
+ABOVE = [0.0365, 0.04, 0.064, 0.12, 0.2, 0.3]
+# previous samples in range, at both ends and mid-scale
+IN_RANGE = [0.0, 16e-3, 32e-3]
+# A step term of 0.3 carries 0.082 of the previous sample into the next one, 25 LSB from a sample of 0.3 V, so
+# only the restore keeps the end codes there.
+STEP_TERMS = [{}, {"sh_step": 0.03, "sh_gain": 3.94}, {"sh_step": 0.3, "sh_gain": 3.94}]
+
+
+@pytest.mark.parametrize("changes", STEP_TERMS)
+def test_end_codes_beyond_full_scale(changes):
+    model = channel(**changes)
+    expected = {delta: 0 for delta in BELOW} | {delta: 31 for delta in ABOVE}
+    for before in BELOW + ABOVE + IN_RANGE:
+        for delta, code in expected.items():
+            assert emmpipe.codes(model, [before, delta]).code[1] == code, (before, delta)
+            assert emmpipe.codes(model, [delta], previous=[before]).code[0] == code, (before, delta)
+
+
+@pytest.mark.parametrize("before", [40e-3, -10e-3])
+def test_sample_after_a_flagged_one_has_no_memory(before):
+    # x = 3.94 delta - 0.08 (delta - previous), 157.6 mV and -39.4 mV for the flagged samples
+    model = channel(sh_step=0.08, sh_gain=3.94)
+    delta = 15.8e-3
+    after_flag = emmpipe.codes(model, [before, delta])
+    assert emmpipe.flagged(after_flag.residues[0][0], model)
+    after_fifth = emmpipe.codes(model, [delta / 5, delta])
+    assert not emmpipe.flagged(after_fifth.residues[0][0], model)
+    # a p2 step of 4 delta, as from vrefl, leaves x = 3.94 delta - 0.08 x 0.8 delta = 61.241 mV
+    assert after_flag.residues[0][1] == pytest.approx(61.2408e-3)
+    for one, other in zip(after_flag.residues, after_fifth.residues):
+        assert one[1] == pytest.approx(other[1])
+    assert after_flag.code[1] == after_fifth.code[1] == 15
+    given = emmpipe.codes(model, [delta], previous=[before])
+    assert given.residues[0][0] == pytest.approx(61.2408e-3)
+
+    # an in-range previous sample of 30.5 mV is kept, x = 3.86 x 15.8 mV + 0.08 x 30.5 mV = 63.428 mV
+    unflagged = emmpipe.codes(model, [30.5e-3, delta])
+    assert unflagged.residues[0][1] == pytest.approx(63.428e-3)
+
+
+def test_restore_follows_the_record():
+    # -10 mV is flagged, so 15.8 mV follows it as if from 3.16 mV, and 20 mV follows 15.8 mV as it is
+    model = channel(sh_step=0.08, sh_gain=3.94)
+    record = emmpipe.codes(model, [-10e-3, 15.8e-3, 20e-3])
+    assert record.residues[0][1:] == pytest.approx([61.2408e-3, 3.86 * 20e-3 + 0.08 * 15.8e-3])
+
+
+@pytest.mark.parametrize("step, low, high", [(0.08, 15, 16), (0.0, 15, 15)])
+def test_memory_of_the_previous_sample(step, low, high):
+    # 0.2 LSB below transition 16 of a slow ramp, where x = 4 delta = 63.2 mV. A step term of 0.08 carries
+    # 0.653 LSB from a full-scale previous sample, and 30.5 mV before lifts x to 64.376 mV while 2.5 mV leaves 62.136 mV.
+    model = channel(sh_step=step)
+    delta = 15.8e-3
+    assert emmpipe.codes(model, [2.5e-3, delta]).code[1] == low
+    assert emmpipe.codes(model, [30.5e-3, delta]).code[1] == high
+
+
+def test_memory_figures():
+    # k 32 LSB / (G - k) = 0.03 x 32 / 3.91
+    found = emmpipe.memory(emmpipe.ideal() | {"sh_step": 0.03, "sh_gain": 3.94})
+    assert found["memory_lsb"] == pytest.approx(0.245524, rel=1e-5)
+    assert found["memory_fraction"] == pytest.approx(0.03 / 3.91)
+    assert emmpipe.memory({"sh_gain": 3.94, "sh_step": -0.03})["memory_lsb"] == pytest.approx(-0.96 / 3.97)
+    assert emmpipe.memory(emmpipe.ideal())["memory_lsb"] == 0.0
+
+    # every transition of a ramp read after 32 LSB sits that far below the one read after 0 LSB
+    model = channel(sh_step=0.03, sh_gain=3.94)
+    deltas = emmpipe.ramp(model.span)
+    after_low = emmpipe.transitions(model, deltas, previous=np.zeros_like(deltas))
+    after_high = emmpipe.transitions(model, deltas, previous=np.full_like(deltas, 32 * LSB))
+    assert np.allclose((after_low - after_high) / LSB, found["memory_lsb"], atol=2 * RAMP_STEP)
+
+
+@pytest.mark.parametrize("figures, name", [
+    ({"sh_gain": 3.94}, "sh_step"),
+    ({"sh_gain": "x", "sh_step": 0.03}, "sh_gain"),
+    ({"sh_gain": 0.03, "sh_step": 0.03}, "sh_gain"),
+])
+def test_memory_of_missing_or_garbled_figures(figures, name):
+    with pytest.raises(ModelError, match=name):
+        emmpipe.memory(figures)
