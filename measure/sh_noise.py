@@ -17,8 +17,23 @@ ISLANDS = ("xm", "xp")
 # what the test circuit ties each port of sh_core to, with the clocks low and run high
 TOP = {"vdda": "vdda", "vss": "0", "vinp": "vinp", "vinn": "vinn", "vrefl": "vrefl", "out": "out", "p1": "0", "p1e": "0",
        "p2": "0", "p2e": "0", "run": "vdda", "vbp": "vbp", "vcp": "vcp", "vcn": "vcn"}
-# stage 1 (50 fF of Cs and 50 fF of Cf through its switches) plus comparators and wiring
-STAGE_LOAD = "150f"
+# stage 1 on the S/H output, from the product's own cell, with the cells it is built of
+STAGE = Path(__file__).resolve().parent.parent / "circuits" / "stage.spice"
+LOAD_CELLS = ("mdac", "mdac_network", "ota_st", "comparator", "ladder", "bias")
+# what the load circuit ties each port of stage 1 to, with stage 1's own names as in the pipeline
+STAGE_PORTS = {"vdda": "vdda", "vddd": "vddd", "vss": "0", "in": "sh", "out": "residue", "vrefh": "vrefh",
+               "vrefl": "vrefl", "llow": "l3", "lhigh": "l5", "t1": "t1", "t0": "t0", "ps": "p2", "pse": "reset",
+               "pa": "amplify", "lat": "latch", "vbp": "vbp", "vcp": "vcp", "vcn": "vcn"}
+# Stage 1 samples the S/H output in p2. In p1 its input switches are open and its reset switch stays closed
+# instead of amplifying, which loads the output alike and gives its summing node a DC level. Its comparators
+# sit latched in both, because with the latch clock low their set-reset latches settle at the metastable
+# point, whose gain corrupts a small-signal analysis. These are the loop bench's states.
+CLOCKS = {"p1": {"p1": "{vdd}", "p2": "0", "reset": "{vdd}", "amplify": "0", "latch": "{vddd}"},
+          "p2": {"p1": "0", "p2": "{vdd}", "reset": "{vdd}", "amplify": "0", "latch": "{vddd}"}}
+# The loads' amplifier, comparators and switches add noise of their own, which is stage 1's. ngspice lists each
+# device's density at the output, so the devices of this instance are left out of the sums exactly, while the
+# loads keep their whole small-signal network.
+LOAD = "xload"
 # offset storage on Cf at the end of p1, subtracted at the end of p2
 HALF_PERIOD = 25e-9
 # the trailing 1 makes ngspice list each source's density
@@ -156,11 +171,38 @@ def integrator():
     return [f"cintegrator charge 0 {INTEGRATOR:.9g}", "rintegrator charge 0 1e13 noisy=0"]
 
 
-def deck(header, netlist, core, phase, ratio=None):
-    """One phase's frozen core in its test circuit."""
+def loads(phase, stage_ports):
+    """The channel's loads on the S/H output sh, frozen for one phase."""
+    if any(port not in STAGE_PORTS for port in stage_ports):
+        raise NoiseError(f"stage has a port the load circuit doesn't tie: {' '.join(stage_ports)}")
+    clocks = [f"v{name} {name} 0 {level}" for name, level in CLOCKS[phase].items()]
+    return [".subckt channel_loads sh vdda vddd vrefh vrefl",
+            "* clocks frozen for the phase",
+            *clocks,
+            # A bias cell and ladder of their own keep the stage's noise and load off the S/H's bias lines, as in the
+            # loop bench. The S/H's bias gives under 0.3% of either phase's noise power at tt, so a shared one would
+            # change no figure visibly.
+            "xbias vdda 0 vdda vbp vcp vcn bias",
+            "xladder vrefh vrefl l2 l3 l4 l5 l6 vdda 0 ladder",
+            f"xstage1 {' '.join(STAGE_PORTS[port] for port in stage_ports)} stage",
+            "* column-foot wiring",
+            "xwsh sh 0 cparasitic c=15f",
+            "* further loads of the pipeline on the S/H output go here, with their clocks frozen as above",
+            ".ends channel_loads"]
+
+
+def load_probe():
+    """Control lines that print the susceptance of the loads behind vload, driven by the current source iqout on out."""
+    return [f"alter @iqout[acmag] = {INJECTION:g}", f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}",
+            "let load_imag = imag(i(vload) / v(out))", "print load_imag"]
+
+
+def deck(header, netlist, core, phase, ratio=None, stage=STAGE):
+    """One phase's frozen core in its test circuit, loaded as in the channel."""
     core_ports, lines = core
     if any(port not in TOP for port in core_ports):
         raise NoiseError(f"sh_core has a port the test circuit doesn't drive: {' '.join(core_ports)}")
+    stage_ports, _ = subcircuit(Path(stage).read_text(), "stage")
     far = {}
     probed = ISLANDS if phase == "p1" else ()
     body = freeze(lines, phase, probed, far)
@@ -169,22 +211,26 @@ def deck(header, netlist, core, phase, ratio=None):
         # The xm island and the far side of its switch float at DC, so a noiseless resistor ties them to out.
         # The xp switch already goes to vrefl.
         body.append(f"rdc {far['xm']} out 1e9 noisy=0")
-    loads = integrator()
+    extra = integrator()
     output = "v(charge)"
     if phase == "p2":
-        loads += ["rdcm out xm 1e9 noisy=0", "rdcp xp vrefl 1e9 noisy=0"]
+        extra += ["rdcm out xm 1e9 noisy=0", "rdcp xp vrefl 1e9 noisy=0"]
         output = "v(out)"
     newline = "\n"
     return f"""* sample-and-hold noise in {phase}
 .include "{header}"
 .include "{netlist}"
+.include "{stage}"
 .subckt frozen_core {' '.join(core_ports)} xm xp charge
 {newline.join(body)}
 .ends frozen_core
+{newline.join(loads(phase, stage_ports))}
 vsupa vdda 0 {{vdd}}
+vsupd vddd 0 {{vddd}}
 ven en 0 {{vdd}}
 xbias vdda 0 en vbp vcp vcn bias
 vrefl vrefl 0 0.3
+vrefh vrefh 0 0.428
 vdark dark 0 0.3 ac 1
 vsignal signal 0 0.3
 * the column model is the source's, so its resistors are noiseless here
@@ -195,8 +241,11 @@ ccoln vinn 0 1p
 xsh {' '.join(TOP[port] for port in core_ports)} xm xp charge frozen_core
 iqm 0 xm 0 ac 0
 iqp 0 xp 0 ac 0
-cload out vrefl {STAGE_LOAD}
-{newline.join(loads)}
+iqout 0 out 0 ac 0
+* the source measures the current into the loads
+vload out sh 0
+{LOAD} sh vdda vddd vrefh vrefl channel_loads
+{newline.join(extra)}
 .control
 set num_threads=1
 set filetype=ascii
@@ -217,6 +266,8 @@ ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}
 let out_xp_real = real(v(out))
 let out_xp_imag = imag(v(out))
 print out_xp_real out_xp_imag
+alter @iqp[acmag] = 0
+{newline.join(load_probe())}
 .endc
 .end
 """
@@ -243,11 +294,12 @@ def value(log, name, positive=True):
     return number
 
 
-def spectra(path):
+def spectra(path, excluded=LOAD):
     """Frequency, and the squared output densities of all sources and of each group in SOURCES.
 
     ngspice lists each device's total, then its sources as the total's name and a suffix. Names can
     repeat (PSP calls its main and edge 1/f sources both flicker), so vectors are taken by position.
+    The devices inside the instance excluded are left out of every sum.
     """
     try:
         text = Path(path).read_text()
@@ -265,12 +317,23 @@ def spectra(path):
         raise NoiseError(f"{path} holds a non-finite density")
     if names[0] != "frequency" or "onoise_spectrum" not in names:
         raise NoiseError(f"{path} is no noise spectrum")
-    devices = {name for name in names if name.startswith("onoise_")}
-    result = {"frequency": table[:, 0], "total": table[:, names.index("onoise_spectrum")] ** 2}
+    devices = {name for name in names if name.startswith("onoise_")} - {"onoise_spectrum"}
+    totals = [column for column, name in enumerate(names) if name in devices and name.rpartition("_")[0] not in devices]
+    every = sum(table[:, column] ** 2 for column in totals)
+    listed = table[:, names.index("onoise_spectrum")] ** 2
+    if not totals or not np.allclose(every, listed, rtol=1e-6, atol=0):
+        raise NoiseError(f"the devices listed in {path} don't add up to its total")
+
+    def kept(name):
+        # onoise_, a device letter and a dot come before the instance path
+        return name.partition(".")[2].split(".")[0] != excluded
+
+    total = sum((table[:, column] ** 2 for column in totals if kept(names[column])), np.zeros(points))
+    result = {"frequency": table[:, 0], "total": total}
     result.update({group: np.zeros(points) for group in SOURCES})
     for column, name in enumerate(names):
         stem, _, suffix = name.rpartition("_")
-        if stem not in devices:
+        if stem not in devices or not kept(name):
             continue
         for group, suffixes in SOURCES.items():
             if suffix.lower() in suffixes:
@@ -345,6 +408,11 @@ print {' '.join(probes)}
     return result["cs"], result["cf"]
 
 
+def load_capacitance(log):
+    """The capacitance of the loads at the probe frequency, from the current into them per volt of the output."""
+    return value(log, "load_imag") / (2 * math.pi * PROBE_FREQUENCY)
+
+
 def transfer(log, name):
     """Output per unit charge injected, from the AC run's current into the island."""
     response = complex(value(log, f"{name}_real", positive=False), value(log, f"{name}_imag", positive=False))
@@ -381,6 +449,8 @@ def terms(charge, white, flicker, leak, cs, gain, delay=HALF_PERIOD):
 def estimate(folder, header, netlist):
     text = Path(netlist).read_text()
     core_ports, _ = subcircuit(text, "sh_core")
+    for cell in LOAD_CELLS:
+        subcircuit(text, cell)
     lines = flatten(text, "sh_core")
     seen = {node for line in lines for node in nodes(line)}
     missing = [island for island in ISLANDS if island not in seen]
@@ -422,6 +492,8 @@ def estimate(folder, header, netlist):
         "cf_ff": cf * 1e15,
         "gain_nominal": gain,
         "flicker_unweighted_uv": math.sqrt(integrate(p2["frequency"], p2["flicker"])) / gain * 1e6,
+        "load_p1_ff": load_capacitance(log_p1) * 1e15,
+        "load_p2_ff": load_capacitance(log_p2) * 1e15,
     }
     return result, facts
 

@@ -9,7 +9,8 @@ from measure.sh_noise import NoiseError
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 85 + 273.15
-NETWORK = Path(__file__).parent.parent / "circuits" / "sh_network.spice"
+CIRCUITS = Path(__file__).parent.parent / "circuits"
+NETWORK = CIRCUITS / "sh_network.spice"
 
 
 def probe_deck(folder, islands, ratio, resistance="10k"):
@@ -116,6 +117,18 @@ def test_a_missing_summing_node_switch_fails():
 
 FAKE = """.subckt ota_sh vdda vss inp inn out vbp vcp vcn
 .ends
+.subckt mdac vdda vss in out vrefh vrefl t0 t1 ps pse pa vbp vcp vcn
+.ends
+.subckt mdac_network vss in out vrefh vrefl sum dark t0 t1 ps pse pa vdda
+.ends
+.subckt ota_st vdda vss inp inn out vbp vcp vcn
+.ends
+.subckt comparator vdda vddd vss inp inn q lat vbp
+.ends
+.subckt ladder vrefh vrefl l2 l3 l4 l5 l6 en vss
+.ends
+.subckt bias vdda vss en vbp vcp vcn
+.ends
 .subckt sh_network vss vinp vinn vrefl out xm xp p1 p1e p2 p2e run vdda
 xcs1 xm bs cap_cmim w=8u l=8u
 xsxm bh p1e xm vss sg13_lv_nmos w=0.5u l=0.13u
@@ -201,3 +214,86 @@ Cw0 xm vss 1.5e-15
 
 def test_a_core_without_its_summing_nodes_fails(tmp_path, monkeypatch):
     assert run(tmp_path, monkeypatch, FAKE.format(extra="").replace(" xm ", " left ")) == 1
+
+
+@pytest.mark.parametrize("cell", ["mdac", "comparator", "ota_st", "bias"])
+def test_a_netlist_without_a_cell_of_the_loads_fails(tmp_path, cell):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FAKE.format(extra="").replace(f".subckt {cell} ", ".subckt other "))
+    with pytest.raises(NoiseError, match=f"no .subckt {cell}$"):
+        sh_noise.estimate(tmp_path, tmp_path / "header.spice", netlist)
+
+
+def phase_deck(phase):
+    text = "\n".join((CIRCUITS / f"{cell}.spice").read_text() for cell in ("sh_core", "sh_network", "ota_sh"))
+    core = (sh_noise.subcircuit(text, "sh_core")[0], sh_noise.flatten(text, "sh_core"))
+    return sh_noise.deck("header.spice", "cells.spice", core, phase, 1.0)
+
+
+@pytest.mark.parametrize("phase, sampling", [("p1", False), ("p2", True)])
+def test_stage_1_loads_the_output_with_its_switches_frozen_for_the_phase(phase, sampling):
+    text = phase_deck(phase)
+    assert "cload" not in text
+    assert f'.include "{sh_noise.STAGE}"' in text
+    assert "vload out sh 0" in text and "xload sh vdda vddd vrefh vrefl channel_loads" in text
+    _, lines = sh_noise.subcircuit(text, "channel_loads")
+    levels = {line.split()[1]: line.split()[3] for line in lines if line.startswith("v")}
+    stages = [line.split() for line in lines if line.split()[-1] == "stage"]
+    assert len(stages) == 1
+    ports, _ = sh_noise.subcircuit(sh_noise.STAGE.read_text(), "stage")
+    tied = dict(zip(ports, stages[0][1:-1]))
+    assert tied["in"] == "sh" and tied["vss"] == "0"
+    assert tied["llow"] == "l3" and tied["lhigh"] == "l5"
+    # input switches closed in p2 alone, reset closed and amplification open in both, comparators latched
+    assert levels[tied["ps"]] == ("{vdd}" if sampling else "0")
+    assert levels[tied["pse"]] == "{vdd}"
+    assert levels[tied["pa"]] == "0"
+    assert levels[tied["lat"]] == "{vddd}"
+    assert levels["p1"] == ("0" if sampling else "{vdd}")
+    assert "xwsh sh 0 cparasitic c=15f" in lines
+    # a bias cell of its own
+    assert any(line.split()[-1] == "bias" and line.split()[4:7] == ["vbp", "vcp", "vcn"] for line in lines)
+
+
+def test_a_stage_port_the_loads_do_not_tie_fails():
+    with pytest.raises(NoiseError):
+        sh_noise.loads("p2", ["vdda", "vddd", "vss", "in", "out", "spare"])
+
+
+def test_the_load_probe_reads_a_known_capacitance(tmp_path):
+    lines = ["* load probe", "iqout 0 out 0 ac 0", "rout out 0 1meg", "vload out sh 0", "rswitch sh plate 2k",
+             "cplate plate 0 100f", "cwire sh 0 15f", ".control", "set num_threads=1", *sh_noise.load_probe(), ".endc",
+             ".end", ""]
+    log = sh_noise.simulate(tmp_path, "load", "\n".join(lines))
+    assert sh_noise.load_capacitance(log) == pytest.approx(115e-15, rel=0.01)
+
+
+def test_a_log_without_the_load_fails():
+    with pytest.raises(NoiseError):
+        sh_noise.load_capacitance("load_real = 1e-6\n")
+
+
+def load_spectrum(folder):
+    """Two equal resistors across a capacitor, one of them inside the loads' instance."""
+    lines = ["* two resistors", ".temp 85", "vdrive drive 0 0 ac 1", "rdrive drive node 1e12 noisy=0", "rs node 0 10k",
+             ".subckt wall node", "rw node 0 10k", ".ends", f"{sh_noise.LOAD} node wall", "cnode node 0 500f",
+             ".control", "set num_threads=1", "set filetype=ascii", f"noise v(node) vdrive {sh_noise.SWEEP}",
+             "setplot noise1", "write spectra_p2.raw", ".endc", ".end", ""]
+    sh_noise.simulate(folder, "two", "\n".join(lines))
+    return folder / "spectra_p2.raw"
+
+
+def test_the_devices_of_the_loads_are_left_out(tmp_path):
+    path = load_spectrum(tmp_path)
+    kept = sh_noise.spectra(path)
+    every = sh_noise.spectra(path, excluded=None)
+    thermal = BOLTZMANN * KELVIN / 500e-15
+    assert sh_noise.integrate(every["frequency"], every["total"]) == pytest.approx(thermal, rel=0.02)
+    assert sh_noise.integrate(kept["frequency"], kept["total"]) == pytest.approx(thermal / 2, rel=0.02)
+
+
+def test_a_spectrum_whose_devices_miss_the_total_fails(tmp_path):
+    path = load_spectrum(tmp_path)
+    path.write_text(path.read_text().replace(f"onoise_r.{sh_noise.LOAD}.rw", "other_rw"))
+    with pytest.raises(NoiseError):
+        sh_noise.spectra(path)
