@@ -19,7 +19,7 @@ TOP = {"vdda": "vdda", "vss": "0", "vinp": "vinp", "vinn": "vinn", "vrefl": "vre
        "p2": "0", "p2e": "0", "run": "vdda", "vbp": "vbp", "vcp": "vcp", "vcn": "vcn"}
 # stage 1 on the S/H output, from the product's own cell, with the cells it is built of
 STAGE = Path(__file__).resolve().parent.parent / "circuits" / "stage.spice"
-LOAD_CELLS = ("mdac", "mdac_network", "ota_st", "comparator", "ladder", "bias")
+LOAD_CELLS = ("mdac", "mdac_network", "ota_st", "comparator", "restore", "ladder", "bias")
 # what the load circuit ties each port of stage 1 to, with stage 1's own names as in the pipeline
 STAGE_PORTS = {"vdda": "vdda", "vddd": "vddd", "vss": "0", "in": "sh", "out": "residue", "vrefh": "vrefh",
                "vrefl": "vrefl", "llow": "l3", "lhigh": "l5", "t1": "t1", "t0": "t0", "ps": "p2", "pse": "reset",
@@ -126,6 +126,8 @@ def clock(line):
 def freeze(lines, phase, probes=(), far=None):
     """Element lines with the switches of one phase closed, the other switches removed.
 
+    A clocked PMOS is kept with its gate low in the phase whose clock is low, and removed in its own.
+
     probes names the nodes whose switch gets a 0 V source in series. far collects, for each probed
     node, the switch's other terminal.
     """
@@ -138,9 +140,15 @@ def freeze(lines, phase, probes=(), far=None):
         if gate is None:
             kept.append(line)
             continue
+        words = line.split()
+        # a PMOS conducts while its clock is low
+        if kind == "sg13_lv_pmos":
+            if gate not in ACTIVE[phase]:
+                words[2] = "0"
+                kept.append(" ".join(words))
+            continue
         if gate not in ACTIVE[phase]:
             continue
-        words = line.split()
         words[2] = "vdda"
         for node in probes:
             for side, other in ((1, 3), (3, 1)):
@@ -187,7 +195,11 @@ def loads(phase, stage_ports):
             f"xstage1 {' '.join(STAGE_PORTS[port] for port in stage_ports)} stage",
             "* column-foot wiring",
             "xwsh sh 0 cparasitic c=15f",
-            "* further loads of the pipeline on the S/H output go here, with their clocks frozen as above",
+            # The flag latches sit latched like the comparators, with their low reference 50 mV under vrefl as
+            # in the loop bench, so that the latch has decided at the operating point.
+            "* flag latches of the restore",
+            "vflag flaglow 0 0.25",
+            "xrestore vddd 0 sh vrefh flaglow p1 p2 latch vdda restored restore",
             ".ends channel_loads"]
 
 

@@ -99,14 +99,16 @@ def test_each_phase_keeps_its_own_switches():
     p1 = sh_noise.freeze(lines, "p1", ("xm", "xp"), far)
     clocked = {line.split()[0] for line in lines if sh_noise.clock(line)}
     switches = clocked & {line.split()[0] for line in p1}
-    assert switches == {"xsinp", "xsfr", "xsxm", "xsdp", "xsfdr", "xsxp"}
+    assert switches == {"xsinp", "xsfr", "xsxm", "xsdp", "xsfdr", "xsxp", "xinv2p"}
+    # p2's complement sits high in p1, which keeps the feedback PMOS switches off
+    assert [line for line in p1 if line.startswith("xinv2p ")][0].split()[2] == "0"
     # the run inverter and the ties are no switches of a phase, so they stay in both
     assert {"xinvn", "xinvp", "xtiem", "xtiep"} <= {line.split()[0] for line in p1}
-    assert all(line.split()[2] == "vdda" for line in p1 if line.split()[0] in switches)
+    assert all(line.split()[2] == "vdda" for line in p1 if line.split()[0] in switches - {"xinv2p"})
     assert far == {"xm": "bh", "xp": "vrefl"}
     assert "vcharge_xm xm_switch xm 0" in p1
     p2 = sh_noise.freeze(lines, "p2")
-    assert clocked & {line.split()[0] for line in p2} == {"xsinn", "xsfo", "xshr", "xsdn", "xsfdo"}
+    assert clocked & {line.split()[0] for line in p2} == {"xsinn", "xsfo", "xshr", "xsdn", "xsfdo", "xinv2n"}
 
 
 def test_a_missing_summing_node_switch_fails():
@@ -124,6 +126,8 @@ FAKE = """.subckt ota_sh vdda vss inp inn out vbp vcp vcn
 .subckt ota_st vdda vss inp inn out vbp vcp vcn
 .ends
 .subckt comparator vdda vddd vss inp inn q lat vbp
+.ends
+.subckt restore vddd vss sh vrefh vrefl p1 p2 p2eb run hold
 .ends
 .subckt ladder vrefh vrefl l2 l3 l4 l5 l6 en vss
 .ends
@@ -216,7 +220,7 @@ def test_a_core_without_its_summing_nodes_fails(tmp_path, monkeypatch):
     assert run(tmp_path, monkeypatch, FAKE.format(extra="").replace(" xm ", " left ")) == 1
 
 
-@pytest.mark.parametrize("cell", ["mdac", "comparator", "ota_st", "bias"])
+@pytest.mark.parametrize("cell", ["mdac", "comparator", "restore", "ota_st", "bias"])
 def test_a_netlist_without_a_cell_of_the_loads_fails(tmp_path, cell):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(FAKE.format(extra="").replace(f".subckt {cell} ", ".subckt other "))
