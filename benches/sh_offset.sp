@@ -10,6 +10,10 @@ vclk clk 0 PULSE(0 {vddd} {start} 0.1n 0.1n {period/2 - 0.1n} {period})
 
 .include sample_hold.inc
 
+* the signal level alternates each cycle, changed as the clock rises
+vdark srcn 0 {vrefl_level}
+vsig srcp srcn PULSE({low} {high} {change} 0.1n 0.1n {period - 0.1n} {2*period})
+
 * The shunt gives the switched islands a path to ground at the operating point, as in the block bench.
 .option reltol=3e-4 rshunt=1e12
 .tran 0.5n {start + 9*period}
