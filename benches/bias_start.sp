@@ -9,7 +9,7 @@ Vcell cell_supply vdda 0
 Xbias cell_supply 0 en vbp vcp vcn bias
 
 * loads on the bias lines: ota_sh, three ota_st, and an estimate for the comparator tails
-Xsh vdda 0 vrefl sh_out sh_out vbp vcp vcn ota_sh
+Xsh vdda 0 vrefl sh_out sh_out vbp vcp vcn 0 ota_sh
 XCsh sh_out vrefl cap_cmim w=20.4u l=20.4u
 Xst1 vdda 0 vrefl st1_out st1_out vbp vcp vcn ota_st
 Xst2 vdda 0 vrefl st2_out st2_out vbp vcp vcn ota_st

@@ -13,14 +13,14 @@ Vina vinn_a 0 dc 0.3 ac 1
 Vouta out_a 0 0.3
 Vxma xm_a 0 0.3
 Vxpa xp_a 0 0.3
-Xa 0 vinp vinn_a vrefl out_a xm_a xp_a 0 0 vdda vdda vdda vdda sh_network
+Xa 0 vinp vinn_a vrefl out_a xm_a xp_a 0 0 vdda vdda vdda vdda runb_a sh_network
 
 * the output drives the feedback plate, the input held still
 Vinb vinn_b 0 0.3
 Voutb out_b 0 dc 0.3 ac 1
 Vxmb xm_b 0 0.3
 Vxpb xp_b 0 0.3
-Xb 0 vinp vinn_b vrefl out_b xm_b xp_b 0 0 vdda vdda vdda vdda sh_network
+Xb 0 vinp vinn_b vrefl out_b xm_b xp_b 0 0 vdda vdda vdda vdda runb_b sh_network
 
 Vinp vinp 0 0.3
 

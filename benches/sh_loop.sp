@@ -16,10 +16,10 @@ Xladder vrefh vrefl l2 l3 l4 l5 l6 en 0 ladder
 Vp1 p1 0 {phase1*vdd}
 Vp2 p2 0 {(1 - phase1)*vdd}
 Vrun run 0 {hold*vdd}
-Xota vdda 0 xp xm amp vbp vcp vcn ota_sh
+Xota vdda 0 xp xm amp vbp vcp vcn runb ota_sh
 Vz out amp dc 0 ac {vac}
 Iz 0 out dc 0 ac {iac}
-Xnetwork 0 vinp vinn vrefl out xm xp p1 p1 p2 p2 run vdda sh_network
+Xnetwork 0 vinp vinn vrefl out xm xp p1 p1 p2 p2 run vdda runb sh_network
 * Both cells are their own extractions, which leave out the joint of the drawn sh_core. The joint's
 * wiring is added here as measure.joint gives it from the extracted core, each net's total to every
 * other net put to ground, and tests/test_joint.py holds these values to the present extraction. The last line is the column-foot wiring of the channel.
@@ -56,7 +56,7 @@ Xrestore vddd 0 out vrefh flaglow p1 p2 vddd run restored restore
 * every copy has its own bias cell and ladder, so no injected signal reaches another copy through the bias lines or taps
 Xbias vdda 0 en vbp vcp vcn bias
 Vopen supply 0 {vdd}
-Xopen supply 0 open_inp open_inn open_out vbp vcp vcn ota_sh
+Xopen supply 0 open_inp open_inn open_out vbp vcp vcn 0 ota_sh
 Vin open_inp 0 dc 0.3 ac 1
 Ropen open_out open_inn 1e7
 Copen open_inn 0 1
@@ -65,7 +65,7 @@ Cload open_out 0 630f
 * open loop copies with the output held at 0.22 V, 0.47 V and 0.65 V
 .subckt swing vdda en params: shift=0
 Xbias vdda 0 en vbp vcp vcn bias
-Xota vdda 0 inp inn out vbp vcp vcn ota_sh
+Xota vdda 0 inp inn out vbp vcp vcn 0 ota_sh
 Vin inp 0 dc 0.3 ac 1
 Vshift out level {shift}
 Rdc level inn 1e7

@@ -1,5 +1,5 @@
 * ota_sh
-.subckt ota_sh vdda vss inp inn out vbp vcp vcn
+.subckt ota_sh vdda vss inp inn out vbp vcp vcn runb
 * input stage
 XMT tail vbp vdda vdda sg13_lv_pmos w=90u l=1u ng=90 $ 180 uA at 2 uA per um, one micron fingers keep the density exact
 XM1 upper_diode inp tail vdda sg13_lv_pmos w=180u l=0.16u ng=36 $ weak inversion for gm at ss_cold, a little above minimum length for output resistance and less flicker
@@ -36,4 +36,9 @@ XMC7 gate_p vcp fold_p_out vdda sg13_lv_pmos w=2u l=0.3u $ matches xmc6
 XMC8 load_p load_p vss vss sg13_lv_nmos w=2u l=2u $ long load for booster gain, works at the 0.13 to 0.2 V of the cascode gate
 XMC9 gate_p load_p vss vss sg13_lv_nmos w=2u l=2u $ matches xmc8
 XCC gate_p vss cap_cmim w=6u l=6u $ 55 fF damps the booster, which peaked near 150 MHz and cut the unity-gain frequency
+* While the S/H is held (standby and the restore window) the booster outputs return to the cascode biases.
+* An output pinned at a rail for a phase drives them to their rails, from where gate_n came back at about
+* 40 mV/ns and left the amplifier 10 mV off balance when p1e opened after a sample 0.3 V below zero.
+XRN gate_n runb vcn vss sg13_lv_nmos w=1u l=0.13u $ off in operation, where gate_n sits within 0.1 V of vcn
+XRP gate_p runb vcp vss sg13_lv_nmos w=1u l=0.13u $ matches xrn
 .ends

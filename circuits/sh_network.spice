@@ -1,5 +1,5 @@
 * sh_network
-.subckt sh_network vss vinp vinn vrefl out xm xp p1 p1e p2 p2e run vdda
+.subckt sh_network vss vinp vinn vrefl out xm xp p1 p1e p2 p2e run vdda runb
 
 * signal side sampling capacitors, bottom plates on bs
 xcs1 xm bs cap_cmim w=8.11u l=8.11u  $ 100 fF unit, Cs/Cf sets the gain of 4
@@ -46,7 +46,7 @@ xinv2p p2b p2 vdda vdda sg13_lv_pmos w=1u l=0.13u
 * summing nodes held at vrefl and Ch's plates shorted until run, and in the window after a flagged sample
 * With xsxm closed, the ties and the short close a resistive loop round ota_sh that brings its output
 * near vrefl whatever Ch held, and the p1 loop takes over once run rises again.
-xinvn runb run vss vss sg13_lv_nmos w=0.3u l=0.13u  $ gate drive for the ties and the short only
+xinvn runb run vss vss sg13_lv_nmos w=0.3u l=0.13u  $ gate drive for the ties, the short and the amplifier's booster resets
 xinvp runb run vdda vdda sg13_lv_pmos w=0.6u l=0.13u
 xtiem xm runb vrefl vss sg13_lv_nmos w=2u l=0.13u  $ about 1 kOhm at ss_cold, so the loop's feedback stays near 0.2
 xtiep xp runb vrefl vss sg13_lv_nmos w=2u l=0.13u  $ matches xtiem
