@@ -36,9 +36,12 @@ XMC7 gate_p vcp fold_p_out vdda sg13_lv_pmos w=2u l=0.3u $ matches xmc6
 XMC8 load_p load_p vss vss sg13_lv_nmos w=2u l=2u $ long load for booster gain, works at the 0.13 to 0.2 V of the cascode gate
 XMC9 gate_p load_p vss vss sg13_lv_nmos w=2u l=2u $ matches xmc8
 XCC gate_p vss cap_cmim w=6u l=6u $ 55 fF damps the booster, which peaked near 150 MHz and cut the unity-gain frequency
-* While the S/H is held (standby and the restore window) the booster outputs return to the cascode biases.
+* While the S/H is held (standby and the restore window) the booster outputs are reset.
 * An output pinned at a rail for a phase drives them to their rails, from where gate_n came back at about
-* 40 mV/ns and left the amplifier 10 mV off balance when p1e opened after a sample 0.3 V below zero.
-XRN gate_n runb vcn vss sg13_lv_nmos w=1u l=0.13u $ off in operation, where gate_n sits within 0.1 V of vcn
-XRP gate_p runb vcp vss sg13_lv_nmos w=1u l=0.13u $ matches xrn
+* 30 mV/ns and left the amplifier off balance when p1e opened after a sample 0.3 V below zero. gate_n goes
+* to a local diode rather than vcn, since its charge moved the shared vcn by up to 0.2 V.
+XMB3 replica_n vbp vdda vdda sg13_lv_pmos w=1u l=1u $ 2 uA
+XMB4 replica_n replica_n vss vss sg13_lv_nmos w=1.07u l=0.3u $ cascode density, sits a resistor drop below vcn
+XRN gate_n runb replica_n vss sg13_lv_nmos w=2u l=0.13u $ off in operation, where gate_n sits about 0.1 V above replica_n
+XRP gate_p runb vcp vss sg13_lv_nmos w=1u l=0.13u $ vcp's 1 pF takes gate_p's charge, a local replica was dragged to ground
 .ends
