@@ -145,21 +145,35 @@ proc network_lower_gate {x y} {
   rect metal2 [expr {$x - 0.1}] [expr {$y - 0.6}] [expr {$x + 0.1}] [expr {$y + 0.145}]
 }
 
-# a device under 0.6 um has no room for gate and drain vias inside a guard ring
+# a device under 0.6 um has no room for gate and drain vias inside a guard ring; returns the height of its gate via
 proc network_small {name w x y} {
   device $name sg13_lv_nmos $x $y w $w l 0.13 nf 1 guard 0 viagate 0 viasrc 0 viadrn 0
-  set offset [expr {$w < 0.2 ? 0.285 : 0.255}]
   foreach side {-1 1} {
-    set sx [expr {$x + $side * $offset}]
+    set sx [expr {$x + $side * 0.255}]
     set inner [expr {$x + $side * 0.095}]
-    set outer [expr {$x + $side * ($offset + 0.3)}]
+    set outer [expr {$x + $side * 0.555}]
     rect metal1 [expr {min($inner, $outer)}] [expr {$y - 0.105}] [expr {max($inner, $outer)}] [expr {$y + 0.105}]
     network_cut via1 $sx $y
   }
-  rect metal1 [expr {$x - 0.15}] [expr {$y + 0.29}] [expr {$x + 0.15}] [expr {$y + 1.25}]
+  # gate contacts sit 0.14 um beyond the channel
+  set gate [expr {$w / 2.0 + 0.14}]
+  rect metal1 [expr {$x - 0.15}] [expr {$y + $gate}] [expr {$x + 0.15}] [expr {$y + $gate + 0.96}]
   # the unused lower gate contact alone is under Metal1 minimum area
-  rect metal1 [expr {$x - 0.15}] [expr {$y - 0.75}] [expr {$x + 0.15}] [expr {$y - 0.29}]
-  network_cut via1 $x [expr {$y + 1.1}]
+  rect metal1 [expr {$x - 0.15}] [expr {$y - $gate - 0.46}] [expr {$x + 0.15}] [expr {$y - $gate}]
+  set via_y [expr {$y + $gate + 0.81}]
+  network_cut via1 $x $via_y
+  return $via_y
+}
+
+# a PMOS ring is its n-well tie, taken up to the vdda rail beside the device on the side given
+proc network_well_tie {x y side rail_y rail_top} {
+  set inner [expr {$x + $side * 0.8}]
+  set outer [expr {$x + $side * 1.25}]
+  rect metal1 [expr {min($inner, $outer)}] [expr {$y - 0.15}] [expr {max($inner, $outer)}] [expr {$y + 0.15}]
+  set riser_x [expr {$x + $side * 1.05}]
+  network_cut via1 $riser_x $y
+  rect metal2 [expr {$riser_x - 0.1}] [expr {$y - 0.15}] [expr {$riser_x + 0.1}] [expr {$rail_top - 0.1}]
+  network_cut via1 $riser_x $rail_y
 }
 
 proc network_draw {} {
@@ -305,7 +319,7 @@ proc network_draw {} {
   # bus tracks on metal3 between the array and the switches
   set track_y {}
   for {set i 0} {$i < 7} {incr i} { lappend track_y [expr {74.0 + 0.8 * $i}] }
-  array set track {bh 0 runb 0 out 2 bd 2 bf 3 bfd 3 bs 4 vinp 5 vinn 5 vrefl 6}
+  array set track {bh 0 runb 0 p2b 1 out 2 bd 2 bf 3 bfd 3 bs 4 vinp 5 vinn 5 vrefl 6}
 
   # array verticals on metal4: net, x, bottom, via4 rows
   set out_left 13.8
@@ -345,56 +359,71 @@ proc network_draw {} {
     stack $x $rail_y metal1 metal4
   }
 
-  # switches: name, width, length, x, gate, left net, right net
+  # switches: name, device, width, length, x, gate, left net, right net; the dark side mirrors the signal side
   set centre [expr {$width / 2.0}]
   set switches {
-    {xshr 1 0.13 5.6 p2 bh vrefl}
-    {xsinp 2 0.13 9.0 p1 bs vinp}
-    {xsinn 2 0.13 12.4 p2 bs vinn}
-    {xsfr 1 0.13 15.8 p1 bf vrefl}
-    {xsfo 2 0.2 19.2 p2 bf out}
-    {xsxm 1 0.13 22.6 p1e bh xm}
-    {xtiem 0.15 0.13 26.0 runb xm vrefl}
-    {xtiep 0.15 0.13 34.4 runb vrefl xp}
-    {xsxp 1 0.13 37.8 p1e xp vrefl}
-    {xsfdo 2 0.2 41.2 p2 vrefl bfd}
-    {xsfdr 1 0.13 44.6 p1 vrefl bfd}
-    {xsdn 2 0.13 48.0 p2 vinn bd}
-    {xsdp 2 0.13 51.4 p1 vinn bd}
+    {xshr nmos 1 0.13 3.0 p2 bh vrefl}
+    {xsinp nmos 2 0.13 5.8 p1 bs vinp}
+    {xsinn nmos 2 0.13 8.6 p2 bs vinn}
+    {xsfr nmos 1 0.13 11.4 p1 bf vrefl}
+    {xsfo nmos 2 0.2 14.2 p2 bf out}
+    {xsfop pmos 4 0.13 17.0 p2b bf out}
+    {xshort nmos 1 0.13 19.8 runb out bh}
+    {xsxm nmos 1 0.13 22.6 p1e bh xm}
+    {xtiem nmos 2 0.13 26.2 runb xm vrefl}
+    {xtiep nmos 2 0.13 34.2 runb vrefl xp}
+    {xsxp nmos 1 0.13 37.8 p1e xp vrefl}
+    {xsfdop pmos 4 0.13 43.4 p2b vrefl bfd}
+    {xsfdo nmos 2 0.2 46.2 p2 vrefl bfd}
+    {xsfdr nmos 1 0.13 49.0 p1 vrefl bfd}
+    {xsdn nmos 2 0.13 51.8 p2 vinn bd}
+    {xsdp nmos 2 0.13 54.6 p1 vinn bd}
   }
-  set clock_y {runb 85.15 run 85.95 p1e 86.75 p2e 87.55 p1 88.35 p2 89.15}
+  # inverters: NMOS, its width and x, PMOS, its width and x, input, output, x where the output climbs to its line
+  set inverters {
+    {xinvn 0.3 28.7 xinvp 0.6 31.7 run runb 30.2}
+    {xinv2n 0.5 56.6 xinv2p 1 58.9 p2 p2b 57.75}
+  }
+
+  # The PMOS rings are n-well ties and keep clear of the vss rail, so the 4 um PMOS switches reach
+  # highest and set where the clock lines start.
+  set well_base 81.63
+  set clock_y {}
+  set line_y 87.35
+  foreach net {runb p2b run p1e p2e p1 p2} {
+    lappend clock_y $net $line_y
+    set line_y [expr {$line_y + 0.8}]
+  }
   array set clock $clock_y
-  set vdda_bottom 89.9
-  set vdda_top 90.4
+  set vdda_bottom [expr {$line_y - 0.05}]
+  set vdda_top [expr {$vdda_bottom + 0.5}]
+  set vdda_y [expr {($vdda_bottom + $vdda_top) / 2.0}]
 
   # xm and xp meet their switches on metal2 at the foot of the devices; xp keeps clear of the vss via at 35.8
   set summing {}
+  set gates {}
   foreach s $switches {
-    lassign $s name w l x gate left right
-    if {$w < 0.5} {
-      set y 82.4
-      network_small $name $w $x $y
-      set offset 0.285
-      set gate_y [expr {$y + 0.95}]
-      set strip_y [expr {$y + 0.15}]
+    lassign $s name kind w l x gate left right
+    set half [expr {$w / 2.0 + 0.67}]
+    if {$kind eq "pmos"} {
+      set y [expr {$well_base + $half}]
+      device $name sg13_lv_pmos $x $y w $w l $l nf 1 guard 1
+      network_well_tie $x $y [expr {$x < $centre ? 1 : -1}] $vdda_y $vdda_top
     } else {
-      set half [expr {$w > 1.5 ? 1.67 : 1.17}]
       set y [expr {$ring_base + $half}]
       device $name sg13_lv_nmos $x $y w $w l $l nf 1 guard 1
-      # descenders step out to clear the metal2 stub on the lower gate contact
-      set offset 0.41
-      set gate_y [expr {$y + $half - 0.45}]
-      set strip_y $y
-      network_lower_gate $x [expr {$y - $half + 0.45}]
     }
-    network_rise $x $gate_y $clock($gate)
+    network_lower_gate $x [expr {$y - $half + 0.45}]
+    network_rise $x [expr {$y + $half - 0.45}] $clock($gate)
+    dict lappend gates $gate $x
+    # descenders step out to clear the metal2 stub on the lower gate contact
     foreach net [list $left $right] side {-1 1} {
-      set terminal_x [expr {$x + $side * $offset}]
+      set terminal_x [expr {$x + $side * 0.41}]
       if {$net eq "xm" || $net eq "xp"} {
-        rect metal2 [expr {$terminal_x - 0.1}] [expr {$joint_y($net) - 0.1}] [expr {$terminal_x + 0.1}] $strip_y
+        rect metal2 [expr {$terminal_x - 0.1}] [expr {$joint_y($net) - 0.1}] [expr {$terminal_x + 0.1}] $y
         dict lappend summing $net $terminal_x
       } else {
-        network_descend $terminal_x $strip_y [lindex $track_y $track($net)]
+        network_descend $terminal_x $y [lindex $track_y $track($net)]
       }
     }
   }
@@ -406,40 +435,42 @@ proc network_draw {} {
     rect metal2 [expr {[lindex $xs 0] - 0.1}] [expr {$joint_y($net) - 0.1}] [expr {[lindex $xs end] + 0.1}] [expr {$joint_y($net) + 0.1}]
   }
 
-  # run inverter
-  set invn_x 28.7
-  set invp_x 31.7
-  set runb_y [lindex $track_y $track(runb)]
-  network_small xinvn 0.3 $invn_x 82.4
-  network_rise $invn_x 83.35 $clock(run)
-  network_descend [expr {$invn_x - 0.255}] 82.55 $runb_y
-  set source_x [expr {$invn_x + 0.255}]
-  rect metal2 [expr {$source_x - 0.1}] [expr {$rail_y - 0.15}] [expr {$source_x + 0.1}] 82.55
-  network_cut via1 $source_x $rail_y
+  # inverters, both drains down to the output's track and up again on metal4 to its line
+  set ends {}
+  foreach inverter $inverters {
+    lassign $inverter n_name n_w n_x p_name p_w p_x input output climb_x
+    set output_y [lindex $track_y $track($output)]
+    set n_y 82.4
+    set gate_y [network_small $n_name $n_w $n_x $n_y]
+    network_rise $n_x [expr {$gate_y - 0.15}] $clock($input)
+    network_descend [expr {$n_x - 0.255}] [expr {$n_y + 0.15}] $output_y
+    set source_x [expr {$n_x + 0.255}]
+    rect metal2 [expr {$source_x - 0.1}] [expr {$rail_y - 0.15}] [expr {$source_x + 0.1}] [expr {$n_y + 0.15}]
+    network_cut via1 $source_x $rail_y
 
-  set invp_y 82.6
-  device xinvp sg13_lv_pmos $invp_x $invp_y w 0.6 l 0.13 nf 1 guard 1
-  network_rise $invp_x [expr {$invp_y + 0.52}] $clock(run)
-  network_descend [expr {$invp_x - 0.41}] [expr {$invp_y + 0.165}] $runb_y
-  network_lower_gate $invp_x [expr {$invp_y - 0.52}]
-  # source to the nwell ring, ring to the vdda rail; the source's own metal2 strip is widened to minimum area
-  rect metal2 [expr {$invp_x + 0.155}] [expr {$invp_y - 0.165}] [expr {$invp_x + 0.65}] [expr {$invp_y + 0.165}]
-  rect metal1 [expr {$invp_x + 0.3}] [expr {$invp_y - 0.1}] [expr {$invp_x + 0.75}] [expr {$invp_y + 0.1}]
-  rect metal1 [expr {$invp_x + 0.8}] [expr {$invp_y - 0.15}] [expr {$invp_x + 1.25}] [expr {$invp_y + 0.15}]
-  set riser_x [expr {$invp_x + 1.05}]
-  network_cut via1 $riser_x $invp_y
-  rect metal2 [expr {$riser_x - 0.1}] [expr {$invp_y - 0.15}] [expr {$riser_x + 0.1}] [expr {$vdda_top - 0.1}]
-  network_cut via1 $riser_x [expr {($vdda_bottom + $vdda_top) / 2.0}]
+    set half [expr {$p_w / 2.0 + 0.67}]
+    set p_y [expr {$well_base + $half}]
+    device $p_name sg13_lv_pmos $p_x $p_y w $p_w l 0.13 nf 1 guard 1
+    network_rise $p_x [expr {$p_y + $half - 0.45}] $clock($input)
+    network_descend [expr {$p_x - 0.41}] [expr {$p_y + 0.165}] $output_y
+    network_lower_gate $p_x [expr {$p_y - $half + 0.45}]
+    # source to the ring; a narrow source's own metal2 strip is widened to minimum area
+    rect metal2 [expr {$p_x + 0.155}] [expr {$p_y - 0.165}] [expr {$p_x + 0.65}] [expr {$p_y + 0.165}]
+    rect metal1 [expr {$p_x + 0.3}] [expr {$p_y - 0.1}] [expr {$p_x + 0.75}] [expr {$p_y + 0.1}]
+    network_well_tie $p_x $p_y 1 $vdda_y $vdda_top
 
-  # runb climbs over the inverter on metal4
-  network_vertical metal4 $centre [expr {$runb_y - 0.2}] [expr {$clock(runb) + 0.2}]
-  stack $centre $runb_y metal3 metal4
-  stack $centre $clock(runb) metal1 metal4
+    network_vertical metal4 $climb_x [expr {$output_y - 0.2}] [expr {$clock($output) + 0.2}]
+    stack $climb_x $output_y metal3 metal4
+    stack $climb_x $clock($output) metal1 metal4
+    dict lappend gates $output $climb_x
+    lappend ends [list $output $climb_x] [list $output [expr {$n_x - 0.255}]] [list $output [expr {$p_x - 0.41}]]
+  }
 
-  # clock lines on metal1 above the switches
+  # clock lines on metal1 above the switches; the inverted ones span only their gates
   foreach {net y} $clock_y {
-    if {$net eq "runb"} {
-      rect metal1 25.6 [expr {$y - 0.15}] 34.8 [expr {$y + 0.15}]
+    if {$net eq "runb" || $net eq "p2b"} {
+      set xs [lsort -real [dict get $gates $net]]
+      rect metal1 [expr {[lindex $xs 0] - 0.4}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.4}] [expr {$y + 0.15}]
     } else {
       rect metal1 0 [expr {$y - 0.15}] $width [expr {$y + 0.15}]
       stack 0.3 $y metal1 metal3
@@ -447,17 +478,21 @@ proc network_draw {} {
     }
   }
 
+  # runb down the right edge to its pin, clear of the array's bottom plates
+  set runb_x 59.9
+  set runb_y [lindex $track_y $track(runb)]
+  network_vertical metal4 $runb_x 0 [expr {$runb_y + 0.2}]
+  stack $runb_x $runb_y metal3 metal4
+
   # bus tracks
-  set ends {}
   foreach v $verticals { lappend ends [list [lindex $v 0] [lindex $v 1]] }
-  lappend ends [list out $out_left] [list runb $centre] [list runb [expr {$invn_x - 0.255}]] [list runb [expr {$invp_x - 0.41}]]
+  lappend ends [list out $out_left] [list runb $runb_x]
   foreach s $switches {
-    lassign $s name w l x gate left right
-    set offset [expr {$w < 0.5 ? 0.285 : 0.41}]
-    lappend ends [list $left [expr {$x - $offset}]] [list $right [expr {$x + $offset}]]
+    lassign $s name kind w l x gate left right
+    lappend ends [list $left [expr {$x - 0.41}]] [list $right [expr {$x + 0.41}]]
   }
   lappend ends [list vinp 0.1] [list vrefl 0.1] [list vinn [expr {$width - 0.1}]]
-  foreach net {bh runb out bd bf bfd bs vinp vinn vrefl} {
+  foreach net {bh runb p2b out bd bf bfd bs vinp vinn vrefl} {
     set xs {}
     foreach e $ends { if {[lindex $e 0] eq $net} { lappend xs [lindex $e 1] } }
     set xs [lsort -real $xs]
@@ -475,7 +510,7 @@ proc network_draw {} {
   pin vdda metal1 0 $vdda_bottom $width $vdda_top
 
   # output pins on the bottom edge
-  foreach {net x} [list xm $xm_x out $out_left xp $xp_x] {
+  foreach {net x} [list xm $xm_x out $out_left xp $xp_x runb $runb_x] {
     pin $net metal4 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 0.6
   }
 }
