@@ -120,8 +120,8 @@ layout/sh_core.tcl draws the core from the kit's generators, by one Magic sessio
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
 | ota_sh | 57.6 x 45.0 | 2592 |
-| sh_network | 60.4 x 90.4 | 5460 |
-| sh_core | 66.4 x 145.4 | 9655 |
+| sh_network | 60.4 x 93.4 | 5641 |
+| sh_core | 66.4 x 148.4 | 9854 |
 
 The plan's target width was 43 um, and the design note "The drawn core is 66.4 um wide, not 43 um" gives the reason it is missed. The extraction of the same run gives these wiring capacitances, each the sum over every other net, beside the estimated loads that the schematics carried before the core was drawn.
 
