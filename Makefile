@@ -14,6 +14,7 @@ all: rtl
 
 include mk/rtl.mk
 include mk/crossings.mk
+include mk/overrange.mk
 
 setup: .venv/ready
 .venv/ready: requirements.txt
