@@ -9,8 +9,8 @@ proc ota_rect {layer x1 y1 x2 y2} {
 
 proc ota_transistor {instance generator x y w l nf args} {
   global ota_dev
-  # the kit's gate via stubs on narrow devices sit too close to the drain strips, so those get a gate stack here
-  set viagate [expr {$w >= 2 ? 100 : 0}]
+  # the kit's gate via stubs on narrow long devices sit too close to the drain strips, so those get a gate stack here
+  set viagate [expr {$w >= 2 || $l < 0.5 ? 100 : 0}]
   # long gates keep full length strips that crowd the gate via bar, so shorten them
   set cover [expr {$w >= 2 && $l >= 0.5 ? 70 : 100}]
   # a missing gate contact row shortens the cell by 0.19 on that side, and the cell is placed by its centre
@@ -18,12 +18,12 @@ proc ota_transistor {instance generator x y w l nf args} {
   if {[dict exists $args botc] && ![dict get $args botc]} {set shift [expr {$shift + 0.095}]}
   if {[dict exists $args topc] && ![dict get $args topc]} {set shift [expr {$shift - 0.095}]}
   device $instance $generator $x [expr {$y + $shift}] w $w l $l nf $nf guard 1 viagate $viagate conn_gates 1 viasrc $cover viadrn $cover {*}$args
-  set ota_dev($instance) [list $x $y $w $l $nf [expr {$l + 0.38}] $generator $cover]
+  set ota_dev($instance) [list $x $y $w $l $nf [expr {$l + 0.38}] $generator $cover $viagate]
 }
 
 proc ota_get {instance key} {
   global ota_dev
-  lassign $ota_dev($instance) x y w l nf pitch generator cover
+  lassign $ota_dev($instance) x y w l nf pitch generator cover viagate
   return [set $key]
 }
 
@@ -93,7 +93,7 @@ proc ota_gate {instance side {finger 0}} {
   set pitch [ota_get $instance pitch]
   set xfinger [ota_finger $instance $finger]
   set ylane [ota_lane $instance $side]
-  if {$w >= 2} {
+  if {[ota_get $instance viagate]} {
     set xvia [expr {$xfinger + $pitch / 2.0}]
     if {[ota_get $instance nf] == 1} {
       ota_rect metal2 [expr {$xfinger - 0.1}] [expr {$ylane - 0.1}] [expr {$xvia + 0.25}] [expr {$ylane + 0.1}]
@@ -279,6 +279,12 @@ proc ota_draw {} {
   ota_transistor XMC8 sg13_lv_nmos 4.0 $rowMirror 2 2 1
   ota_transistor XMC9 sg13_lv_nmos 8.06 $rowMirror 2 2 1
   ota_transistor XMB2 sg13_lv_nmos 44.6 $rowMirror 2 1 1
+
+  # restore devices, the p side's switch beside the p booster loads
+  ota_transistor XRP sg13_lv_nmos 13.5 $rowMirror 1 0.13 1
+  ota_transistor XMB4 sg13_lv_nmos 47.31 $rowMirror 1.07 0.3 1
+  ota_transistor XRN sg13_lv_nmos 49.67 $rowMirror 2 0.13 1
+  ota_transistor XMB3 sg13_lv_pmos 52.78 $rowMirror 1 1 1
 
   # booster compensation
   device XCC cap_cmim 4.05 9.0 w 6 l 6
@@ -468,11 +474,55 @@ proc ota_draw {} {
   set laneBias [ota_lane XM7 bottom]
   ota_metal3 1.7 44.0 $laneBias
 
+  # replica_n, from the diode across XRN's source to XMB3's drain
+  ota_strap XMB3 up even 46.67
+  ota_strap XMB4 up even
+  ota_strap XRN up even
+  ota_gate XMB4 top 0
+  ota_rect metal3 46.67 [expr {$rowMirror + 0.105}] 47.76 [expr {[ota_lane XMB4 top] + 0.2}]
+  ota_strap XMB4 down odd
+  ota_drop 47.65 [list [ota_strap_height XMB4 down] 0.6]
+
+  # gate_n switch, gated from below since gate_n comes down over it
+  ota_strap XRN down odd 49.3 50.3
+  lassign [ota_gate XRN bottom 0] runbX runbY
+  ota_stack $runbX $runbY via3 via4
+
+  # replica source, vbp down the right edge from XMA1's gate lane
+  ota_strap XMB3 down odd 53.17 55.6
+  ota_rect metal3 53.8 [expr {[ota_strap_height XMB3 down] - 0.2}] 55.6 [expr {[ota_strap_height XMB3 down] + 0.2}]
+  ota_via3 55.3 [ota_strap_height XMB3 down]
+  ota_tie_side XMB3 right [ota_strap_height XMB3 down]
+  lassign [ota_gate XMB3 top 0] x y
+  ota_metal3 [expr {$x - 0.3}] 54.7 $y
+  ota_drop 54.5 [list $y [ota_lane XMA1 top]]
+
+  # gate_p switch, drain on the XMC9 strap and source back to the vcp pin under the bias lane
+  ota_strap XRP up even 11.3
+  ota_strap XRP down odd 12.4
+  ota_drop 12.6 [list [ota_strap_height XRP down] 1.43]
+  ota_metal3 1.0 12.8 1.43
+  ota_via3 1.2 1.43
+  lassign [ota_gate XRP bottom 0] switchX switchY
+  ota_stack $switchX $switchY via3 via4
+
+  # the switches' unused upper gate stubs are under metal2 minimum area, so they are lengthened upwards
+  foreach unit {XRP XRN} {
+    set stub [ota_lane $unit top]
+    ota_rect metal2 [expr {[ota_get $unit x] - 0.1}] [expr {$stub - 0.1}] [expr {[ota_get $unit x] + 0.1}] [expr {$stub + 0.6}]
+  }
+
+  # runb on metal5 over the vss straps, then up the right edge to its pin
+  ota_rect metal5 [expr {$switchX - 0.2}] [expr {$runbY - 0.2}] [expr {$switchX + 0.2}] $switchY
+  ota_rect metal5 [expr {$switchX - 0.2}] [expr {$runbY - 0.2}] 57.4 [expr {$runbY + 0.2}]
+  ota_rect via4 57.1 [expr {$runbY - 0.1}] 57.3 [expr {$runbY + 0.1}]
+  ota_rect metal4 57.0 [expr {$runbY - 0.2}] 57.4 $top
+
   # ring ties
   foreach {unit x} {XMC4 2.0 XMC5 9.0 XMB1 27.5 XMS 33.0 XMS 40.0 XMA9 44.76 XMA8 48.08 XMA1 53.0} {
     ota_tie_vertical $unit bottom $x $railVdda
   }
-  foreach {unit x} {XM7 17.46 XM7 24.52 XM8 31.84 XM8 38.9 XMC8 2.35 XMC9 9.7 XMB2 45.72} {
+  foreach {unit x} {XM7 17.46 XM7 24.52 XM8 31.84 XM8 38.9 XMC8 2.35 XMC9 9.7 XMB2 45.72 XRP 12.83 XMB4 48.06 XRN 49.0} {
     ota_tie_vertical $unit bottom $x 0.5
   }
 
@@ -549,7 +599,7 @@ proc ota_draw {} {
   ota_drop 42.7 [list [ota_lane XM6 top] $lowerLaneTwo]
   ota_metal3 42.5 49.9 $lowerLaneTwo
   ota_drop 43.8 [list $lowerLaneTwo [ota_strap_height XMA9 down]]
-  ota_drop 49.67 [list $lowerLaneTwo [ota_strap_height XMA7 down]]
+  ota_drop 49.67 [list $lowerLaneTwo [ota_strap_height XMA7 down] [ota_strap_height XRN down]]
   ota_drop 41.6 [list [ota_lane XM5 bottom] $lowerLaneThree]
   ota_rect metal4 41.4 0 41.8 [ota_lane XM5 bottom]
   ota_metal3 41.4 48.7 $lowerLaneThree
@@ -582,6 +632,7 @@ proc ota_draw {} {
   pin vbp metal4 27.88 0 28.48 0.8
   pin vcp metal4 0.9 0 1.5 0.8
   pin vcn metal4 41.3 0 41.9 0.8
+  pin runb metal4 56.9 44.4 57.5 $top
   pin vdda metal3 20.0 [expr {$railVdda - 0.55}] 22.0 [expr {$railVdda + 0.55}]
 }
 
