@@ -94,9 +94,9 @@ load sh_network -silent
 select top cell
 set network_width [lindex [select bbox] 2]
 set amplifier_pins {}
-foreach name {vdda vss inp inn out vbp vcp vcn} { dict set amplifier_pins $name [port_box ota_sh $name] }
+foreach name {vdda vss inp inn out vbp vcp vcn runb} { dict set amplifier_pins $name [port_box ota_sh $name] }
 set network_pins {}
-foreach name {vss vinp vinn vrefl out xm xp p1 p1e p2 p2e run vdda} { dict set network_pins $name [port_box sh_network $name] }
+foreach name {vss vinp vinn vrefl out xm xp p1 p1e p2 p2e run vdda runb} { dict set network_pins $name [port_box sh_network $name] }
 
 # placement, the network above the amplifier
 load sh_core -silent
@@ -110,6 +110,9 @@ foreach {amplifier network lane} {inn xm 1.2 inp xp 2.4 out out 4.8} {
   joint [dict get $amplifier_pins $amplifier] [lift [dict get $network_pins $network] $core_base] \
     [expr {$amplifier_top + $lane}] 0.5
 }
+
+# runb below the xm lane, since the xp riser stands right above the amplifier's runb pin
+joint [dict get $amplifier_pins runb] [lift [dict get $network_pins runb] $core_base] [expr {$amplifier_top + 0.6}] 0.5
 
 # supplies
 supply vss [lift [dict get $network_pins vss] $core_base] [dict get $amplifier_pins vss] -2.0
