@@ -82,7 +82,7 @@ The correction logic draws no power in the channel's benches, where it runs in I
 
 | Part | Size (um) | Area (um2) | Source |
 |---|---|---|---|
-| sh_core, drawn | 66.4 x 145.4 | 9655 | Magic layout, DRC and LVS clean in the sign-off |
+| sh_core, drawn | 66.4 x 148.4 | 9854 | Magic layout, DRC and LVS clean in the sign-off |
 | correction logic, 69 cells | | 1210 of cells | OpenROAD flow in the sign-off, placed in a 145 um square die that the kit's power ring sets |
 
 The stages, comparators, ladder, clock generator and bias cell are not drawn, so the channel's area is not known. The plan's width of 43 um for the core is missed, as the design note "The drawn core is 66.4 um wide, not 43 um" explains.
