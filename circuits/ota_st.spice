@@ -36,4 +36,8 @@ XMC7 gate_p vcp fold_p_out vdda sg13_lv_pmos w=0.5u l=0.3u $ matches xmc6
 XMC8 load_p load_p vss vss sg13_lv_nmos w=0.5u l=2u $ long load for booster gain
 XMC9 gate_p load_p vss vss sg13_lv_nmos w=0.5u l=2u $ matches xmc8
 XCC gate_p vss cap_cmim w=4.5u l=4.5u $ 31 fF keeps 69 degrees in the unity-gain reset loop
+* An output pinned at a rail through the amplify phase after a sample beyond full scale drove gate_n to
+* the supply, from where the booster's 0.75 uA brought it back at about 35 mV/ns, too late for the next
+* sampling phase at ff_hot. The clamp holds gate_n within a pmos threshold of vcn and is off in operation.
+XCL vss vcn gate_n gate_n sg13_lv_pmos w=0.5u l=0.13u $ own well, so its threshold does not rise with the body
 .ends
