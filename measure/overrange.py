@@ -39,14 +39,14 @@ def figures(table, start):
     return found
 
 
-def report(folders):
+def report(folders, start):
     """A markdown table of each run folder's shifts, one row a folder, and the largest shift."""
     lines = ["| Draw | Shift after +0.3 V (mV) | Shift after -0.3 V (mV) |", "|---|---|---|"]
     worst = 0.0
     for folder in folders:
         table = read_table(Path(folder) / TABLE)
         require(table, COLUMNS)
-        found = figures(table, 0.0)
+        found = figures(table, start)
         if len(found["after_overrange_shift_mv"]) != 2 or len(found) != 3:
             raise MeasureError(f"{folder} does not hold one follower after a high and one after a low sample")
         high, low = found["after_high_shift_mv"], found["after_low_shift_mv"]
@@ -67,10 +67,12 @@ def write_report(arguments):
     parser = argparse.ArgumentParser(prog="python -m measure.overrange --report",
                                      description="The record of `make overrange` from its run folders.")
     parser.add_argument("--commit", required=True)
+    parser.add_argument("--from", dest="start", type=float, required=True, metavar="NS",
+                        help="count samples taken at or after this time, as the bench's post does")
     parser.add_argument("folders", nargs="+")
     options = parser.parse_args(arguments)
     try:
-        table, worst = report(options.folders)
+        table, worst = report(options.folders, options.start * 1e-9)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

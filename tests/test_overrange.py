@@ -44,7 +44,7 @@ def test_report_gives_a_row_a_draw_and_the_largest_shift(tmp_path):
         folder.mkdir()
         write(folder, shifts=shifts)
         folders.append(folder)
-    table, worst = overrange.report(folders)
+    table, worst = overrange.report(folders, 0.0)
     assert "| tt_sample_2 | -0.900 | 0.300 |" in table
     assert worst == pytest.approx(0.9, abs=0.01)
 
@@ -52,7 +52,7 @@ def test_report_gives_a_row_a_draw_and_the_largest_shift(tmp_path):
 def test_report_refuses_a_run_without_both_kinds(tmp_path):
     write(tmp_path, sequence=SEQUENCE[:5])
     with pytest.raises(MeasureError):
-        overrange.report([tmp_path])
+        overrange.report([tmp_path], 0.0)
 
 
 def test_no_follower_is_an_error(tmp_path):
@@ -63,7 +63,7 @@ def test_no_follower_is_an_error(tmp_path):
 
 def test_record_names_its_commit(tmp_path, capsys):
     write(tmp_path, shifts=(0.1e-3, 0.2e-3))
-    assert overrange.main(["--report", "--commit", "abc1234", str(tmp_path)]) == 0
+    assert overrange.main(["--report", "--from", "0", "--commit", "abc1234", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     assert "commit abc1234" in printed
     assert "The largest shift is 0.200 mV" in printed
