@@ -13,9 +13,9 @@ vsaw ramp level PULSE(0 {step} {start} {period - 0.1n} 0.1n 0 {period} {steps})
 * then one level a conversion, changed just after the clock rises, from -0.3 V to +0.3 V with the dark
 * level at 0.3 V. Each sample beyond full scale follows one near the end of the range that puts the
 * sample-and-hold output in p1 furthest outside the residue window, and is followed by one near either
-* end or the middle.
+* end or the middle. The source holds its first level before td, so that level is 0.
 vbeyond srcp level PWL(
-+ 0n 2.5m 50n 2.5m 50.1n 300m 100n 300m
++ 0n 0 0.1n 2.5m 50n 2.5m 50.1n 300m 100n 300m
 + 100.1n 2.5m 150n 2.5m 150.1n 200m 200n 200m
 + 200.1n 30.5m 250n 30.5m 250.1n -300m 300n -300m
 + 300.1n 30.5m 350n 30.5m 350.1n -200m 400n -200m
