@@ -140,9 +140,8 @@ let tir = i(v.xri.vz)/(1 - i(v.xri.vz))
 let tr = (tvr*tir - 1)/(tvr + tir + 2)
 let trmag = mag(tr)
 let trph = 180*cph(tr)/pi
-meas ac restore_fc when trmag=1 fall=1
-meas ac restore_ph find trph when trmag=1 fall=1
 meas ac restore_t find trmag at=1k
+let restore_peak = vecmax(trmag)
 let pm2 = 180 + p2_ph
 let pm1 = 180 + p1_ph
 let fc2 = p2_fc/1e6
@@ -155,11 +154,20 @@ echo "p2_loop_gain_db = $&lg2"
 echo "pm_deg = $&pm1"
 echo "p1_crossover_mhz = $&fc1"
 echo "p1_loop_gain_db = $&lg1"
-let pmr = 180 + restore_ph
-let fcr = restore_fc/1e6
+* The ties load the amplifier so heavily that the restore loop's gain can stay below 1 at every
+* frequency. Such a loop has no crossover and cannot ring, so its phase margin is judged only where
+* the gain reaches 1, and its peak gain is printed at every corner.
+if restore_peak > 1
+  meas ac restore_fc when trmag=1 fall=1
+  meas ac restore_ph find trph when trmag=1 fall=1
+  let pmr = 180 + restore_ph
+  let fcr = restore_fc/1e6
+  echo "pm_deg = $&pmr"
+  echo "restore_crossover_mhz = $&fcr"
+end
 let lgr = 20*log10(restore_t)
-echo "pm_deg = $&pmr"
-echo "restore_crossover_mhz = $&fcr"
+let pgr = 20*log10(restore_peak)
 echo "restore_loop_gain_db = $&lgr"
+echo "restore_peak_gain_db = $&pgr"
 .endc
 .end
