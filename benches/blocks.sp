@@ -9,22 +9,24 @@
 * One signal level a conversion, applied 10 ns into p1 through the column model. The first
 * conversion lets the sample-and-hold's memory of its ties fade. The levels give every decision of every
 * stage at least two inputs 6 mV or more from the ideal thresholds, and the steps between them vary in size
-* so that the sample-and-hold's step term can be told from its gain.
+* so that the sample-and-hold's step term can be told from its gain. The comparators decide with part of
+* the previous sample still in their preamplifiers, up to 13 mV after a step of 50 mV at the sample-and-hold
+* output, so two of the inputs of stage 1's middle decision follow a level near them.
 vdark srcn 0 {vrefl_level}
 vsig srcp srcn PWL(0 16m
-+ {start + 1*period + 10n} 16m {start + 1*period + 10.1n} 2.3m
-+ {start + 2*period + 10n} 2.3m {start + 2*period + 10.1n} 28.05m
-+ {start + 3*period + 10n} 28.05m {start + 3*period + 10.1n} 0.9m
-+ {start + 4*period + 10n} 0.9m {start + 4*period + 10.1n} 15.4m
-+ {start + 5*period + 10n} 15.4m {start + 5*period + 10.1n} 31.5m
++ {start + 1*period + 10n} 16m {start + 1*period + 10.1n} 15.4m
++ {start + 2*period + 10n} 15.4m {start + 2*period + 10.1n} 2.3m
++ {start + 3*period + 10n} 2.3m {start + 3*period + 10.1n} 28.05m
++ {start + 4*period + 10n} 28.05m {start + 4*period + 10.1n} 0.9m
++ {start + 5*period + 10n} 0.9m {start + 5*period + 10.1n} 31.5m
 + {start + 6*period + 10n} 31.5m {start + 6*period + 10.1n} 4.15m
 + {start + 7*period + 10n} 4.15m {start + 7*period + 10.1n} 29.85m
-+ {start + 8*period + 10n} 29.85m {start + 8*period + 10.1n} 16.6m
-+ {start + 9*period + 10n} 16.6m {start + 9*period + 10.1n} 1.05m
-+ {start + 10*period + 10n} 1.05m {start + 10*period + 10.1n} 31.6m
-+ {start + 11*period + 10n} 31.6m {start + 11*period + 10.1n} 4.5m
-+ {start + 12*period + 10n} 4.5m {start + 12*period + 10.1n} 28.5m
-+ {start + 13*period + 10n} 28.5m {start + 13*period + 10.1n} 16m)
++ {start + 8*period + 10n} 29.85m {start + 8*period + 10.1n} 1.05m
++ {start + 9*period + 10n} 1.05m {start + 9*period + 10.1n} 31.6m
++ {start + 10*period + 10n} 31.6m {start + 10*period + 10.1n} 4.5m
++ {start + 11*period + 10n} 4.5m {start + 11*period + 10.1n} 28.5m
++ {start + 12*period + 10n} 28.5m {start + 12*period + 10.1n} 16.6m
++ {start + 13*period + 10n} 16.6m {start + 13*period + 10.1n} 16m)
 rcolp srcp vinp 2k
 ccolp vinp 0 1p
 rcoln srcn vinn 2k

@@ -1,5 +1,5 @@
 * emmpipe stage residues at each decision, three stages and the flash
-.param vrefl_level=0.3 period=50n ncycles=1000 start=612n stop=2172n
+.param vrefl_level=0.3 period=50n ncycles=1000 start=612n stop=1772n
 .include ../circuits/stage.spice
 .include ../circuits/flash.spice
 .include board.inc
@@ -7,16 +7,16 @@ ven en 0 PWL(0 0 20n {vddd})
 
 * stage 1 input above vrefl, one level a cycle, changed just after the clock rises while stage 1 amplifies
 * The coarse levels give each decision of every stage at least two inputs. The fine levels step
-* across the upper threshold between far levels, so that some decisions come late at ss_cold.
+* across the upper threshold in 0.2 mV between far levels, so that some decisions come late at ss_cold.
+* Steps of 0.1 mV took eight more cycles, and 0.2 mV still leaves a level within 0.1 mV of any trip
+* in the sweep.
 vbase base 0 {vrefl_level}
 vlevel drive base PWL(
 + 0n 4m 50n 4m 50.1n 20m 100n 20m 100.1n 36m 150n 36m 150.1n 52m 200n 52m 200.1n 60m
-+ 250n 60m 250.1n 68m 300n 68m 300.1n 76m 350n 76m 350.1n 84m 400n 84m 400.1n 96m
-+ 450n 96m 450.1n 108m 500n 108m 500.1n 124m 550n 124m 550.1n 120m 600n 120m 600.1n 79.6m
-+ 650n 79.6m 650.1n 10m 700n 10m 700.1n 79.7m 750n 79.7m 750.1n 120m 800n 120m 800.1n 79.8m
-+ 850n 79.8m 850.1n 10m 900n 10m 900.1n 79.9m 950n 79.9m 950.1n 120m 1000n 120m 1000.1n 80.0m
-+ 1050n 80.0m 1050.1n 10m 1100n 10m 1100.1n 80.1m 1150n 80.1m 1150.1n 120m 1200n 120m 1200.1n 80.2m
-+ 1250n 80.2m 1250.1n 10m 1300n 10m 1300.1n 80.3m 1350n 80.3m 1350.1n 120m 1400n 120m 1400.1n 80.4m
++ 250n 60m 250.1n 68m 300n 68m 300.1n 76m 350n 76m 350.1n 84m 400n 84m 400.1n 96m 450n 96m
++ 450.1n 108m 500n 108m 500.1n 124m 550n 124m 550.1n 120m 600n 120m 600.1n 79.6m 650n 79.6m 650.1n 10m
++ 700n 10m 700.1n 79.8m 750n 79.8m 750.1n 120m 800n 120m 800.1n 80.0m 850n 80.0m 850.1n 10m 900n 10m
++ 900.1n 80.2m 950n 80.2m 950.1n 120m 1000n 120m 1000.1n 80.4m
 + ) td={start}
 * output resistance of the sample-and-hold in transfer
 rdrive drive sh 500
