@@ -5,7 +5,8 @@ CONFIG := signoff/emmpipe.toml
 CONFIGS := signoff/emmpipe.toml signoff/sh_core.toml
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-JOBS ?= $(shell nproc)
+# at most six simulations side by side, since each run's processor time grows with the runs beside it
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 BENCH ?= staircase
 CORNER ?= tt
 

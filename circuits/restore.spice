@@ -6,18 +6,15 @@ xabove vddd vss vrefh sh above p2eb flag_latch
 xbelow vddd vss sh vrefl below p2eb flag_latch
 xbeyond beyond above below vddd vss sg13g2_or2_1
 
-* window from the rise of p1 after a flagged sample, about 7 ns at every corner
-* The capacitor charges only after a flagged sample, so that the other cycles spend neither its charge
-* nor an inverter's slow edge.
-xarm armed beyond p1 vddd vss sg13g2_and2_1
-xdelay armed slow vss rppd w=0.5u l=65u b=2  $ about 100 kOhm, with the capacitor sets the window
+* window from the rise of p1, about 7 ns at every corner
+xdelay p1 slow vss rppd w=0.5u l=65u b=2  $ about 100 kOhm, with the capacitor sets the window
 xhold_cap slow vss cap_cmim w=8.11u l=8.11u  $ 100 fF, passives vary less than a gate chain
 xempty slow p2 vss vss sg13_lv_nmos w=1u l=0.13u  $ empties the capacitor in p2, so every window starts alike
 xlate early slow vddd vss sg13g2_inv_1
 
 * The S/H runs in its wake state while the window is open after a flagged sample: its ties hold the
 * island at vrefl and Ch's plates are shorted, so the next sample starts from no memory of this one.
-xclear clearb armed early vddd vss sg13g2_nand2_1
+xclear clearb beyond p1 early vddd vss sg13g2_nand3_1
 xrun hold run clearb vddd vss sg13g2_and2_1
 .ends restore
 
