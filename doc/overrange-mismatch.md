@@ -1,13 +1,13 @@
 # Sample-and-hold after samples beyond full scale, under mismatch
 
-`make overrange` at commit 47bb146 wrote this page through `python -m measure.overrange --report`. It ran the extracted S/H core with the restore cell and stage 1's load at tt over 5 mismatch draws. Each figure is the input-referred shift of a 16.5 mV sample after one 0.3 V beyond the dark level, against the same sample after an in-range one. A restore that stored the island at the reference in place of the amplifier's offset would move it by about 1.5 times that draw's offset.
+`make overrange` at commit 5a66e38 wrote this page through `python -m measure.overrange --report`. It ran the extracted S/H core with the restore cell and stage 1's load at tt over 5 mismatch draws. Each figure is the input-referred shift of a 16.5 mV sample after one 0.3 V beyond the dark level, against the same sample after an in-range one. A restore that stored the island at the reference in place of the amplifier's offset would move it by about 1.5 times that draw's offset.
 
 | Draw | Shift after +0.3 V (mV) | Shift after -0.3 V (mV) |
 |---|---|---|
-| tt_sample_1 | -0.130 | 0.005 |
-| tt_sample_2 | -0.100 | -0.065 |
-| tt_sample_3 | -0.146 | -0.009 |
-| tt_sample_4 | -0.159 | 0.028 |
-| tt_sample_5 | -0.176 | -0.038 |
+| tt_sample_1 | -0.120 | -0.002 |
+| tt_sample_2 | -0.101 | -0.010 |
+| tt_sample_3 | -0.156 | -0.010 |
+| tt_sample_4 | -0.160 | 0.046 |
+| tt_sample_5 | -0.163 | -0.029 |
 
-The largest shift is 0.176 mV, against the 1 mV that mk/overrange.toml allows.
+The largest shift is 0.163 mV, against the 1 mV that mk/overrange.toml allows.
