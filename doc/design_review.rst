@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and a second review of the plan and the specification followed. The first channel on transistors was then reviewed with its benches, and the changed plan once more (cases R11 to R26). The table keeps each fault found, its severity, the fix now in the design and the bench or run that covers it. Bench names are those of the sign-off configuration, and a run at every corner means tt, ss_cold and ff_hot.
+The plan was reviewed before any circuit was designed, and a second review of the plan and the specification followed. The first channel on transistors was then reviewed with its benches, and the changed plan once more (cases R11 to R26), and the landed project twice more (R27 to R45), whose cases of work not landed yet are left out. The table keeps each fault found, its severity, the fix now in the design and the bench or run that covers it. Bench names are those of the sign-off configuration, and a run at every corner means tt, ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -145,18 +145,33 @@ The plan was reviewed before any circuit was designed, and a second review of th
    * - R26
      - medium
      - After a sample beyond full scale the S/H output in p1 left the OTA's range, and the next sample read up to 4 LSB low.
-     - Not built yet. At tt and ss_cold the sample after one of -16 mV to 64 mV reads within 1 LSB, but at ff_hot a sample after 64 mV reads 14 LSB high, because the p1 output must reach about 0.62 V. The fix planned restores the islands after a sample beyond full scale, flagged by two comparators on the S/H output against vrefh and vrefl, by holding the ties through the next p1. The row is on the pending list.
-     - The staircase at every corner is followed by samples of -16 mV to 64 mV between in-range ones, and prints after_overrange_error_lsb, judged by the project's own row overrange_recovery.
+     - A restore flags a sample beyond full scale with two small latches on the S/H output and puts the S/H in its wake state for about 7 ns from the rise of the next p1, after which the p1 loop stores the amplifier's offset again, as the design note "Samples beyond full scale read wrong codes and corrupt the next one" describes.
+     - The staircase at every corner ends with samples of -0.3 V to +0.3 V between in-range ones and prints after_overrange_error_lsb, judged by the project's own row overrange_recovery. In the clean-clone run at commit 089782c it was 1 LSB at tt, ss_cold and ff_hot.
    * - R27
      - high
      - The comparators' offsets were 4.2 mV rms at tt and 7.2 mV at ff_hot, nearly all from the latch, which the gain-4 preamplifier hardly divided and whose kick cut off the preamplifier's cascodes as it decided, so the model's DNL and INL missed 0.5 LSB at ff_hot.
      - A second resistor-loaded stage between the preamplifier and the latch takes the kick and divides the latch's offset by a gain of about 12 at tt and 7 at ff_hot in all, as the design note "Comparator offsets under mismatch far above the plan's budget" records with the offset of each device group.
      - Each servo comparator's trip has a row of the project's own over the linearity bench's 10 draws at every corner, and dnl and inl are judged over the same draws. In the clean-clone run at commit 709a8be the worst mean plus or minus 3 sigma was 5.04 mV in the stages and 5.40 mV in the flash, both at ff_hot, and the worst DNL and INL 0.253 and 0.230 LSB.
+   * - R28
+     - high
+     - Samples far beyond full scale failed at every corner. A sample about 100 mV below zero read 31, the sample after one of 120 or 200 mV read 31 for 16.5 mV, and a sample after one of -40 mV read low, and the project's bench spanned only -16 mV to 64 mV.
+     - A PMOS beside the S/H's NMOS feedback switch closes the p2 loop from the 0.75 V where ota_sh pins the output after a sample far below zero. The restore of R26 clears what a pinned p1 stored. A clamp holds ota_st's n booster within a threshold of vcn, since after a stage output pinned through its amplify phase the booster came back too slowly for the next phase at ff_hot. The design note of R26 gives the cause of each case.
+     - The staircase's samples of -0.3 V to +0.3 V, each after an in-range sample near one end and followed by one near either end or the middle, judged by overrange_code, the end code of every sample more than 4 LSB beyond full scale, and by overrange_recovery. In the clean-clone run at commit 089782c they gave 0 LSB and 1 LSB at every corner.
    * - R29
      - medium
      - The planted fault that moves a figure of the model, a stage Cf unit drawn large, was caught by residue_error, because dnl failed without it.
      - With dnl and inl met, the fault is aimed at inl. A row fault would rerun all 30 draws, so it runs two draws at tt through signoff sim.
      - The faults check, which caught it in the clean-clone run at commit 709a8be.
+   * - R31
+     - high
+     - Ties holding xm and xp at vrefl through the next p1 cannot restore the S/H: they are too slow against an amplifier still saturated by Ch's charge, and where they win they store the island at vrefl in place of the amplifier's offset.
+     - The ties, a short across Ch and resets of ota_sh's boosters act only in a window of about 7 ns from the rise of p1 after a flagged sample, set by an rppd resistor and 100 fF. The p1 loop then stores the offset on Cf for the rest of p1. The sample about 100 mV below zero had a cause of its own, the feedback switch of R28.
+     - ``make overrange`` runs the S/H after samples of +0.3 V and -0.3 V over five mismatch draws at tt and records the shift of the next sample in "Sample-and-hold after samples beyond full scale, under mismatch". At commit 5a66e38 the largest shift was 0.163 mV, input-referred, against the 1 mV the target allows.
+   * - R32
+     - high
+     - Flag comparators on the S/H output load it, and sh_gain at ss_cold had 0.017 of margin.
+     - The flag latches have 4/0.2 um input devices, a few femtofarads on the output. The S/H benches place them with stage 1 as the output's load, and sh_loop and the noise deck load the output with them too.
+     - sh_gain at every corner. In the clean-clone run at commit 089782c it was 3.931 to 3.934 at ss_cold, 0.011 above its limit, with the flag latches, the feedback PMOS and the redrawn core.
    * - R33
      - medium
      - The comparator budget allowed 2 mV of systematic offset with a 4 mV sigma, so mean plus 3 sigma could reach 14 mV against 12 mV, and a bench on comparator_check would bias from an ideal source rather than the bias cell.
@@ -167,8 +182,28 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - A clean-clone .ci/run took 348 minutes of processor time, over the 240 minutes that fit 30 minutes on 8 cores, and on fewer cores it runs past CI's limit. sh_offset reran the six-sample gain bench 30 times, each with the bias start-up and the clock generator's count.
      - sh_offset has its own bench, which starts at full supply from an operating point under bench phases with the clock generator's delays and edges at tt, and counts six samples from the third conversion. Each change of a bench is compared with the old figures at every corner it runs.
      - .ci/run prints the processor time of the whole run, and doc/runtime.py the run time of each bench group.
+   * - R34
+     - medium
+     - A row asking for the end code on every sample beyond full scale clashes with code_error, which lets -0.25 mV read 1 and 32.25 mV read 30.
+     - overrange_code judges against the end code only the samples more than 4 LSB beyond full scale, below -4 mV and above 36 mV, and code_error applies inside that guard band. The datasheet states the band.
+     - The staircase's samples at -8 mV and 40 mV lie just beyond the band, and tests/test_channel.py holds the band's edges to the measure.
    * - R35
      - high
      - 200 processor-minutes is below what the rows already need once the known cuts are made.
      - The cap is 240 processor-minutes with 200 as the aim. The samples beyond full scale follow the staircase in its own run, the agreement staircase runs in two segments in place of four, and clkgen_check steps at most 0.5 ns. The channel's benches simulate the core with its parallel fingers merged, and the linearity bench runs its servo comparators as a second circuit of the same run, as the design note "New mismatch draws after the core's fingers were merged" describes.
      - As R30. The clean-clone run at commit 3713379 printed 174.7 minutes of processor time.
+   * - R38
+     - low
+     - The channel carries part of a full-scale previous sample into the next, the S/H step term, but no document stated it.
+     - The datasheet states the memory of the previous sample at each corner from the step term of the sign-off's block runs, through ``python -m model.memory``. A model test reads a level just below a transition after a high and after a low sample.
+     - tests/test_model.py and tests/test_memory.py, and the datasheet's figures from the clean-clone run at commit 089782c.
+   * - R41
+     - medium
+     - sh_noise's deck loaded the S/H output with stage 1's 150 fF in both phases, where stage 1 samples in p2 only.
+     - The noise deck loads the output with stage 1 frozen in the state of each phase, its comparators, the flag latches and the column-foot wiring, as sh_loop loads it, and leaves the loads' own devices out of the noise.
+     - sh_noise at every corner prints load_p1_ff and load_p2_ff. In the clean-clone run at commit 089782c they were 375.6 fF in p1 and 448.9 fF in p2 at tt, and the estimate 270.8, 267.1 and 244.6 uV at tt, ss_cold and ff_hot, where the fixed 150 fF gave 284.7, 282.6 and 239.3 uV in the run at 709a8be. Before the restore, the same deck gave 272.6, 269.3 and 232.2 uV in a ``signoff sim`` run of sh_noise on the circuits of commit f5c87b2. The row holds, 29.2 uV below its limit at tt.
+   * - R44
+     - high
+     - A restore that shorts Ch's plates while the island switch is closed puts ota_sh in unity gain on the whole island, about 46 degrees at ss_cold by hand.
+     - The ties, about 1 kOhm at ss_cold, hold the island near vrefl in the window, so the short and the island switch close a loop with a feedback near 0.2 in place of unity.
+     - sh_loop breaks that loop as its restore case at every corner. It judges the phase margin where the loop's gain reaches 1 and prints its peak gain everywhere. In the clean-clone run at commit 089782c the peak gain was -0.50 dB at tt, 2.79 dB at ss_cold and -1.94 dB at ff_hot, so the loop has no crossover at tt and ff_hot, and at ss_cold its phase margin was 131.4 degrees at 48.7 MHz.
