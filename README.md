@@ -15,7 +15,7 @@ Each stage is pseudo-differential like the sample-and-hold: ota_st's other input
 
 ## Results
 
-Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone at commit 089782c, at the corner each column names (tt at 1.2 V and 27 C, ss_cold at 1.14 V and -20 C, ff_hot at 1.26 V and 85 C). The netlist column says what each row's benches simulate. "Extracted core" means the flat extraction of the drawn sample-and-hold core, capacitance only, with every other block on its schematic. layout/merge_parallel.py merges the parallel fingers of that extraction into one device each, with their junctions and every wiring capacitance kept, which the sign-off's LVS matches to the schematic. The loop bench of the sample-and-hold uses the extractions of its two cells with the joint's extracted wiring added. The correction logic runs in Icarus through d_cosim and draws no simulated power, so the power figure leaves it out. The noise is an estimate from .noise of each phase frozen, at 85 C, with the S/H output loaded as the channel loads it in each phase. The verdict of both configurations was SIGNOFF PASS, and signoff/pending holds only the pooled comparator row that signoff cannot judge.
+Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone at commit 089782c, at the corner each column names (tt at 1.2 V and 27 C, ss_cold at 1.14 V and -20 C, ff_hot at 1.26 V and 85 C). The netlist column says what each row's benches simulate. "Extracted core" means the flat extraction of the drawn sample-and-hold core, capacitance only, with every other block on its schematic. layout/merge_parallel.py merges the parallel fingers of that extraction into one device each, with their junctions and every wiring capacitance kept, which the sign-off's LVS matches to the schematic. The loop bench of the sample-and-hold uses the extractions of its two cells with the joint's extracted wiring added. The correction logic runs in Icarus through d_cosim and draws no simulated power, so the power figure leaves it out. The noise is an estimate from .noise of each phase frozen, at 85 C, with the S/H output loaded as the channel loads it in each phase. The verdict of both configurations was SIGNOFF PASS. signoff/pending holds the pooled comparator row that signoff cannot judge and CI's processor time, which misses its aim, as the section on processor time gives.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot | Margin at the worst corner |
 |---|---|---|---|---|---|---|
