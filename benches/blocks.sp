@@ -9,9 +9,9 @@
 * One signal level a conversion, applied 10 ns into p1 through the column model. The first
 * conversion lets the sample-and-hold's memory of its ties fade. The levels give every decision of every
 * stage at least two inputs 6 mV or more from the ideal thresholds, and the steps between them vary in size
-* so that the sample-and-hold's step term can be told from its gain. The comparators decide with part of
-* the previous sample still in their preamplifiers, up to 13 mV after a step of 50 mV at the sample-and-hold
-* output, so two of the inputs of stage 1's middle decision follow a level near them.
+* so that the sample-and-hold's step term can be told from its gain. Stage 1's comparators decide with part of
+* the previous sample, up to 13 mV after a step of about 50 mV at the sample-and-hold output, so two of
+* the inputs of stage 1's middle decision follow a level near them.
 vdark srcn 0 {vrefl_level}
 vsig srcp srcn PWL(0 16m
 + {start + 1*period + 10n} 16m {start + 1*period + 10.1n} 15.4m

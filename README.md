@@ -67,7 +67,7 @@ The sample-and-hold's offset under mismatch has a bench of its own, benches/sh_o
 
 ## Processor time
 
-The clean-clone run of .ci/run at commit 089782c took 2624 s of wall time and 224.8 minutes of processor time (13427 s user, 61 s system), with the sign-off's simulations on 6 workers on 8 cores. That is within the cap of 240 minutes, but 9.8 minutes over the aim of 215 minutes that leaves room for the drawn MDAC. The restore cell runs in every bench that holds the pipeline. On two linearity draws at tt, run side by side on the circuits of commit 8e4dc0a, it raised the processor time from 219 s to 254 s, where a copy of the pipeline without it was the other run. The 25 MS/s staircase then moved to 2 mV steps and the late-decision sweep of stage_residue to 0.2 mV steps, and `make test` runs at most six simulations side by side. The run time of each bench group in the run above, the time from the first to the last file of each run folder summed by doc/runtime.py, is given below. Each run is one ngspice process on a worker of its own, except the agreement bench, whose two segments and block run go side by side and are counted one at a time, and the flow, which runs Yosys and OpenROAD on one core. The planted inl fault's two runs of two linearity draws write outside the sign-off's folder and are not in the table.
+The clean-clone run of .ci/run at commit 089782c took 2624 s of wall time and 224.8 minutes of processor time (13427 s user, 61 s system), with the sign-off's simulations on 6 workers on 8 cores. That is within the cap of 240 minutes, but 9.8 minutes over the aim of 215 minutes that leaves room for the drawn MDAC. The restore cell runs in every bench that holds the pipeline. On two linearity draws at tt, run side by side on the circuits of commit 8e4dc0a, the pair took 254 s of processor time where a copy of the pipeline without the restore took 219 s. Those draws differ, since the restore's devices move the mismatch sequence, and single draws of one netlist spread by 20% in the sign-off, so the figure says only that the restore costs on the order of 10 to 20%. The 25 MS/s staircase then moved to 2 mV steps and the late-decision sweep of stage_residue to 0.2 mV steps, and `make test` runs at most six simulations side by side. The run time of each bench group in the run above, the time from the first to the last file of each run folder summed by doc/runtime.py, is given below. Each run is one ngspice process on a worker of its own, except the agreement bench, whose two segments and block run go side by side and are counted one at a time, and the flow, which runs Yosys and OpenROAD on one core. The planted inl fault's two runs of two linearity draws write outside the sign-off's folder and are not in the table.
 
 | Bench group | Runs | Run time (min) |
 |---|---|---|
