@@ -31,7 +31,7 @@ Every figure below comes from the `signoff run` that `.ci/run` made on a clean c
 | sh_phase_margin | at least 60 deg | extracted cells and joint | 75.5 | 66.7 | 81.4 | 6.7 deg at ss_cold |
 | stage_phase_margin | at least 60 deg | schematic | 80.7 | 65.3 | 86.2 | 5.3 deg at ss_cold |
 | bias_start | started | schematic | yes | yes | yes | met |
-| code_error_25msps, stretch | at most 1 LSB | extracted core | 0 | 0 | 1 | met |
+| code_error_25msps, stretch, run at c885d1f | at most 1 LSB | extracted core | 0 | 0 | 1 | met |
 | sh_noise_low, stretch | at most 200 uV | extracted core | 270.8 | 267.1 | 244.6 | missed by 70.8 uV |
 | overrange_recovery, own row | at most 1 LSB | extracted core | 1 | 1 | 1 | met, 0 LSB to spare |
 | overrange_code, own row | at most 0 LSB | extracted core | 0 | 0 | 0 | met |
@@ -78,7 +78,7 @@ The clean-clone run of .ci/run at commit 089782c took 2624 s of wall time and 22
 | correction logic (logic, flow) | 2 | 1.0 |
 | planted faults | 5 | 2.9 |
 
-The clean-clone run at commit 7cc6a77 printed 264.7 minutes on 8 workers, with the 25 MS/s staircase still in 1 mV steps and a restore window gated by the flag, which lost sh_loop's operating point at tt and was taken back. Its staircase, 25 MS/s staircase, linearity and agreement took 11 to 18% longer than in the run at commit 8e4dc0a, which failed on a linearity draw, and stage_residue, which holds no restore, 11% longer than its shortened sweep would give, so the total also moves with the machine's state by about that much. The clean-clone run at commit 65358c0 took 193.3 minutes (11546 s user, 52 s system) in 2269 s of wall time on 8 workers. The clean-clone run at commit 709a8be, with the comparators' second stage, printed 206.5 minutes (12335 s user, 56 s system) in 1877 s of wall time, and one at a6dea6a with the same simulations 216.1 minutes. The same analog simulations as at 65358c0 took 174.7 minutes in the clean-clone run at commit 3713379 and 199.6 minutes in the one at commit 181764e, with every figure equal, so the total moves with the machine's load. The correction logic's bench, flow and planted fault add about one minute. The clean-clone run at commit ffaccfa had taken 334.0 minutes with the same analog rows, corners, samples and draws. Two changes made most of the difference.
+The clean-clone run at commit c885d1f, whose 25 MS/s staircase counts three more steps, to 34.5 mV, gave every figure of the sign-off equal to those above but printed 258.5 minutes (15442 s user, 70 s system) in 2956 s on 6 workers, over the cap of 240, with its staircase, linearity and agreement 11 to 15% slower than in the run at 089782c. The clean-clone run at commit 7cc6a77 printed 264.7 minutes on 8 workers, with the 25 MS/s staircase still in 1 mV steps and a restore window gated by the flag, which lost sh_loop's operating point at tt and was taken back. Its staircase, 25 MS/s staircase, linearity and agreement took 11 to 18% longer than in the run at commit 8e4dc0a, which failed on a linearity draw, and stage_residue, which holds no restore, 11% longer than its shortened sweep would give, so the total also moves with the machine's state by about that much. The clean-clone run at commit 65358c0 took 193.3 minutes (11546 s user, 52 s system) in 2269 s of wall time on 8 workers. The clean-clone run at commit 709a8be, with the comparators' second stage, printed 206.5 minutes (12335 s user, 56 s system) in 1877 s of wall time, and one at a6dea6a with the same simulations 216.1 minutes. The same analog simulations as at 65358c0 took 174.7 minutes in the clean-clone run at commit 3713379 and 199.6 minutes in the one at commit 181764e, with every figure equal, so the total moves with the machine's load. The correction logic's bench, flow and planted fault add about one minute. The clean-clone run at commit ffaccfa had taken 334.0 minutes with the same analog rows, corners, samples and draws. Two changes made most of the difference.
 
 - The channel's benches simulate the core from its extraction with the parallel fingers merged, 46 transistors in place of 297. Run side by side on tt draw 1, a linearity draw took 129 s in place of 184 s, and the first 1.5 us of the staircase at tt took 201 s in place of 254 s. At every corner the staircase's 91 codes, samples beyond full scale included, are those of commit 0e8489a, and each conversion's input moved by at most 0.21 uV. The mismatch draws are new, as the design note "New mismatch draws after the core's fingers were merged" describes.
 - The linearity bench runs its nine servo comparators as a second circuit after the pipeline's, in the same ngspice run, so that they no longer take every one of the pipeline's time steps. On tt draw 1 before the merge, run side by side, the pipeline alone took 138 s and the comparators alone 23 s, where the one circuit had taken 205 s.

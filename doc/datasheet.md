@@ -39,7 +39,7 @@ Rows marked with a limit are the specification's. The noise is an estimate from 
 | distinct codes on a 0.5 mV staircase | at least 32 | extracted | 32 | | |
 | code reversals on the staircase | none | extracted | 0 | | |
 | largest code error at 20 MS/s (LSB) | at most 1 | extracted | 1 | 1 | 1 |
-| largest code error at 25 MS/s, 2 mV steps (LSB) | at most 1, stretch | extracted | 0 | 0 | 1 |
+| largest code error at 25 MS/s, 2 mV steps to 34.5 mV, run at c885d1f (LSB) | at most 1, stretch | extracted | 0 | 0 | 1 |
 | power at 20 MS/s (uW) | at most 900 | extracted | 528 | | |
 | analog standby current (uA) | at most 1 | extracted | 0.315 | 0.277 | 0.237 |
 | wake, en rising to codes within 1 LSB (ns) | at most 1000 | extracted | 660 | 660 | 660 |
