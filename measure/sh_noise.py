@@ -45,8 +45,18 @@ INJECTION = 1e-9
 # suffixes of the noise sources ngspice names, by kind: 1/f (PSP's main and edge flicker, resistor 1/f),
 # gate tunnelling shot noise, and PSP's induced gate noise
 SOURCES = {"flicker": ("flicker", "1overf"), "leak": ("igs", "igd", "igb"), "gate": ("igig",)}
-# the leak current's density is read where the frozen islands integrate it, far above the 1 Gohm corners
+# the leak current's density is read where the frozen islands integrate it
 LEAK_FREQUENCY = 1e5
+# The frozen islands have no DC path, and the input pair's gate current pulled them and the output far from the
+# channel's levels through resistors. Noiseless inductors give the DC paths instead, which no current can pull and
+# which are open across the whole sweep (6e12 Ohm at 1 kHz).
+HOLD = 1e9
+# In range, the p1 output is vrefl + 5 old - new, from vrefl up to 0.16 V above it when a full-scale sample is
+# followed by zero, and in both cases the p2 output is at vrefl.
+P1_LEVELS = {"vrefl": 0.0, "top": 0.16}
+REFERENCE = 0.3
+# farthest the output and islands may sit from the levels they were given
+LEVEL_TOLERANCE = 3e-3
 
 
 class NoiseError(Exception):
@@ -209,8 +219,11 @@ def load_probe():
             "let load_imag = imag(i(vload) / v(out))", "print load_imag"]
 
 
-def deck(header, netlist, core, phase, ratio=None, stage=STAGE):
-    """One phase's frozen core in its test circuit, loaded as in the channel."""
+def deck(header, netlist, core, phase, ratio=None, stage=STAGE, level=0.0):
+    """One phase's frozen core in its test circuit, loaded as in the channel.
+
+    level is the p1 output above vrefl, which Ch holds across it.
+    """
     core_ports, lines = core
     if any(port not in TOP for port in core_ports):
         raise NoiseError(f"sh_core has a port the test circuit doesn't drive: {' '.join(core_ports)}")
@@ -220,13 +233,13 @@ def deck(header, netlist, core, phase, ratio=None, stage=STAGE):
     body = freeze(lines, phase, probed, far)
     if phase == "p1":
         body += charge_probe(*ISLANDS, ratio)
-        # The xm island and the far side of its switch float at DC, so a noiseless resistor ties them to out.
+        # The xm island and Ch's plate on it float at DC, so Ch is held at the output's level above them.
         # The xp switch already goes to vrefl.
-        body.append(f"rdc {far['xm']} out 1e9 noisy=0")
+        body += [f"lhold out hold {HOLD:g}", f"vhold hold {far['xm']} {level:.9g}"]
     extra = integrator()
     output = "v(charge)"
     if phase == "p2":
-        extra += ["rdcm out xm 1e9 noisy=0", "rdcp xp vrefl 1e9 noisy=0"]
+        extra += [f"lholdm out xm {HOLD:g}", f"lholdp xp vrefl {HOLD:g}"]
         output = "v(out)"
     newline = "\n"
     return f"""* sample-and-hold noise in {phase}
@@ -241,10 +254,10 @@ vsupa vdda 0 {{vdd}}
 vsupd vddd 0 {{vddd}}
 ven en 0 {{vdd}}
 xbias vdda 0 en vbp vcp vcn bias
-vrefl vrefl 0 0.3
+vrefl vrefl 0 {REFERENCE:g}
 vrefh vrefh 0 0.428
-vdark dark 0 0.3 ac 1
-vsignal signal 0 0.3
+vdark dark 0 {REFERENCE:g} ac 1
+vsignal signal 0 {REFERENCE:g}
 * the column model is the source's, so its resistors are noiseless here
 rcolp signal vinp 2k noisy=0
 ccolp vinp 0 1p
@@ -261,6 +274,11 @@ vload out sh 0
 .control
 set num_threads=1
 set filetype=ascii
+op
+let level_out = v(out)
+let level_xm = v(xm)
+let level_xp = v(xp)
+print level_out level_xm level_xp
 noise {output} vdark {SWEEP}
 setplot noise1
 write spectra_{phase}.raw
@@ -420,6 +438,23 @@ print {' '.join(probes)}
     return result["cs"], result["cf"]
 
 
+def worst_case(cases):
+    """The p1 level whose estimate is the largest, which gives every term."""
+    if not cases:
+        raise NoiseError("no p1 level was estimated")
+    return max(cases, key=lambda name: cases[name]["noise_uv"])
+
+
+def check_levels(log, phase, level=0.0):
+    """The output's and islands' operating point, which must sit at the levels the deck gave them."""
+    wanted = {"out": REFERENCE + level, "xm": REFERENCE, "xp": REFERENCE}
+    found = {node: value(log, f"level_{node}") for node in wanted}
+    for node, target in wanted.items():
+        if abs(found[node] - target) > LEVEL_TOLERANCE:
+            raise NoiseError(f"{node} sits at {found[node]:.4f} V in {phase}, not at {target:.4f} V")
+    return found
+
+
 def load_capacitance(log):
     """The capacitance of the loads at the probe frequency, from the current into them per volt of the output."""
     return value(log, "load_imag") / (2 * math.pi * PROBE_FREQUENCY)
@@ -471,32 +506,39 @@ def estimate(folder, header, netlist):
     core = (core_ports, lines)
     # p2 first, whose charge transfers give the ratio of the p1 charge difference
     log_p2 = simulate(folder, "noise_p2", deck(header, netlist, core, "p2"))
+    check_levels(log_p2, "p2")
     from_xm = transfer(log_p2, "out_xm")
     from_xp = transfer(log_p2, "out_xp")
     ratio = -(from_xp / from_xm).real
     if not 0.5 < ratio < 2:
         raise NoiseError(f"the xp island moves the output {ratio:.3g} times as much as the xm island")
-    log_p1 = simulate(folder, "noise_p1", deck(header, netlist, core, "p1", ratio))
-    value(log_p1, "onoise_total")
-    cs, cf = capacitances(folder, header, lines)
-    gain = cs / cf
-    p1 = spectra(folder / "spectra_p1.raw")
     p2 = spectra(folder / "spectra_p2.raw")
     if not np.any(p2["flicker"] > 0):
         raise NoiseError("the p2 noise plot holds no 1/f source")
+    cs, cf = capacitances(folder, header, lines)
+    gain = cs / cf
     # The 1/f part of the charge frozen in p1 is the stored offset, which the weighted p2 term counts, so both
     # phase terms drop the sources named flicker. ngspice lists each source's density, so this split is exact, where
     # integrating from a corner frequency would leave the pair's 1/f above it in the white terms. The probe doesn't
-    # see the gate tunnelling current that enters the islands, so its shot noise reads as a charge rising as 1/f^2 below the loop's band. It is dropped from
-    # both phases and counted for the hold time alone.
-    quiet = {phase: spectrum["total"] - spectrum["flicker"] - spectrum["leak"] for phase, spectrum in (("p1", p1), ("p2", p2))}
-    charge = integrate(p1["frequency"], quiet["p1"])
-    white = integrate(p2["frequency"], quiet["p2"])
+    # see the gate tunnelling current that enters the islands, so its shot noise reads as a charge rising as 1/f^2
+    # below the loop's band. It is dropped from both phases and counted for the hold time alone.
+    white = integrate(p2["frequency"], p2["total"] - p2["flicker"] - p2["leak"])
     flicker = weighted(p2["frequency"], p2["flicker"])
-    result = terms(charge, white, flicker, leak_density(p2, cf), cs, gain)
-    without = terms(charge - integrate(p1["frequency"], p1["gate"]), white - integrate(p2["frequency"], p2["gate"]),
-                    flicker, leak_density(p2, cf), cs, gain)
-    result["noise_without_induced_gate_uv"] = without["noise_uv"]
+    leak = leak_density(p2, cf)
+    cases = {}
+    for name, level in P1_LEVELS.items():
+        log_p1 = simulate(folder, f"noise_p1_{name}", deck(header, netlist, core, "p1", ratio, level=level))
+        value(log_p1, "onoise_total")
+        check_levels(log_p1, "p1", level)
+        p1 = spectra(folder / "spectra_p1.raw")
+        charge = integrate(p1["frequency"], p1["total"] - p1["flicker"] - p1["leak"])
+        result = terms(charge, white, flicker, leak, cs, gain)
+        without = terms(charge - integrate(p1["frequency"], p1["gate"]), white - integrate(p2["frequency"], p2["gate"]),
+                        flicker, leak, cs, gain)
+        result["noise_without_induced_gate_uv"] = without["noise_uv"]
+        cases[name] = (result, load_capacitance(log_p1))
+    worst = worst_case({name: case[0] for name, case in cases.items()})
+    result, load_p1 = cases[worst]
     facts = {
         "ratio_xm_xp": ratio,
         "charge_gain": abs(from_xm) * cf,
@@ -504,9 +546,11 @@ def estimate(folder, header, netlist):
         "cf_ff": cf * 1e15,
         "gain_nominal": gain,
         "flicker_unweighted_uv": math.sqrt(integrate(p2["frequency"], p2["flicker"])) / gain * 1e6,
-        "load_p1_ff": load_capacitance(log_p1) * 1e15,
+        "load_p1_ff": load_p1 * 1e15,
         "load_p2_ff": load_capacitance(log_p2) * 1e15,
+        "p1_level_v": REFERENCE + P1_LEVELS[worst],
     }
+    facts.update({f"noise_p1_{name}_uv": case[0]["noise_uv"] for name, case in cases.items()})
     return result, facts
 
 

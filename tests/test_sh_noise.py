@@ -301,3 +301,59 @@ def test_a_spectrum_whose_devices_miss_the_total_fails(tmp_path):
     path.write_text(path.read_text().replace(f"onoise_r.{sh_noise.LOAD}.rw", "other_rw"))
     with pytest.raises(NoiseError):
         sh_noise.spectra(path)
+
+
+def levels_log(out, xm, xp):
+    return f"level_out = {out:.9e}\nlevel_xm = {xm:.9e}\nlevel_xp = {xp:.9e}\n"
+
+
+@pytest.mark.parametrize("level", [0.0, 0.16])
+def test_levels_at_their_targets_pass(level):
+    found = sh_noise.check_levels(levels_log(0.3 + level + 0.002, 0.2995, 0.3), "p1", level)
+    assert found["out"] == pytest.approx(0.302 + level)
+
+
+@pytest.mark.parametrize("out, xm, xp", [(0.217, 0.3, 0.3), (0.3, 0.2884, 0.3), (0.3, 0.3, 0.367), (0.46, 0.3, 0.3)])
+def test_a_level_off_its_target_fails(out, xm, xp):
+    with pytest.raises(NoiseError, match="sits at"):
+        sh_noise.check_levels(levels_log(out, xm, xp), "p1", 0.0)
+
+
+def test_a_log_without_the_levels_fails():
+    with pytest.raises(NoiseError):
+        sh_noise.check_levels("level_out = 0.3\nlevel_xm = 0.3\n", "p2")
+
+
+@pytest.mark.parametrize("order", [("vrefl", "top"), ("top", "vrefl")])
+def test_the_worst_p1_level_is_taken_in_either_order(order):
+    figures = {"vrefl": {"noise_uv": 312.4}, "top": {"noise_uv": 294.3}}
+    assert sh_noise.worst_case({name: figures[name] for name in order}) == "vrefl"
+    figures = {"vrefl": {"noise_uv": 287.1}, "top": {"noise_uv": 290.0}}
+    assert sh_noise.worst_case({name: figures[name] for name in order}) == "top"
+
+
+def test_no_level_fails():
+    with pytest.raises(NoiseError):
+        sh_noise.worst_case({})
+
+
+def test_the_hold_path_is_not_pulled_by_a_current_and_open_across_the_sweep(tmp_path):
+    # 10 nA into a node held 0.16 V above 0.3 V, with 500 fF on it
+    lines = ["* hold path", "vbase base 0 0.3", "vhold hold base 0.16", f"lhold node hold {sh_noise.HOLD:g}",
+             "ipull 0 node 10n ac 1", "cnode node 0 500f", ".control", "set num_threads=1", "op",
+             "let level = v(node)", "print level", "ac lin 1 1k 1k", "let impedance = mag(v(node))", "print impedance",
+             ".endc", ".end", ""]
+    log = sh_noise.simulate(tmp_path, "hold", "\n".join(lines))
+    assert sh_noise.value(log, "level") == pytest.approx(0.46, abs=1e-6)
+    # the capacitor alone is 318 MOhm at 1 kHz
+    assert sh_noise.value(log, "impedance") == pytest.approx(1 / (2 * math.pi * 1e3 * 500e-15), rel=0.01)
+
+
+@pytest.mark.parametrize("phase", ["p1", "p2"])
+def test_each_phase_holds_its_levels_through_inductors_alone(phase):
+    text = phase_deck(phase)
+    assert "1e9 noisy=0" not in text and not any(line.startswith("rdc") for line in text.split("\n"))
+    holds = [line for line in text.split("\n") if line.startswith("lhold")]
+    assert len(holds) == (1 if phase == "p1" else 2)
+    assert all(line.split()[-1] == f"{sh_noise.HOLD:g}" for line in holds)
+    assert "print level_out level_xm level_xp" in text
