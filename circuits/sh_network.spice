@@ -26,6 +26,21 @@ xch4 bh out cap_cmim w=8.11u l=8.11u
 xsxm bh p1e xm vss sg13_lv_nmos w=1u l=0.13u  $ summing-node switch, wide enough to keep its pole with Ch above the p1 crossover
 xshr bh p2 vrefl vss sg13_lv_nmos w=1u l=0.13u  $ returns Ch to vrefl in p2
 
+* p1 load on the output
+* The holding loop's noise is frozen on the islands when p1e opens, and most of it falls with the load on out.
+* The plate floats in p2, so there the load adds only the plate's own wiring.
+xcl1 bl out cap_cmim w=8.11u l=8.11u  $ ten units, 1 pF, for 8% below the noise limit at ff_hot
+xcl2 bl out cap_cmim w=8.11u l=8.11u
+xcl3 bl out cap_cmim w=8.11u l=8.11u
+xcl4 bl out cap_cmim w=8.11u l=8.11u
+xcl5 bl out cap_cmim w=8.11u l=8.11u
+xcl6 bl out cap_cmim w=8.11u l=8.11u
+xcl7 bl out cap_cmim w=8.11u l=8.11u
+xcl8 bl out cap_cmim w=8.11u l=8.11u
+xcl9 bl out cap_cmim w=8.11u l=8.11u
+xcl10 bl out cap_cmim w=8.11u l=8.11u
+xsload bl p1 vrefl vss sg13_lv_nmos w=2u l=0.13u  $ sits at vrefl, about 1 ns with the load at ss_cold
+
 * dark side mirrors every switch event of the signal side
 xcd1 xp bd cap_cmim w=8.11u l=8.11u
 xcd2 xp bd cap_cmim w=8.11u l=8.11u

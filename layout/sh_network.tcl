@@ -194,7 +194,7 @@ proc network_draw {} {
     {S D D S}
   }
   array set unit_name {S xcs D xcd H xch}
-  array set unit_count {S 0 D 0 H 0 dummy 0}
+  array set unit_count {S 0 D 0 H 0 dummy 0 load 0}
   for {set r 0} {$r < 6} {incr r} {
     for {set c 0} {$c < 6} {incr c} {
       set x [lindex $column_x $c]
@@ -477,6 +477,79 @@ proc network_draw {} {
       pin $net metal3 0 [expr {$y - 0.25}] 0.6 [expr {$y + 0.25}]
     }
   }
+
+  # p1 load above the vdda rail, two rows of five units, bottom plates on out and top plates on bl
+  set load_y [list 98.7 108.3]
+  set load_columns {0 1 2 3 4}
+  foreach y $load_y {
+    foreach c $load_columns {
+      device xcl[incr unit_count(load)] cap_cmim [lindex $column_x $c] $y w 8.11 l 8.11
+    }
+  }
+  foreach y $load_y {
+    foreach c [lrange $load_columns 0 end-1] {
+      set x [lindex $column_x $c]
+      rect metal5 [expr {$x + 4.5}] [expr {$y - 4.655}] [expr {$x + 5.1}] [expr {$y + 4.655}]
+      rect metal6 [expr {$x + 3.4}] [expr {$y - 0.82}] [expr {$x + 6.2}] [expr {$y + 0.82}]
+    }
+  }
+  foreach c $load_columns {
+    set x [lindex $column_x $c]
+    rect metal5 [expr {$x - 4.655}] [expr {[lindex $load_y 0] + 4.5}] [expr {$x + 4.655}] [expr {[lindex $load_y 1] - 4.5}]
+  }
+  foreach c {0 4} {
+    set x [lindex $column_x $c]
+    rect metal6 [expr {$x - 0.82}] [expr {[lindex $load_y 0] + 3.4}] [expr {$x + 0.82}] [expr {[lindex $load_y 1] - 3.4}]
+  }
+
+  # out rises on metal4 from its track to the lower row's bottom plates
+  set load_out_x 13.0
+  set out_y [lindex $track_y $track(out)]
+  network_vertical metal4 $load_out_x [expr {$out_y - 0.2}] [expr {[lindex $load_y 0] + 0.2}]
+  stack $load_out_x $out_y metal3 metal4
+  stack $load_out_x [lindex $load_y 0] metal4 metal5
+  lappend ends [list out $load_out_x]
+
+  # load switch above xsdp, whose gate rise it shares, with a ring on a vss strip of its own
+  set load_switch_x 54.6
+  set strip_bottom 94.0
+  set strip_top 94.4
+  set load_ring 94.3
+  set half [expr {2 / 2.0 + 0.67}]
+  set load_switch_y [expr {$load_ring + $half}]
+  device xsload sg13_lv_nmos $load_switch_x $load_switch_y w 2 l 0.13 nf 1 guard 1
+  set gate_y [expr {$load_switch_y - $half + 0.45}]
+  network_lower_gate $load_switch_x $gate_y
+  rect metal2 [expr {$load_switch_x - 0.1}] [expr {$clock(p1) - 0.15}] [expr {$load_switch_x + 0.1}] $gate_y
+  # the unused upper gate contact's stub is lengthened to Metal2 minimum area
+  set upper_gate [expr {$load_switch_y + $half - 0.45}]
+  rect metal2 [expr {$load_switch_x - 0.1}] [expr {$upper_gate - 0.145}] [expr {$load_switch_x + 0.1}] [expr {$upper_gate + 0.6}]
+  rect metal1 50.0 $strip_bottom 57.0 $strip_top
+  set jumper_x 50.5
+  stack $jumper_x $rail_y metal1 metal4
+  stack $jumper_x [expr {($strip_bottom + $strip_top) / 2.0}] metal1 metal4
+  network_vertical metal4 $jumper_x [expr {$rail_y - 0.2}] $strip_top
+
+  # bl from the top plates down to the switch's left terminal
+  set drop_x 50.6
+  set drop_y [lindex $load_y 0]
+  rect metal6 [expr {[lindex $column_x 4] + 3.4}] [expr {$drop_y - 0.82}] [expr {$drop_x + 0.82}] [expr {$drop_y + 0.82}]
+  network_drop $drop_x $drop_y
+  set bl_x [expr {$load_switch_x - 0.41}]
+  set bl_y [expr {$drop_y - 0.8}]
+  network_horizontal metal4 $bl_y [expr {$drop_x - 0.2}] [expr {$bl_x + 0.2}]
+  network_vertical metal4 $bl_x [expr {$load_switch_y - 0.2}] [expr {$bl_y + 0.2}]
+  stack $bl_x $load_switch_y metal2 metal4
+
+  # vrefl from its track up to the switch's right terminal
+  set vrefl_x [expr {$load_switch_x + 0.41}]
+  set riser_x 56.0
+  stack $vrefl_x $load_switch_y metal2 metal4
+  network_horizontal metal4 $load_switch_y [expr {$vrefl_x - 0.2}] [expr {$riser_x + 0.2}]
+  set vrefl_y [lindex $track_y $track(vrefl)]
+  network_vertical metal4 $riser_x [expr {$vrefl_y - 0.2}] [expr {$load_switch_y + 0.2}]
+  stack $riser_x $vrefl_y metal3 metal4
+  lappend ends [list vrefl $riser_x]
 
   # runb down the right edge to its pin, clear of the array's bottom plates
   set runb_x 59.9

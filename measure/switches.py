@@ -10,7 +10,7 @@ CELLS = ("sh_network", "mdac_network", "ladder")
 SUPPLIES = {"vss", "vdda", "vddd", "0"}
 # highest level each node reaches in operation; any other node is a residue node at the top of the window
 LEVELS = {"vinp": 0.333, "vinn": 0.333, "bs": 0.333, "bd": 0.333, "vrefl": 0.30, "xm": 0.30, "xp": 0.30, "sum": 0.30,
-          "bottom": 0.30, "dark": 0.30, "bh": 0.30, "bfd": 0.30, "vrefh": 0.428, "ra": 0.428, "rb": 0.428}
+          "bottom": 0.30, "dark": 0.30, "bh": 0.30, "bfd": 0.30, "bl": 0.30, "vrefh": 0.428, "ra": 0.428, "rb": 0.428}
 TOP = 0.468
 PROBE = 5e-3  # drain-source voltage for the on-resistance
 OFF_BIAS = 0.2  # drain-source voltage across an open switch
