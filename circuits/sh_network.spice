@@ -66,4 +66,5 @@ xinvp runb run vdda vdda sg13_lv_pmos w=0.6u l=0.13u
 xtiem xm runb vrefl vss sg13_lv_nmos w=2u l=0.13u  $ about 1 kOhm at ss_cold, so the loop's feedback stays near 0.2
 xtiep xp runb vrefl vss sg13_lv_nmos w=2u l=0.13u  $ matches xtiem
 xshort bh runb out vss sg13_lv_nmos w=1u l=0.13u  $ empties Ch in well under a nanosecond
+xshortl bl runb out vss sg13_lv_nmos w=1u l=0.13u  $ empties the p1 load with Ch, whose held level slowed the loop after the window
 .ends sh_network

@@ -524,7 +524,7 @@ proc network_draw {} {
   # the unused upper gate contact's stub is lengthened to Metal2 minimum area
   set upper_gate [expr {$load_switch_y + $half - 0.45}]
   rect metal2 [expr {$load_switch_x - 0.1}] [expr {$upper_gate - 0.145}] [expr {$load_switch_x + 0.1}] [expr {$upper_gate + 0.6}]
-  rect metal1 50.0 $strip_bottom 57.0 $strip_top
+  rect metal1 50.0 $strip_bottom 59.0 $strip_top
   set jumper_x 50.5
   stack $jumper_x $rail_y metal1 metal4
   stack $jumper_x [expr {($strip_bottom + $strip_top) / 2.0}] metal1 metal4
@@ -551,11 +551,33 @@ proc network_draw {} {
   stack $riser_x $vrefl_y metal3 metal4
   lappend ends [list vrefl $riser_x]
 
+  # the load's short beside its switch, bl on the left and out on the right
+  set short_x 57.4
+  set short_half [expr {1 / 2.0 + 0.67}]
+  set short_y [expr {$load_ring + $short_half}]
+  device xshortl sg13_lv_nmos $short_x $short_y w 1 l 0.13 nf 1 guard 1
+  network_lower_gate $short_x [expr {$short_y - $short_half + 0.45}]
+  set short_gate [expr {$short_y + $short_half - 0.45}]
+  set runb_lane 97.0
+  rect metal2 [expr {$short_x - 0.1}] $short_gate [expr {$short_x + 0.1}] [expr {$runb_lane + 0.1}]
+  network_horizontal metal2 $runb_lane [expr {$short_x - 0.1}] 60.0
+  set bl_short_x [expr {$short_x - 0.41}]
+  network_horizontal metal4 $bl_y [expr {$bl_x - 0.2}] [expr {$bl_short_x + 0.2}]
+  network_vertical metal4 $bl_short_x [expr {$short_y - 0.2}] [expr {$bl_y + 0.2}]
+  stack $bl_short_x $short_y metal2 metal4
+  set out_short_x [expr {$short_x + 0.41}]
+  set out_lane 100.5
+  stack $out_short_x $short_y metal2 metal4
+  network_vertical metal4 $out_short_x [expr {$short_y - 0.2}] [expr {$out_lane + 0.2}]
+  network_horizontal metal4 $out_lane 48.3 [expr {$out_short_x + 0.2}]
+  stack 48.5 $out_lane metal4 metal5
+
   # runb down the right edge to its pin, clear of the array's bottom plates
   set runb_x 59.9
   set runb_y [lindex $track_y $track(runb)]
-  network_vertical metal4 $runb_x 0 [expr {$runb_y + 0.2}]
+  network_vertical metal4 $runb_x 0 [expr {$runb_lane + 0.2}]
   stack $runb_x $runb_y metal3 metal4
+  stack $runb_x $runb_lane metal2 metal4
 
   # bus tracks
   foreach v $verticals { lappend ends [list [lindex $v 0] [lindex $v 1]] }
