@@ -175,44 +175,6 @@ def freeze(lines, phase, probes=(), far=None):
     return kept
 
 
-def floating(lines, anchored):
-    """Groups of nets with no DC path to a net of anchored, through channels, resistors, inductors and sources."""
-    parent = {}
-
-    def root(net):
-        parent.setdefault(net, net)
-        while parent[net] != net:
-            parent[net] = parent[parent[net]]
-            net = parent[net]
-        return net
-
-    gates = set()
-    for line in lines:
-        kind = line[0].lower()
-        terminals = nodes(line) if kind in "xcr" else [word.lower() for word in line.split()[1:3]]
-        for net in terminals:
-            root(net)
-        if kind == "x" and model(line) in TRANSISTORS:
-            drain, gate, source, bulk = terminals[:4]
-            gates.add(gate)
-            conducting = [drain, source, bulk]
-        elif kind in "rlvfe":
-            conducting = terminals[:2]
-        else:
-            continue
-        for net in conducting[1:]:
-            parent[root(net)] = root(conducting[0])
-    groups = {}
-    for net in parent:
-        groups.setdefault(root(net), set()).add(net)
-    grounded = {root(net) for net in set(anchored) | {"0"} if net in parent}
-    result = [sorted(group) for key, group in groups.items() if key not in grounded]
-    for group in result:
-        if gates & set(group):
-            raise NoiseError(f"a transistor gate floats on {', '.join(group)} in the frozen phase")
-    return sorted(result)
-
-
 def charge_probe(minus, plus, ratio):
     """Lines that integrate i(vcharge_minus) - ratio i(vcharge_plus) onto node charge.
 
@@ -274,10 +236,6 @@ def deck(header, netlist, core, phase, ratio=None, stage=STAGE, level=0.0):
         # The xm island and Ch's plate on it float at DC, so Ch is held at the output's level above them.
         # The xp switch already goes to vrefl.
         body += [f"lhold out hold {HOLD:g}", f"vhold hold {far['xm']} {level:.9g}"]
-    # The p1 load's plate floats in p2 and carries only capacitors, so it is held at vrefl, where its
-    # level changes nothing.
-    for group in floating(body, set(core_ports) | set(ISLANDS) | {"charge"}):
-        body.append(f"lplate_{group[0]} {group[0]} vrefl {HOLD:g}")
     extra = integrator()
     output = "v(charge)"
     if phase == "p2":

@@ -357,24 +357,3 @@ def test_each_phase_holds_its_levels_through_inductors_alone(phase):
     assert len(holds) == (1 if phase == "p1" else 2)
     assert all(line.split()[-1] == f"{sh_noise.HOLD:g}" for line in holds)
     assert "print level_out level_xm level_xp" in text
-
-
-def test_the_load_plate_floats_in_p2_alone():
-    ports, lines = sh_noise.subcircuit(NETWORK.read_text(), "sh_network")
-    anchored = set(ports)
-    assert sh_noise.floating(sh_noise.freeze(lines, "p2"), anchored) == [["bl"]]
-    far = {}
-    assert sh_noise.floating(sh_noise.freeze(lines, "p1", ("xm", "xp"), far), anchored) == []
-
-
-def test_a_floating_gate_fails():
-    lines = ["xswitch out gate vrefl vss sg13_lv_nmos w=1u l=0.13u", "xplate gate plate cap_cmim w=8u l=8u"]
-    with pytest.raises(NoiseError, match="gate floats"):
-        sh_noise.floating(lines, {"out", "vrefl", "vss"})
-
-
-@pytest.mark.parametrize("phase, held", [("p1", False), ("p2", True)])
-def test_the_p2_deck_holds_the_load_plate(phase, held):
-    text = phase_deck(phase)
-    plates = [line for line in text.split("\n") if line.startswith("lplate_")]
-    assert plates == ([f"lplate_xnetwork_bl xnetwork_bl vrefl {sh_noise.HOLD:g}"] if held else [])
