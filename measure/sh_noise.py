@@ -14,6 +14,10 @@ TRANSISTORS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 CAPACITORS = {"cap_cmim", "cparasitic"}
 # The summing nodes on the amplifier's inputs, by name. Sign-off's extraction keeps the schematic's net names.
 ISLANDS = ("xm", "xp")
+# The p1 load's plate floats in p2 behind switches that are open there, which leaves the operating point without a
+# solution at tt and ss_cold, so it is held at vrefl, where its level changes nothing. Both the extraction and the
+# flattened schematic name it so.
+PLATE = "xnetwork_bl"
 # what the test circuit ties each port of sh_core to, with the clocks low and run high
 TOP = {"vdda": "vdda", "vss": "0", "vinp": "vinp", "vinn": "vinn", "vrefl": "vrefl", "out": "out", "p1": "0", "p1e": "0",
        "p2": "0", "p2e": "0", "run": "vdda", "vbp": "vbp", "vcp": "vcp", "vcn": "vcn"}
@@ -239,6 +243,9 @@ def deck(header, netlist, core, phase, ratio=None, stage=STAGE, level=0.0):
     extra = integrator()
     output = "v(charge)"
     if phase == "p2":
+        if PLATE not in {node for line in body for node in nodes(line)}:
+            raise NoiseError(f"sh_core has no net {PLATE}")
+        body.append(f"lplate {PLATE} vrefl {HOLD:g}")
         extra += [f"lholdm out xm {HOLD:g}", f"lholdp xp vrefl {HOLD:g}"]
         output = "v(out)"
     newline = "\n"

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -357,3 +358,18 @@ def test_each_phase_holds_its_levels_through_inductors_alone(phase):
     assert len(holds) == (1 if phase == "p1" else 2)
     assert all(line.split()[-1] == f"{sh_noise.HOLD:g}" for line in holds)
     assert "print level_out level_xm level_xp" in text
+
+
+@pytest.mark.parametrize("phase, held", [("p1", False), ("p2", True)])
+def test_the_p2_deck_holds_the_load_plate(phase, held):
+    lines = phase_deck(phase).split("\n")
+    plates = [line for line in lines if line.startswith("lplate")]
+    assert plates == ([f"lplate xnetwork_bl vrefl {sh_noise.HOLD:g}"] if held else [])
+
+
+def test_a_core_without_the_load_plate_fails():
+    text = "\n".join((CIRCUITS / f"{cell}.spice").read_text() for cell in ("sh_core", "sh_network", "ota_sh"))
+    text = re.sub(r"\bbl\b", "plate", text)
+    core = (sh_noise.subcircuit(text, "sh_core")[0], sh_noise.flatten(text, "sh_core"))
+    with pytest.raises(NoiseError, match="no net xnetwork_bl"):
+        sh_noise.deck("header.spice", "cells.spice", core, "p2", 1.0)
