@@ -197,13 +197,18 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - The channel carries part of a full-scale previous sample into the next, the S/H step term, but no document stated it.
      - The datasheet states the memory of the previous sample at each corner from the step term of the sign-off's block runs, through ``python -m model.memory``. A model test reads a level just below a transition after a high and after a low sample.
      - tests/test_model.py and tests/test_memory.py, and the datasheet's figures from the clean-clone run at commit 089782c.
+   * - R40
+     - medium
+     - The noise estimate's 1 GOhm DC paths pulled the S/H off its operating point, and held there it gave 312.5 uV at ff_hot.
+     - Ten cap_cmim units load the output in p1 only.
+     - sh_noise at every corner, both p1 levels.
    * - R41
      - medium
      - sh_noise's deck loaded the S/H output with stage 1's 150 fF in both phases, where stage 1 samples in p2 only.
      - The noise deck loads the output with stage 1 frozen in the state of each phase, its comparators, the flag latches and the column-foot wiring, as sh_loop loads it, and leaves the loads' own devices out of the noise.
-     - sh_noise at every corner prints load_p1_ff and load_p2_ff. In the clean-clone run at commit 089782c they were 375.6 fF in p1 and 448.9 fF in p2 at tt, and the estimate 270.8, 267.1 and 244.6 uV at tt, ss_cold and ff_hot, where the fixed 150 fF gave 284.7, 282.6 and 239.3 uV in the run at 709a8be. Before the restore, the same deck gave 272.6, 269.3 and 232.2 uV in a ``signoff sim`` run of sh_noise on the circuits of commit f5c87b2. The row holds, 29.2 uV below its limit at tt.
+     - sh_noise at every corner prints load_p1_ff and load_p2_ff, the channel's loads without the core's own.
    * - R44
      - high
      - A restore that shorts Ch's plates while the island switch is closed puts ota_sh in unity gain on the whole island, about 46 degrees at ss_cold by hand.
      - The ties, about 1 kOhm at ss_cold, hold the island near vrefl in the window, so the short and the island switch close a loop with a feedback near 0.2 in place of unity.
-     - sh_loop breaks that loop as its restore case at every corner. It judges the phase margin where the loop's gain reaches 1 and prints its peak gain everywhere. In the clean-clone run at commit 089782c the peak gain was -0.50 dB at tt, 2.79 dB at ss_cold and -1.94 dB at ff_hot, so the loop has no crossover at tt and ff_hot, and at ss_cold its phase margin was 131.4 degrees at 48.7 MHz.
+     - sh_loop breaks that loop as its restore case at every corner. It judges the phase margin where the loop's gain reaches 1 and prints its peak gain everywhere. With the p1 load emptied in the window as well, the loop's gain stays below 1 at every corner.
