@@ -47,6 +47,8 @@ Ten cap_cmim units (1 pF at tt) join the S/H output to a plate, bl, that a 2/0.1
 
 With the load alone, the sample after a restore sat 0.49 mV below an unrestored one at the S/H output in sh_gain at tt (commit 098c829), since the plate held the level of the p1 before the window and pulled the output towards it when the loop had least time to settle. The gain bench's 31 mV sample sets the upper flag at tt, so every other sample there follows a restore, and its gain rose from 3.971 to 4.009 at tt. A switch like xshort, xshortl, now empties the load with Ch in the restore window. The sample after a restore then sits 0.12 mV below an unrestored one at tt (commit 08b7868), where the core without the load put it 0.62 mV above, and the restore loop's gain stays below 1 at every frequency at every corner.
 
+The load still slows the p1 loop in the 16 ns that follow a restore window. `make overrange` at commit 2fc7dcc gives shifts of up to 0.512 mV after a sample 0.3 V beyond the dark level over five mismatch draws at tt, where commit 5a66e38 gave 0.163 mV, against the 1 mV that its configuration allows. Without mismatch at tt, the shift after +0.3 V is -0.37 mV with the load and -0.13 mV without it. Six units in place of ten gave -0.27 mV, a load switch of 0.5 um -0.30 mV and the load without its short -0.52 mV, each from that bench's deck with the extraction changed to match.
+
 ## Result
 
 On the core with both switches, sh_noise gave 255.1, 237.1 and 276.8 uV at tt, ss_cold and ff_hot (`signoff sim` at commit 08b7868). The island switches and the bottom-plate switches alone give 175 uV of the p1 charge at ff_hot, and with the p2 term of 126.1 uV they come to 216 uV, so the 200 uV stretch row stays out of reach without larger islands.
