@@ -70,6 +70,13 @@ proc network_horizontal {layer y x1 x2} {
   rect $layer $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
 }
 
+# metal4 from a device terminal at (x, y) to a lane at height lane, and along the lane to from
+proc network_lane {x y lane from} {
+  stack $x $y metal2 metal4
+  network_vertical metal4 $x [expr {min($y, $lane) - 0.2}] [expr {max($y, $lane) + 0.2}]
+  network_horizontal metal4 $lane [expr {min($x, $from) - 0.2}] [expr {max($x, $from) + 0.2}]
+}
+
 # bottom plate joins on metal5
 proc network_join_x {r c} {
   set y [network_row $r]
@@ -537,9 +544,7 @@ proc network_draw {} {
   network_drop $drop_x $drop_y
   set bl_x [expr {$load_switch_x - 0.41}]
   set bl_y [expr {$drop_y - 0.8}]
-  network_horizontal metal4 $bl_y [expr {$drop_x - 0.2}] [expr {$bl_x + 0.2}]
-  network_vertical metal4 $bl_x [expr {$load_switch_y - 0.2}] [expr {$bl_y + 0.2}]
-  stack $bl_x $load_switch_y metal2 metal4
+  network_lane $bl_x $load_switch_y $bl_y $drop_x
 
   # vrefl from its track up to the switch's right terminal
   set vrefl_x [expr {$load_switch_x + 0.41}]
@@ -562,14 +567,10 @@ proc network_draw {} {
   rect metal2 [expr {$short_x - 0.1}] $short_gate [expr {$short_x + 0.1}] [expr {$runb_lane + 0.1}]
   network_horizontal metal2 $runb_lane [expr {$short_x - 0.1}] 60.0
   set bl_short_x [expr {$short_x - 0.41}]
-  network_horizontal metal4 $bl_y [expr {$bl_x - 0.2}] [expr {$bl_short_x + 0.2}]
-  network_vertical metal4 $bl_short_x [expr {$short_y - 0.2}] [expr {$bl_y + 0.2}]
-  stack $bl_short_x $short_y metal2 metal4
+  network_lane $bl_short_x $short_y $bl_y $bl_x
   set out_short_x [expr {$short_x + 0.41}]
   set out_lane 100.5
-  stack $out_short_x $short_y metal2 metal4
-  network_vertical metal4 $out_short_x [expr {$short_y - 0.2}] [expr {$out_lane + 0.2}]
-  network_horizontal metal4 $out_lane 48.3 [expr {$out_short_x + 0.2}]
+  network_lane $out_short_x $short_y $out_lane 48.5
   stack 48.5 $out_lane metal4 metal5
 
   # runb down the right edge to its pin, clear of the array's bottom plates

@@ -116,13 +116,13 @@ flow/ takes the logic through the kit's stock OpenROAD flow scripts in one run (
 
 ![The drawn sample-and-hold core](doc/layout_sh_core.png)
 
-layout/sh_core.tcl draws the core from the kit's generators, by one Magic session that sources the drawing of each cell (`make layout`). The network sits above the amplifier. Its 36 cap_cmim units form a 6 x 6 array, whose inner 4 x 4 holds Cs, Cf and Ch of both sides in a common-centroid pattern inside a ring of dummies. The switches of the signal side mirror those of the dark side about the vertical axis, and the clock lines run on metal1 beyond the switch row, on the side away from the array. The amplifier's input pair is an ABBA row of four 18-finger units with dummies at both ends. The joint between the cells crosses a 6 um gap on metal3 lanes, with a vss lane between the output and the dark island's lane. signoff/sh_core.toml runs the kit's DRC, LVS and extraction on the three drawn cells, all clean in the clean-clone run at commit 089782c, whose verdict for it was SIGNOFF PASS, and judges the drawn network's capacitor ratio alone, 3.992 at tt, 3.993 at ss_cold and 3.991 at ff_hot against 3.98 to 4.02. The picture is drawn by doc/layout.py from the GDS (`make picture`).
+layout/sh_core.tcl draws the core from the kit's generators, by one Magic session that sources the drawing of each cell (`make layout`). The network sits above the amplifier. Its 36 cap_cmim units form a 6 x 6 array, whose inner 4 x 4 holds Cs, Cf and Ch of both sides in a common-centroid pattern inside a ring of dummies. The switches of the signal side mirror those of the dark side about the vertical axis, and the clock lines run on metal1 beyond the switch row, on the side away from the array. The ten units of the p1 load sit in two rows of five beyond the vdda rail, with their switch and short beside them on a vss strip of their own. The amplifier's input pair is an ABBA row of four 18-finger units with dummies at both ends. The joint between the cells crosses a 6 um gap on metal3 lanes, with a vss lane between the output and the dark island's lane. signoff/sh_core.toml runs the kit's DRC, LVS and extraction on the three drawn cells, all clean in the clean-clone run at commit 089782c, whose verdict for it was SIGNOFF PASS, and judges the drawn network's capacitor ratio alone, 3.992 at tt, 3.993 at ss_cold and 3.991 at ff_hot against 3.98 to 4.02. The picture is drawn by doc/layout.py from the GDS (`make picture`).
 
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
 | ota_sh | 57.6 x 45.0 | 2592 |
-| sh_network | 60.4 x 93.4 | 5641 |
-| sh_core | 66.4 x 148.4 | 9854 |
+| sh_network | 60.4 x 113.0 | 6822 |
+| sh_core | 66.4 x 168.0 | 11152 |
 
 The plan's target width was 43 um, and the design note "The drawn core is 66.4 um wide, not 43 um" gives the reason it is missed. The extraction of the same run gives these wiring capacitances, each the sum over every other net, beside the estimated loads that the schematics carried before the core was drawn.
 
@@ -130,14 +130,15 @@ The plan's target width was 43 um, and the design note "The drawn core is 66.4 u
 |---|---|---|
 | xm, the signal island | 4 | 45.9 |
 | xp, the dark island | 4 | 47.2 |
-| out | 10 | 110.1 |
+| out | 10 | 134.8 |
 | bs, Cs bottom plates | 12 | 48.4 |
-| bd, dark Cs bottom plates | 12 | 32.4 |
-| bf, Cf bottom plate | 3 | 17.9 |
-| bfd, dark Cf bottom plate | 3 | 20.5 |
+| bd, dark Cs bottom plates | 12 | 32.5 |
+| bf, Cf bottom plate | 3 | 18.0 |
+| bfd, dark Cf bottom plate | 3 | 20.6 |
 | bh, Ch top plates | 12 | 33.6 |
+| bl, p1 load top plates | | 18.2 |
 
-The estimates on the islands and on out stood for the joint alone, whose extracted share is 3.0 fF on xm, 5.2 fF on xp and 3.3 fF on out (measure.joint). On those three nets the rest of the extracted figure is wiring inside the two cells, which the schematics had not estimated. The island wiring raised the noise estimate by about 6 uV at tt over the schematic's, after a first cut had raised it by 22 uV, as the design note "The first drawn core missed the noise limit at tt" describes.
+The estimates on the islands and on out stood for the joint alone, whose extracted share is 3.0 fF on xm, 5.2 fF on xp and 3.3 fF on out (measure.joint). On those three nets the rest of the extracted figure is wiring inside the two cells, which the schematics had not estimated. Of the figure on out, 11.3 fF lies between out and bl, beside the load itself. The island wiring raised the noise estimate by about 6 uV at tt over the schematic's, after a first cut had raised it by 22 uV, as the design note "The first drawn core missed the noise limit at tt" describes.
 
 ## Use
 

@@ -82,7 +82,7 @@ The correction logic draws no power in the channel's benches, where it runs in I
 
 | Part | Size (um) | Area (um2) | Source |
 |---|---|---|---|
-| sh_core, drawn | 66.4 x 148.4 | 9854 | Magic layout, DRC and LVS clean in the sign-off |
+| sh_core, drawn | 66.4 x 168.0 | 11152 | Magic layout, DRC and LVS clean in the sign-off |
 | correction logic, 69 cells | | 1210 of cells | OpenROAD flow in the sign-off, placed in a 145 um square die that the kit's power ring sets |
 
 The stages, comparators, ladder, clock generator and bias cell are not drawn, so the channel's area is not known. The plan's width of 43 um for the core is missed, as the design note "The drawn core is 66.4 um wide, not 43 um" explains.
@@ -125,13 +125,14 @@ The published design (Design of a very low power pipeline ADC for CMOS monolithi
 | OTA gain | telescopic cascode, 50 dB and 100 MHz into 1 pF (section 2.3) | telescopic cascode with a low-voltage NMOS cascode mirror and gain boosters, ota_sh 76.9, 80.3 and 65.3 dB at tt, ss_cold and ff_hot with its output at 0.47 V, and 275 to 323 MHz into 630 fF | the p2 step is five times the change of the sample, so the gain error needs 62 dB at the hot corner, where the constant-gm bias gives the least gain |
 | Switch on-resistance | switch type and size not given in the paper | NMOS switches only, 0.13 um long where the node sits near vrefl and 0.2 um long where it rises to 0.47 V, where the longer device has the lower threshold | at 1.14 V, -20 C and slow, a PMOS or transmission gate is off at these levels, and a short NMOS nearly off at the top of the window |
 
-The switches bench (`make switches`) gives each signal-path switch's on-resistance at ss_cold and its leakage at ff_hot, at the highest level its node reaches in operation. The figures below come from `signoff sim` runs of it on the circuits of commit 65358c0.
+The switches bench (`make switches`) gives each signal-path switch's on-resistance at ss_cold and its leakage at ff_hot, at the highest level its node reaches in operation. The figures below come from `signoff sim` runs of it on the circuits of commit 65358c0, and those of the p1 load's switch from runs on the circuits of commit 2fc7dcc.
 
 | Switch | Node level (V) | On-resistance at ss_cold (kOhm) | Off leakage at ff_hot (pA) |
 |---|---|---|---|
 | S/H input, vinp and vinn to the Cs bottom plates | 0.333 | 1.20 | 1.19 |
 | S/H output to Cf in p2 | 0.468 | 2.36 | 1.85 |
 | S/H Cf to vrefl in p1 | 0.468 | 9.62 | 0.93 |
+| S/H p1 load plate to vrefl | 0.300 | 0.99 | 1.33 |
 | stage input to Cs and Cf, stage Cf to output | 0.468 | 2.36 | 1.85 |
 | stage reference, series pair | 0.468 and 0.428 | 5.38 and 3.90 | 0.93 and 0.79 |
 | stage summing node to output | 0.468 | 23.6 | 0.48 |
