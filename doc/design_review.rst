@@ -199,7 +199,7 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - tests/test_model.py and tests/test_memory.py, and the datasheet's figures from the clean-clone run at commit 089782c.
    * - R40
      - medium
-     - The noise estimate's 1 GOhm DC paths pulled the S/H off its operating point, and held there it gave 312.5 uV at ff_hot.
+     - The noise estimate's 1 GOhm DC paths pulled the S/H off its operating point. Held there, it gave 312.5 uV at ff_hot.
      - Ten cap_cmim units load the output in p1 only.
      - sh_noise at every corner, both p1 levels.
    * - R41
@@ -211,4 +211,4 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - high
      - A restore that shorts Ch's plates while the island switch is closed puts ota_sh in unity gain on the whole island, about 46 degrees at ss_cold by hand.
      - The ties, about 1 kOhm at ss_cold, hold the island near vrefl in the window, so the short and the island switch close a loop with a feedback near 0.2 in place of unity.
-     - sh_loop breaks that loop as its restore case at every corner. It judges the phase margin where the loop's gain reaches 1 and prints its peak gain everywhere. With the p1 load emptied in the window as well, the loop's gain stays below 1 at every corner.
+     - sh_loop breaks that loop as its restore case at every corner. It judges the phase margin where the loop's gain reaches 1 and prints its peak gain everywhere. With the p1 load emptied in the window as well, the loop's gain stays below 1 at every corner, peaking at -8.69, -5.52 and -9.95 dB at tt, ss_cold and ff_hot in the clean-clone run at commit e9ec7f7.

@@ -2,7 +2,7 @@
 
 emmpipe is one column channel of a 5-bit, 20 MS/s pipelined ADC for the column foot of a monolithic active pixel sensor, on IHP SG13G2 sg13_lv devices. It converts the correlated-double-sampled difference vinp − vinn, with a 1 mV LSB and a 32 mV full scale, through a gain-4 non-resetting pseudo-differential sample-and-hold, three 1.5-bit stages and a 2-bit flash. Its correction logic, emmpipe_correct, aligns the decisions and gives code = 8·d1 + 4·d2 + 2·d3 + f. The analog part sleeps while en is low, and its bias cell restarts it within 1 us.
 
-Every figure below names the run that made it. "The sign-off" is the `signoff run` that `.ci/run` made on a clean clone at commit 089782c. "Extracted" means the drawn sample-and-hold core simulated from its extraction, capacitance only, with every other block on its schematic. "Schematic" means that no drawn block is in the bench, and "model" means model/emmpipe.py fed from block simulations of the same run.
+Every figure below names the run that made it. "The sign-off" is the `signoff run` that `.ci/run` made on a clean clone at commit e9ec7f7. "Extracted" means the drawn sample-and-hold core simulated from its extraction, capacitance only, with every other block on its schematic. "Schematic" means that no drawn block is in the bench, and "model" means model/emmpipe.py fed from block simulations of the same run.
 
 ## Pins
 
@@ -32,39 +32,39 @@ The code of the sample taken at the fall of clk in cycle n leaves the register a
 
 ## Results
 
-Rows marked with a limit are the specification's. The noise is an estimate from .noise of each phase frozen, at 85 C at every corner, with the S/H output loaded as the channel loads it in each phase, since ngspice has no periodic noise analysis.
+Rows marked with a limit are the specification's. The noise is an estimate from .noise of each phase frozen, at 85 C at every corner, with the S/H output and both islands held at the channel's levels and the output loaded as the channel loads it in each phase, since ngspice has no periodic noise analysis. Its p1 state is taken with the output at vrefl and 0.16 V above it, and the worse is given.
 
 | Figure | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | distinct codes on a 0.5 mV staircase | at least 32 | extracted | 32 | | |
 | code reversals on the staircase | none | extracted | 0 | | |
 | largest code error at 20 MS/s (LSB) | at most 1 | extracted | 1 | 1 | 1 |
-| largest code error at 25 MS/s, 2 mV steps to 34.5 mV, run at c885d1f (LSB) | at most 1, stretch | extracted | 0 | 0 | 1 |
+| largest code error at 25 MS/s, 2 mV steps to 34.5 mV (LSB) | at most 1, stretch | extracted | 0 | 1 | 1 |
 | power at 20 MS/s (uW) | at most 900 | extracted | 528 | | |
-| analog standby current (uA) | at most 1 | extracted | 0.315 | 0.277 | 0.237 |
+| analog standby current (uA) | at most 1 | extracted | 0.310 | 0.271 | 0.237 |
 | wake, en rising to codes within 1 LSB (ns) | at most 1000 | extracted | 660 | 660 | 660 |
-| S/H gain | 3.92 to 4.08 | extracted | 3.971 to 3.972 | 3.931 to 3.934 | 3.985 |
-| S/H input noise at 85 C (uV rms) | at most 300, stretch 200 | extracted | 270.8 | 267.1 | 244.6 |
-| S/H offset, mean and 3 sigma of 30 samples (mV) | within 3 | extracted | 0.116 to 0.489 | | |
-| S/H amplifier phase margin (deg) | at least 60 | extracted cells and joint | 75.5 | 66.7 | 81.4 |
+| S/H gain | 3.92 to 4.08 | extracted | 3.995 to 3.997 | 3.929 to 3.934 | 3.997 to 3.998 |
+| S/H input noise at 85 C (uV rms) | at most 300, stretch 200 | extracted | 255.1 | 237.1 | 276.8 |
+| S/H offset, mean and 3 sigma of 30 samples (mV) | within 3 | extracted | 0.025 to 0.528 | | |
+| S/H amplifier phase margin (deg) | at least 60 | extracted cells and joint | 79.7 | 80.1 | 78.5 |
 | stage amplifier phase margin (deg) | at least 60 | schematic | 80.7 | 65.3 | 86.2 |
 | bias cell starts | started | schematic | yes | yes | yes |
-| DNL, worst of 10 draws (LSB) | within 0.5 | model | 0.137 | 0.140 | 0.164 |
-| INL, worst of 10 draws (LSB) | within 0.5 | model | 0.144 | 0.133 | 0.189 |
-| stage comparator offset, worst mean and 3 sigma of 10 draws (mV) | within 12 | schematic | 3.24 | 3.46 | 3.98 |
-| flash comparator offset, worst mean and 3 sigma of 10 draws (mV) | within 6 | schematic | 4.15 | 4.03 | 5.07 |
-| model against transistors on a 0.25 mV staircase (LSB) | within 0.5 | model and extracted | 0.337 | | |
+| DNL, worst of 10 draws (LSB) | within 0.5 | model | 0.130 | 0.102 | 0.265 |
+| INL, worst of 10 draws (LSB) | within 0.5 | model | 0.127 | 0.120 | 0.190 |
+| stage comparator offset, worst mean and 3 sigma of 10 draws (mV) | within 12 | schematic | 3.30 | 3.29 | 5.63 |
+| flash comparator offset, worst mean and 3 sigma of 10 draws (mV) | within 6 | schematic | 2.99 | 2.86 | 4.88 |
+| model against transistors on a 0.25 mV staircase (LSB) | within 0.5 | model and extracted | 0.291 | | |
 | logic against the model, mismatches | none | Icarus | 0 | | |
 | unknown logic outputs after reset | none | Icarus | 0 | | |
 | logic setup slack, slow and fast, 25 MS/s, 5% derate (ns) | at least 0 | routed | 13.957 | | |
 | logic hold slack, slow and fast (ns) | at least 0 | routed | 0.157 | | |
 | logic route violations | none | routed | 0 | | |
 
-The comparators' trip offsets have an rms of 0.79 mV in the stages and 1.01 mV in the flash at tt, and 1.09 mV and 1.26 mV at ff_hot, over the linearity bench's servo comparators, which are biased by the product's bias cell. The logic figures come from the logic bench's Icarus runs and the stock OpenROAD flow in the sign-off, whose slow and fast corners are the kit's cell libraries at 1.08 V and 125 C and at 1.32 V and -40 C.
+The comparators' trip offsets have an rms of 0.85 mV in the stages and 0.86 mV in the flash at tt, and 1.36 mV and 1.29 mV at ff_hot, over the linearity bench's servo comparators, which are biased by the product's bias cell. The logic figures come from the logic bench's Icarus runs and the stock OpenROAD flow in the sign-off, whose slow and fast corners are the kit's cell libraries at 1.08 V and 125 C and at 1.32 V and -40 C.
 
 ## Power by block
 
-The channel's power at tt is the sign-off's 527.6 uW, counted at the pins of vdda, vddd and both references. The split below comes from each block's own bench at tt, with the block alone and its bench's loads, so its sum differs from the channel's. The sign-off's benches give the amplifiers, the bias cell and the clock generator. The restore's flag latches and gates have no bench of their own and are left out of the split. The comparator comes from a `signoff sim` run of comparator_check at tt on the circuits of commit 709a8be and the ladder from one of ladder_check at tt on those of commit 65358c0, whose comparator bench makes its bias from a diode-connected PMOS rather than the product's bias cell.
+The channel's power at tt is the sign-off's 527.8 uW, counted at the pins of vdda, vddd and both references. The split below comes from each block's own bench at tt, with the block alone and its bench's loads, so its sum differs from the channel's. The sign-off's benches give the amplifiers, the bias cell and the clock generator. The restore's flag latches and gates have no bench of their own and are left out of the split. The comparator comes from a `signoff sim` run of comparator_check at tt on the circuits of commit 709a8be and the ladder from one of ladder_check at tt on those of commit 65358c0, whose comparator bench makes its bias from a diode-connected PMOS rather than the product's bias cell.
 
 | Block | Count | Current each (uA) | Power at 1.2 V (uW) |
 |---|---|---|---|
@@ -89,16 +89,16 @@ The stages, comparators, ladder, clock generator and bias cell are not drawn, so
 
 ## Standby, wake and samples beyond full scale
 
-With en low and clk stopped, the bias cell, the amplifiers and the ladder are off, and the analog current is the standby row above. That figure is the mean over the last 200 ns of a 1.2 us standby, and it was still falling, most of it drawn from vrefl, which the restore's short now joins to the S/H output while the amplifier's bias decays. When en rises with clk running, the clock generator holds p1 and the summing-node ties for about 480 ns while the bias settles, and codes are within 1 LSB from the wake figure above.
+With en low and clk stopped, the bias cell, the amplifiers and the ladder are off, and the analog current is the standby row above. That figure is the mean over the last 200 ns of a 1.2 us standby, and it was still falling, most of it drawn from vrefl, which the restore's shorts join to the S/H output while the amplifier's bias decays. When en rises with clk running, the clock generator holds p1 and the summing-node ties for about 480 ns while the bias settles, and codes are within 1 LSB from the wake figure above.
 
-The input range is a difference vinp − vinn of -0.3 V to +0.3 V with the dark level at 0.3 V. Within 4 LSB of full scale, from -4 mV to 0 and from 32 mV to 36 mV, the code error row applies. Beyond that guard band a sample reads 0 below zero and 31 above full scale. Two small latches on the S/H output flag such a sample at the end of p2, and the S/H is restored for about 7 ns at the start of the next p1, so the sample after it reads within the overdrive recovery below. The design note "Samples beyond full scale read wrong codes and corrupt the next one" gives the causes and the fix. The memory is the shift of a sample's reading after a full-scale previous sample against a zero one, from the S/H step term of the sign-off's 10 block runs at each corner (`python -m model.memory`).
+The input range is a difference vinp − vinn of -0.3 V to +0.3 V with the dark level at 0.3 V. Within 4 LSB of full scale, from -4 mV to 0 and from 32 mV to 36 mV, the code error row applies. Beyond that guard band a sample reads 0 below zero and 31 above full scale. Two small latches on the S/H output flag such a sample at the end of p2, and the S/H is restored for about 7 ns at the start of the next p1, with Ch and the p1 load emptied, so the sample after it reads within the overdrive recovery below. The design note "Samples beyond full scale read wrong codes and corrupt the next one" gives the causes and the fix. The memory is the shift of a sample's reading after a full-scale previous sample against a zero one, from the S/H step term of the sign-off's 10 block runs at each corner (`python -m model.memory`).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | end code error beyond the guard band, samples of -0.3 V to +0.3 V (LSB) | 0 | 0 | 0 |
-| overdrive recovery, code error of the sample after one beyond full scale (LSB) | 1 | 1 | 1 |
-| memory of a full-scale previous sample, mean of 10 draws (LSB) | 0.179 | 0.443 | 0.111 |
-| memory of a full-scale previous sample, worst of 10 draws (LSB) | 0.207 | 0.726 | 0.188 |
+| overdrive recovery, code error of the sample after one beyond full scale (LSB) | 1 | 0 | 1 |
+| memory of a full-scale previous sample, mean of 10 draws (LSB) | 0.317 | 0.633 | 0.143 |
+| memory of a full-scale previous sample, worst of 10 draws (LSB) | 0.402 | 0.757 | 0.264 |
 
 ## Curves
 
@@ -121,7 +121,7 @@ The published design (Design of a very low power pipeline ADC for CMOS monolithi
 | Point | 0.35 um, 3.3 V design | emmpipe at 1.14 to 1.26 V | Reason |
 |---|---|---|---|
 | Switch charge injection | controlled by non-overlapping clocks of several phases, with the amplifier offset stored on the feedback capacitor of a symmetric pseudo-differential S/H (section 2.1) | the same, with every signal switch matched by one on the dark side, the input switches of both samples equal, early phases that open the summing-node switches 0.3 ns first, and a dark node in each stage reset by a switch identical to the summing node's | a 2 x 0.13 um input switch holds about 1.5 fC in its channel at tt by hand estimate, about 2 mV if half of it lands on 400 fF, which is above the 1 mV LSB, so it must cancel between the two sides rather than be made small |
-| kT/C noise | 400 fF of sampling capacitance, 0.1 mV rms (section 2.2) | the same four 100 fF units, with an estimate of 270.8 uV at tt and 85 C, of which the p1 holding charge gives 242.1 uV and the p2 transfer 116.4 uV | the non-resetting S/H adds the noise of its holding loop in p1, which the kT/C of the sampling capacitance leaves out |
+| kT/C noise | 400 fF of sampling capacitance, 0.1 mV rms (section 2.2) | the same four 100 fF units and a 1 pF load on the output in p1 alone, with an estimate of 276.8 uV at ff_hot and 85 C, of which the p1 holding charge gives 243.5 uV and the p2 transfer 126.1 uV | the non-resetting S/H adds the noise of its holding loop in p1, which the kT/C of the sampling capacitance leaves out, and the load lowers the amplifier's share of it |
 | OTA gain | telescopic cascode, 50 dB and 100 MHz into 1 pF (section 2.3) | telescopic cascode with a low-voltage NMOS cascode mirror and gain boosters, ota_sh 76.9, 80.3 and 65.3 dB at tt, ss_cold and ff_hot with its output at 0.47 V, and 275 to 323 MHz into 630 fF | the p2 step is five times the change of the sample, so the gain error needs 62 dB at the hot corner, where the constant-gm bias gives the least gain |
 | Switch on-resistance | switch type and size not given in the paper | NMOS switches only, 0.13 um long where the node sits near vrefl and 0.2 um long where it rises to 0.47 V, where the longer device has the lower threshold | at 1.14 V, -20 C and slow, a PMOS or transmission gate is off at these levels, and a short NMOS nearly off at the top of the window |
 

@@ -49,6 +49,8 @@ With the load alone, the sample after a restore sat 0.49 mV below an unrestored 
 
 The load still slows the p1 loop in the 16 ns that follow a restore window. `make overrange` at commit 2fc7dcc gives shifts of up to 0.512 mV after a sample 0.3 V beyond the dark level over five mismatch draws at tt, where commit 5a66e38 gave 0.163 mV, against the 1 mV that its configuration allows. Without mismatch at tt, the shift after +0.3 V is -0.37 mV with the load and -0.13 mV without it. Six units in place of ten gave -0.27 mV, a load switch of 0.5 um -0.30 mV and the load without its short -0.52 mV, each from that bench's deck with the extraction changed to match.
 
+The datasheet's memory of a full-scale previous sample, which comes from the step term that the model fits to the block runs, rose from 0.179 to 0.317 LSB at tt in the mean of 10 draws between the clean-clone runs at commits 089782c and e9ec7f7. With alternate samples of 1 mV and 25 mV, none of which is restored, the gain bench gave 3.967 to 3.970 at tt with the load and 3.963 to 3.964 without it, and 3.932 to 3.937 and 3.932 to 3.935 at ss_cold (`signoff sim` runs of that deck at commits e9ec7f7 and 5f45488), so the S/H carries no more of an unrestored previous sample than before. The cause of the step term's rise was not traced.
+
 ## Result
 
 On the core with both switches, sh_noise gave 255.1, 237.1 and 276.8 uV at tt, ss_cold and ff_hot (`signoff sim` at commit 08b7868). The island switches and the bottom-plate switches alone give 175 uV of the p1 charge at ff_hot, and with the p2 term of 126.1 uV they come to 216 uV, so the 200 uV stretch row stays out of reach without larger islands.
