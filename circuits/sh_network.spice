@@ -39,6 +39,8 @@ xcl7 bl out cap_cmim w=8.11u l=8.11u
 xcl8 bl out cap_cmim w=8.11u l=8.11u
 xcl9 bl out cap_cmim w=8.11u l=8.11u
 xcl10 bl out cap_cmim w=8.11u l=8.11u
+* After a sample 0.3 V below zero the floating plate falls to about -0.34 V in p2, where this switch and its
+* junction conduct a little. The restore window that follows empties the load and ties the plate again.
 xsload bl p1 vrefl vss sg13_lv_nmos w=2u l=0.13u  $ sits at vrefl, about 1 ns with the load at ss_cold
 
 * dark side mirrors every switch event of the signal side
