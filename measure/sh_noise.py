@@ -55,8 +55,8 @@ LEAK_FREQUENCY = 1e5
 # channel's levels through resistors. Noiseless inductors give the DC paths instead, which no current can pull and
 # which are open across the whole sweep (6e12 Ohm at 1 kHz).
 HOLD = 1e9
-# In range, the p1 output is vrefl + 5 old - new, from vrefl up to 0.16 V above it when a full-scale sample is
-# followed by zero, and in both cases the p2 output is at vrefl.
+# In range, the p1 output is vrefl + 5 old - new, from 32 mV below vrefl to 0.16 V above it when a full-scale
+# sample is followed by zero. The estimate takes it at vrefl and at that top, and in both the p2 output is at vrefl.
 P1_LEVELS = {"vrefl": 0.0, "top": 0.16}
 REFERENCE = 0.3
 # farthest the output and islands may sit from the levels they were given
