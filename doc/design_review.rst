@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and a second review of the plan and the specification followed. The first channel on transistors was then reviewed with its benches, and the changed plan once more (cases R11 to R26), and the landed project twice more (R27 to R45), whose cases of work not landed yet are left out. The table keeps each fault found, its severity, the fix now in the design and the bench or run that covers it. Bench names are those of the sign-off configuration, and a run at every corner means tt, ss_cold and ff_hot.
+The plan was reviewed before any circuit was designed, and a second review of the plan and the specification followed. The first channel on transistors was then reviewed with its benches, and the changed plan once more (cases R11 to R26), and the landed project twice more (R27 to R45), whose cases of work not landed yet are left out. R46 was found in the documents after those reviews. The table keeps each fault found, its severity, the fix now in the design and the bench or run that covers it. Bench names are those of the sign-off configuration, and a run at every corner means tt, ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,8 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - A restore that shorts Ch's plates while the island switch is closed puts ota_sh in unity gain on the whole island, about 46 degrees at ss_cold by hand.
      - The ties, about 1 kOhm at ss_cold, hold the island near vrefl in the window, so the short and the island switch close a loop with a feedback near 0.2 in place of unity.
      - sh_loop breaks that loop as its restore case at every corner. It judges the phase margin where the loop's gain reaches 1 and prints its peak gain everywhere. With the p1 load emptied in the window as well, the loop's gain stays below 1 at every corner, peaking at -8.69, -5.52 and -9.95 dB at tt, ss_cold and ff_hot in the clean-clone run at commit e9ec7f7.
+   * - R46
+     - low
+     - The datasheet put the flags' threshold at the guard band, but the latches compare the S/H output with vrefh and vrefl, so in-range samples near 0 and 32 mV are restored.
+     - The documents state the latches' threshold.
+     - sh_gain at tt.

@@ -61,7 +61,7 @@ The noise estimate holds the S/H output and both islands at the channel's levels
 | stage amplify and reset crossovers (MHz) | 33.5, 104.3 | 37.7, 99.6 | 31.9, 101.6 |
 | ota_sh and ota_st supply currents (uA) | 206.0, 25.5 | 146.7, 17.9 | 287.7, 36.0 |
 
-Samples beyond full scale follow the staircase's 70 conversions in the same run, from 4135 ns: -0.3 V to +0.3 V in both directions, each after an in-range sample near one end and followed by one near either end or the middle. Two small latches on the S/H output flag such a sample, and the restore cell puts the S/H in its wake state for about 7 ns at the start of the next p1, with Ch and the p1 load emptied, as the design note "Samples beyond full scale read wrong codes and corrupt the next one" describes. `make overrange` runs the S/H alone after samples of +0.3 V and -0.3 V over five mismatch draws at tt, since a restore that stored the wrong level shows only under mismatch, and records the shift of the next sample in "Sample-and-hold after samples beyond full scale, under mismatch", 0.512 mV at most at commit 2fc7dcc, where the core without the p1 load gave 0.163 mV. The transfer curve at tt, the DNL and INL of every draw and the S/H settling at tt are drawn by doc/plots.py from the same run, into doc/ beside the datasheet. doc/crossings.md holds each block's shortest bench at six crossings of the ranges, from the `make crossings` run recorded at commit 79ec5e5 with the extracted core, where all 48 runs worked and met their rows.
+Samples beyond full scale follow the staircase's 70 conversions in the same run, from 4135 ns: -0.3 V to +0.3 V in both directions, each after an in-range sample near one end and followed by one near either end or the middle. Two small latches compare the S/H output with vrefh and vrefl at the end of p2. They flag every such sample, and can also flag an in-range sample within their offset of 0 or 32 mV, so the sample after it is read after a restore too. After a flagged sample the restore cell puts the S/H in its wake state for about 7 ns at the start of the next p1, with Ch and the p1 load emptied, as the design note "Samples beyond full scale read wrong codes and corrupt the next one" describes. `make overrange` runs the S/H alone after samples of +0.3 V and -0.3 V over five mismatch draws at tt, since a restore that stored the wrong level shows only under mismatch, and records the shift of the next sample in "Sample-and-hold after samples beyond full scale, under mismatch", 0.512 mV at most at commit 2fc7dcc, where the core without the p1 load gave 0.163 mV. The transfer curve at tt, the DNL and INL of every draw and the S/H settling at tt are drawn by doc/plots.py from the same run, into doc/ beside the datasheet. doc/crossings.md holds each block's shortest bench at six crossings of the ranges, from the `make crossings` run recorded at commit 79ec5e5 with the extracted core, where all 48 runs worked and met their rows.
 
 The sample-and-hold's offset under mismatch has a bench of its own, benches/sh_offset.sp. It starts at full supply from an operating point under bench phases with the clock generator's delays and 35 ps edges at tt, and counts six samples from the third conversion, so a sample took about 23 s of one core in place of the gain bench's 125 s before the core's fingers were merged. Its 30 samples gave 0.239 to 0.383 mV where the gain bench gave 0.232 to 0.376 mV, as the design note "Offset bench phases with slow edges" describes.
 

@@ -91,7 +91,7 @@ The stages, comparators, ladder, clock generator and bias cell are not drawn, so
 
 With en low and clk stopped, the bias cell, the amplifiers and the ladder are off, and the analog current is the standby row above. That figure is the mean over the last 200 ns of a 1.2 us standby, and it was still falling, most of it drawn from vrefl, which the restore's shorts join to the S/H output while the amplifier's bias decays. When en rises with clk running, the clock generator holds p1 and the summing-node ties for about 480 ns while the bias settles, and codes are within 1 LSB from the wake figure above.
 
-The input range is a difference vinp − vinn of -0.3 V to +0.3 V with the dark level at 0.3 V. Within 4 LSB of full scale, from -4 mV to 0 and from 32 mV to 36 mV, the code error row applies. Beyond that guard band a sample reads 0 below zero and 31 above full scale. Two small latches on the S/H output flag such a sample at the end of p2, and the S/H is restored for about 7 ns at the start of the next p1, with Ch and the p1 load emptied, so the sample after it reads within the overdrive recovery below. The design note "Samples beyond full scale read wrong codes and corrupt the next one" gives the causes and the fix. The memory is the shift of a sample's reading after a full-scale previous sample against a zero one, from the S/H step term of the sign-off's 10 block runs at each corner (`python -m model.memory`).
+The input range is a difference vinp − vinn of -0.3 V to +0.3 V with the dark level at 0.3 V. Within 4 LSB of full scale, from -4 mV to 0 and from 32 mV to 36 mV, the code error row applies. Beyond that guard band a sample reads 0 below zero and 31 above full scale. Two small latches compare the S/H output with vrefh and vrefl at the end of p2, so their threshold is the end of the range within their offset, not the edge of the guard band. They flag every sample beyond the guard band, and can also flag an in-range sample within their offset of 0 or 32 mV. After a flagged sample the S/H is restored for about 7 ns at the start of the next p1, with Ch and the p1 load emptied, so the next sample is read after a restore. After a sample beyond the guard band it reads within the overdrive recovery below. The design note "Samples beyond full scale read wrong codes and corrupt the next one" gives the causes and the fix. The memory is the shift of a sample's reading after a full-scale previous sample against a zero one, from the S/H step term of the sign-off's 10 block runs at each corner (`python -m model.memory`).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|

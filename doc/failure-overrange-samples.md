@@ -20,7 +20,9 @@ Once the S/H was restored, the sample after -0.2 V still read 5 LSB high at ff_h
 
 Fifteen ways of resetting ota_sh's boosters were simulated with the S/H alone. Resetting gate_n to vcn itself pumped the shared bias up by 0.2 V, and no reset left 16.7 mV of error at tt. A faster slew of the boosters, transmission gates, an exact replica of vcn through rppd, gate_p to ground, no reset of gate_p, a local replica for gate_p, shorts across the boosters' inputs and cuts of their tails each left 0.55 mV to 4.3 mV where the run finished, or moved vcn. The local diode for gate_n with gate_p to vcp moved the S/H's figure after a sample beyond full scale by -0.17 to 0.13 mV at tt, -0.22 to -0.09 mV at ss_cold and -0.30 to 0.23 mV at ff_hot, input-referred.
 
-The reset of gate_p pulls vcp by 45 to 60 mV at ff_hot, which recovers in about 50 ns, before the next transfer. At ff_hot a 30.5 mV sample sometimes sets the upper flag, since the latch's offset is allowed to be about 10 mV. The restore that follows costs no error, as the follower's code shows, since the restored S/H stores its offset again in the same p1.
+The reset of gate_p pulls vcp by 45 to 60 mV at ff_hot, which recovers in about 50 ns, before the next transfer.
+
+The latches compare the S/H output with vrefh and vrefl themselves, so their threshold is the end of the range, not the edge of the guard band, within an offset that is allowed to be about 10 mV at the output, 2.5 LSB at the input. They flag every sample beyond the guard band, and can also flag an in-range sample near 0 or 32 mV, whose next sample is then read after a restore. At ff_hot a 30.5 mV sample sometimes sets the upper flag, and the gain bench's 31 mV sample sets it at tt. There the sample after the restore sits 0.12 mV below an unrestored one at the S/H output in sh_gain at commit 08b7868, as the design note "The noise estimate held the S/H away from its operating point" describes. No run of the project measured that shift at another corner, or the code of the sample after a restored in-range sample against its code without a restore.
 
 ## Result
 
