@@ -31,6 +31,9 @@ STAGES = {
     3: ("v(xpipeline.r2)", "v(xpipeline.r3)", ("v(s3_1)", "v(s3_0)"), "v(p2e)"),
 }
 TAPS = {tap: f"v(xpipeline.l{tap})" for tap in (2, 3, 4, 5, 6)}
+# The restore's flag, high from the end of a flagged p2 to the next, so it is read at the next sample. The
+# latches compare the S/H output with vrefh and vrefl, so an in-range level near either end can set it.
+FLAG = "v(xpipeline.xrestore.beyond)"
 # servo comparator, the voltage from its input to its tap, its decision, and the phase whose fall starts its latch
 TRIPS = {
     "trip_1_low": ("v(xtrip1low.inp,t3)", "v(q1low)", "v(p2e)"),
@@ -102,7 +105,7 @@ def same_end(table, trip_table):
 
 
 def columns():
-    names = ["v(p1e)", "v(p2e)", "v(vinp)", "v(vinn)", "v(vrefh)", "v(vrefl)", *TAPS.values()]
+    names = ["v(p1e)", "v(p2e)", "v(vinp)", "v(vinn)", "v(vrefh)", "v(vrefl)", FLAG, *TAPS.values()]
     for source, output, bits, _ in STAGES.values():
         names += [source, output, *bits]
     return names
@@ -130,9 +133,9 @@ def above_low(table, name, instant):
 
 def sample_and_hold(table):
     """Fit of out - vrefl = gain x delta - step x (delta - previous delta) + offset over the conversions."""
-    samples, _ = falls(table, "v(p1e)")
+    samples, level = falls(table, "v(p1e)")
     transfers, _ = falls(table, "v(p2e)")
-    deltas, outputs = [], []
+    deltas, outputs, restored = [], [], []
     for sample in samples[FIRST:]:
         later = transfers[transfers > sample]
         if len(later) == 0:
@@ -140,16 +143,20 @@ def sample_and_hold(table):
         transfer = later[0]
         deltas.append(at(table, "v(vinp)", sample - READ_BEFORE) - at(table, "v(vinn)", transfer - READ_BEFORE))
         outputs.append(above_low(table, "v(xpipeline.sh)", transfer - READ_BEFORE))
-    deltas, outputs = np.array(deltas), np.array(outputs)
+        restored.append(at(table, FLAG, sample - READ_BEFORE) > level)
+    deltas, outputs, restored = np.array(deltas), np.array(outputs), np.array(restored)
     if len(deltas) < 5:
         raise MeasureError(f"the sample-and-hold has {len(deltas)} conversions in {TABLE}, the fit needs five")
-    matrix = np.column_stack([deltas[1:], -(deltas[1:] - deltas[:-1]), np.ones(len(deltas) - 1)])
+    # A conversion after a flagged sample starts from the restored S/H, not from the previous sample's step,
+    # so it is left out of the fit.
+    kept = ~restored[1:]
+    matrix = np.column_stack([deltas[1:], -(deltas[1:] - deltas[:-1]), np.ones(len(deltas) - 1)])[kept]
     if np.linalg.matrix_rank(matrix) < 3:
         raise MeasureError("the sample-and-hold's inputs do not tell its gain, step and offset apart")
-    (gain, step, offset), *_ = np.linalg.lstsq(matrix, outputs[1:], rcond=None)
-    misfit = outputs[1:] - matrix @ np.array([gain, step, offset])
+    (gain, step, offset), *_ = np.linalg.lstsq(matrix, outputs[1:][kept], rcond=None)
+    misfit = outputs[1:][kept] - matrix @ np.array([gain, step, offset])
     return {"sh_gain": gain, "sh_step": step, "sh_offset_mv": 1e3 * offset,
-            "sh_misfit_uv": 1e6 * float(np.max(np.abs(misfit)))}
+            "sh_misfit_uv": 1e6 * float(np.max(np.abs(misfit))), "sh_restored": int(np.sum(restored[1:]))}
 
 
 def first_input(table, stage):

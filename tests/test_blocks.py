@@ -33,7 +33,7 @@ def phase(time, falls, width):
     return high
 
 
-def table(sh=(4.0, 0.02, 0.5e-3), stage=(1.99, (0.2e-3, -63.5e-3, -127e-3)), trips=None, kick=0.0):
+def table(sh=(4.0, 0.02, 0.5e-3), stage=(1.99, (0.2e-3, -63.5e-3, -127e-3)), trips=None, kick=0.0, flagged=()):
     """Waveforms of an ideal run whose blocks follow the given figures, read as measure.blocks reads them."""
     time = np.arange(0, START + CYCLES * PERIOD, 0.05e-9)
     samples, transfers = edges()
@@ -45,8 +45,11 @@ def table(sh=(4.0, 0.02, 0.5e-3), stage=(1.99, (0.2e-3, -63.5e-3, -127e-3)), tri
                                    levels[0])
     gain, step, offset = sh
     held = gain * levels - step * (levels - np.concatenate(([levels[0]], levels[:-1]))) + offset
-    # the output of sample n settles during the p2 that ends at transfer n + 1
+    # a sample after a flagged one starts from the restored S/H, which the step term does not describe
+    held[np.isin(np.arange(CYCLES) - 1, flagged)] += 3e-3
+    # the output of sample n settles during the p2 that ends at transfer n + 1, and its flag rises just after
     found["v(xpipeline.sh)"] = LOW + steps(time, [(transfers[n + 1] - 20e-9, held[n]) for n in range(CYCLES - 1)], 0)
+    found[blocks.FLAG] = steps(time, [(transfers[n + 1] + 0.5e-9, VDD * (n in flagged)) for n in range(CYCLES - 1)], 0)
     stage_gain, stage_offsets = stage
     # each stage takes its input at the end of its sampling phase and settles during the next phase
     chain = {1: ("v(xpipeline.sh)", "v(xpipeline.r1)", ("v(s1_1)", "v(s1_0)"), transfers, samples),
@@ -94,6 +97,14 @@ def test_sample_and_hold_fit_recovers_gain_step_and_offset():
     assert found["sh_gain"] == pytest.approx(3.99, abs=1e-6)
     assert found["sh_step"] == pytest.approx(0.025, abs=1e-6)
     assert found["sh_offset_mv"] == pytest.approx(0.7, abs=1e-4)
+
+
+def test_sample_and_hold_fit_leaves_out_the_samples_after_a_flag():
+    # levels 3 and 5 are 0.9 and 31.5 mV, which the latches can flag within their offset of the ends
+    found = blocks.sample_and_hold(table(sh=(3.97, 0.015, 0.4e-3), flagged=(3, 5)))
+    assert found["sh_gain"] == pytest.approx(3.97, abs=1e-6)
+    assert found["sh_step"] == pytest.approx(0.015, abs=1e-6)
+    assert found["sh_restored"] == 2
 
 
 def test_stage_fit_recovers_one_gain_and_an_offset_at_each_decision():
