@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and a second review of the plan and the specification followed. The first channel on transistors was then reviewed with its benches, and the changed plan once more (cases R11 to R26), and the landed project twice more (R27 to R45), whose cases of work not landed yet are left out. R46 was found in the documents after those reviews. The table keeps each fault found, its severity, the fix now in the design and the bench or run that covers it. Bench names are those of the sign-off configuration, and a run at every corner means tt, ss_cold and ff_hot.
+The plan was reviewed before any circuit was designed, and a second review of the plan and the specification followed. The first channel on transistors was then reviewed with its benches, and the changed plan once more (cases R11 to R26), and the landed project twice more (R27 to R45), whose cases of work not landed yet are left out. R46 and R47 were found after those reviews. The table keeps each fault found, its severity, the fix now in the design and the bench or run that covers it. Bench names are those of the sign-off configuration, and a run at every corner means tt, ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -216,4 +216,9 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - low
      - The datasheet put the flags' threshold at the guard band, but the latches compare the S/H output with vrefh and vrefl, so in-range samples near 0 and 32 mV are restored.
      - The documents state the latches' threshold.
-     - sh_gain at tt.
+     - linearity prints how many levels each draw flagged as sh_restored.
+   * - R47
+     - medium
+     - The latches flagged in-range samples in sh_gain, sh_offset and the block runs, whose S/H fit took the sample after each as a normal step.
+     - Both benches hold the flags' references 50 mV beyond the range, and the fit leaves those samples out.
+     - sh_gain and sh_offset, and linearity at every corner.

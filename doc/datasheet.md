@@ -2,7 +2,7 @@
 
 emmpipe is one column channel of a 5-bit, 20 MS/s pipelined ADC for the column foot of a monolithic active pixel sensor, on IHP SG13G2 sg13_lv devices. It converts the correlated-double-sampled difference vinp − vinn, with a 1 mV LSB and a 32 mV full scale, through a gain-4 non-resetting pseudo-differential sample-and-hold, three 1.5-bit stages and a 2-bit flash. Its correction logic, emmpipe_correct, aligns the decisions and gives code = 8·d1 + 4·d2 + 2·d3 + f. The analog part sleeps while en is low, and its bias cell restarts it within 1 us.
 
-Every figure below names the run that made it. "The sign-off" is the `signoff run` that `.ci/run` made on a clean clone at commit e9ec7f7. "Extracted" means the drawn sample-and-hold core simulated from its extraction, capacitance only, with every other block on its schematic. "Schematic" means that no drawn block is in the bench, and "model" means model/emmpipe.py fed from block simulations of the same run.
+Every figure below names the run that made it. "The sign-off" is the `signoff run` that `.ci/run` made on a clean clone at commit f80eff8. "Extracted" means the drawn sample-and-hold core simulated from its extraction, capacitance only, with every other block on its schematic. "Schematic" means that no drawn block is in the bench, and "model" means model/emmpipe.py fed from block simulations of the same run.
 
 ## Pins
 
@@ -43,17 +43,17 @@ Rows marked with a limit are the specification's. The noise is an estimate from 
 | power at 20 MS/s (uW) | at most 900 | extracted | 528 | | |
 | analog standby current (uA) | at most 1 | extracted | 0.310 | 0.271 | 0.237 |
 | wake, en rising to codes within 1 LSB (ns) | at most 1000 | extracted | 660 | 660 | 660 |
-| S/H gain | 3.92 to 4.08 | extracted | 3.995 to 3.997 | 3.929 to 3.934 | 3.997 to 3.998 |
+| S/H gain | 3.92 to 4.08 | extracted | 3.968 | 3.929 to 3.934 | 3.955 |
 | S/H input noise at 85 C (uV rms) | at most 300, stretch 200 | extracted | 255.1 | 237.1 | 276.8 |
-| S/H offset, mean and 3 sigma of 30 samples (mV) | within 3 | extracted | 0.025 to 0.528 | | |
+| S/H offset, mean and 3 sigma of 30 samples (mV) | within 3 | extracted | 0.176 to 0.422 | | |
 | S/H amplifier phase margin (deg) | at least 60 | extracted cells and joint | 79.7 | 80.1 | 78.5 |
 | stage amplifier phase margin (deg) | at least 60 | schematic | 80.7 | 65.3 | 86.2 |
 | bias cell starts | started | schematic | yes | yes | yes |
-| DNL, worst of 10 draws (LSB) | within 0.5 | model | 0.130 | 0.102 | 0.265 |
-| INL, worst of 10 draws (LSB) | within 0.5 | model | 0.127 | 0.120 | 0.190 |
+| DNL, worst of 10 draws (LSB) | within 0.5 | model | 0.130 | 0.103 | 0.265 |
+| INL, worst of 10 draws (LSB) | within 0.5 | model | 0.127 | 0.119 | 0.190 |
 | stage comparator offset, worst mean and 3 sigma of 10 draws (mV) | within 12 | schematic | 3.30 | 3.29 | 5.63 |
 | flash comparator offset, worst mean and 3 sigma of 10 draws (mV) | within 6 | schematic | 2.99 | 2.86 | 4.88 |
-| model against transistors on a 0.25 mV staircase (LSB) | within 0.5 | model and extracted | 0.291 | | |
+| model against transistors on a 0.25 mV staircase (LSB) | within 0.5 | model and extracted | 0.309 | | |
 | logic against the model, mismatches | none | Icarus | 0 | | |
 | unknown logic outputs after reset | none | Icarus | 0 | | |
 | logic setup slack, slow and fast, 25 MS/s, 5% derate (ns) | at least 0 | routed | 13.957 | | |
@@ -91,14 +91,14 @@ The stages, comparators, ladder, clock generator and bias cell are not drawn, so
 
 With en low and clk stopped, the bias cell, the amplifiers and the ladder are off, and the analog current is the standby row above. That figure is the mean over the last 200 ns of a 1.2 us standby, and it was still falling, most of it drawn from vrefl, which the restore's shorts join to the S/H output while the amplifier's bias decays. When en rises with clk running, the clock generator holds p1 and the summing-node ties for about 480 ns while the bias settles, and codes are within 1 LSB from the wake figure above.
 
-The input range is a difference vinp − vinn of -0.3 V to +0.3 V with the dark level at 0.3 V. Within 4 LSB of full scale, from -4 mV to 0 and from 32 mV to 36 mV, the code error row applies. Beyond that guard band a sample reads 0 below zero and 31 above full scale. Two small latches compare the S/H output with vrefh and vrefl at the end of p2, so their threshold is the end of the range within their offset, not the edge of the guard band. They flag every sample beyond the guard band, and can also flag an in-range sample within their offset of 0 or 32 mV. After a flagged sample the S/H is restored for about 7 ns at the start of the next p1, with Ch and the p1 load emptied, so the next sample is read after a restore. After a sample beyond the guard band it reads within the overdrive recovery below. The design note "Samples beyond full scale read wrong codes and corrupt the next one" gives the causes and the fix. The memory is the shift of a sample's reading after a full-scale previous sample against a zero one, from the S/H step term of the sign-off's 10 block runs at each corner (`python -m model.memory`).
+The input range is a difference vinp − vinn of -0.3 V to +0.3 V with the dark level at 0.3 V. Within 4 LSB of full scale, from -4 mV to 0 and from 32 mV to 36 mV, the code error row applies. Beyond that guard band a sample reads 0 below zero and 31 above full scale. Two small latches compare the S/H output with vrefh and vrefl at the end of p2, so their threshold is the end of the range within their offset, not the edge of the guard band. They flag every sample beyond the guard band, and can also flag an in-range sample within their offset of 0 or 32 mV. In the sign-off's block runs they flagged levels of 1.2 to 4.9 mV and of 29.6 to 31.3 mV in 23 of the 30 draws. After a flagged sample the S/H is restored for about 7 ns at the start of the next p1, with Ch and the p1 load emptied, so the next sample is read after a restore. After a sample beyond the guard band it reads within the overdrive recovery below. The design note "Samples beyond full scale read wrong codes and corrupt the next one" gives the causes and the fix. The memory is the shift of a sample's reading after a full-scale previous sample against a zero one, from the S/H step term of the sign-off's 10 block runs at each corner (`python -m model.memory`), whose fit leaves out the conversions after a flagged level.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | end code error beyond the guard band, samples of -0.3 V to +0.3 V (LSB) | 0 | 0 | 0 |
 | overdrive recovery, code error of the sample after one beyond full scale (LSB) | 1 | 0 | 1 |
-| memory of a full-scale previous sample, mean of 10 draws (LSB) | 0.317 | 0.633 | 0.143 |
-| memory of a full-scale previous sample, worst of 10 draws (LSB) | 0.402 | 0.757 | 0.264 |
+| memory of a full-scale previous sample, mean of 10 draws (LSB) | 0.227 | 0.529 | 0.142 |
+| memory of a full-scale previous sample, worst of 10 draws (LSB) | 0.271 | 0.648 | 0.206 |
 
 ## Curves
 

@@ -45,11 +45,11 @@ A larger Ch raises the holding loop's feedback more than its load, and capacitan
 
 Ten cap_cmim units (1 pF at tt) join the S/H output to a plate, bl, that a 2/0.13 um switch ties to vrefl in p1. In p2 the plate floats, so the load adds only the plate's wiring there, and the p2 transfer that sets the gain sees about 20 fF more in the extraction. The units sit in two rows of five above the network's vdda rail, with the switch beside them on a vss strip of its own. In sh_loop the p1 loop's crossover falls from 125.3, 118.2 and 119.4 MHz to 65.4, 60.3 and 68.7 MHz at tt, ss_cold and ff_hot, and its phase margin at ss_cold rises from 66.7 to 80.1 degrees (clean-clone runs at commits 089782c and e9ec7f7). After a sample 0.3 V below zero the floating plate falls to -0.34 V in p2 in the over-range bench without mismatch at tt, where the load switch and its junction conduct a little. The restore that follows empties the load and ties the plate again.
 
-With the load alone, the sample after a restore sat 0.49 mV below an unrestored one at the S/H output in sh_gain at tt (commit 098c829), since the plate held the level of the p1 before the window and pulled the output towards it when the loop had least time to settle. The gain bench's 31 mV sample sets the upper flag at tt, so every other sample there follows a restore, and its gain rose from 3.971 to 4.009 at tt. A switch like xshort, xshortl, now empties the load with Ch in the restore window. The sample after a restore then sits 0.12 mV below an unrestored one at tt (commit 08b7868), where the core without the load (commit 5f45488) put it 0.62 mV above, and the restore loop's gain stays below 1 at every frequency at every corner.
+With the load alone, the sample after a restore sat 0.49 mV below an unrestored one at the S/H output in sh_gain at tt (commit 098c829), since the plate held the level of the p1 before the window and pulled the output towards it when the loop had least time to settle. The gain bench's 31 mV sample set the upper flag at tt, so every other sample there followed a restore, and its gain rose from 3.971 to 4.009 at tt. The bench now holds the flags' references beyond the range. A switch like xshort, xshortl, now empties the load with Ch in the restore window. The sample after a restore then sits 0.12 mV below an unrestored one at tt (commit 08b7868), where the core without the load (commit 5f45488) put it 0.62 mV above, and the restore loop's gain stays below 1 at every frequency at every corner.
 
 The load still slows the p1 loop in the 16 ns that follow a restore window. `make overrange` at commit 2fc7dcc gives shifts of up to 0.512 mV after a sample 0.3 V beyond the dark level over five mismatch draws at tt, where commit 5a66e38 gave 0.163 mV, against the 1 mV that its configuration allows. Without mismatch at tt, the shift after +0.3 V is -0.37 mV with the load and -0.13 mV without it. Six units in place of ten gave -0.27 mV, a load switch of 0.5 um -0.30 mV and the load without its short -0.52 mV, each from that bench's deck with the extraction changed to match.
 
-The datasheet's memory of a full-scale previous sample, which comes from the step term that the model fits to the block runs, rose from 0.179 to 0.317 LSB at tt in the mean of 10 draws between the clean-clone runs at commits 089782c and e9ec7f7. With alternate samples of 1 mV and 25 mV, none of which is restored, the gain bench gave 3.967 to 3.970 at tt with the load and 3.963 to 3.964 without it, and 3.932 to 3.937 and 3.932 to 3.935 at ss_cold (`signoff sim` runs of that deck at commits e9ec7f7 and 5f45488), so the S/H carries no more of an unrestored previous sample than before. The cause of the step term's rise was not traced.
+The datasheet's memory of a full-scale previous sample, which comes from the step term that the model fits to the block runs, rose from 0.179 to 0.317 LSB at tt in the mean of 10 draws between the clean-clone runs at commits 089782c and e9ec7f7. With alternate samples of 1 mV and 25 mV, none of which is restored, the gain bench gave 3.967 to 3.970 at tt with the load and 3.963 to 3.964 without it, and 3.932 to 3.937 and 3.932 to 3.935 at ss_cold (`signoff sim` runs of that deck at commits e9ec7f7 and 5f45488), so the S/H carries no more of an unrestored previous sample than before. Part of the rise came from the block runs themselves, whose restore latches flagged levels near either end in most draws, while the fit took the conversion after each as following the previous sample's step. With those conversions left out, the mean at tt is 0.227 LSB in the clean-clone run at commit f80eff8, as the design note "Samples beyond full scale read wrong codes and corrupt the next one" describes. The rest of the rise from 0.179 LSB was not traced, and the run at commit 089782c recorded no flag.
 
 ## Result
 
