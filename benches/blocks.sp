@@ -50,7 +50,7 @@ wrdata blocks.txt v(p1e) v(p2e) v(vinp) v(vinn) v(vrefh) v(vrefl) v(xpipeline.xr
 * The trip circuit's header sets no seed, so its mismatch draws follow the pipeline's in the same sequence,
 * as when both stood in one circuit.
 source trips.cir
-save v(p1e) v(p2e) v(xtrip1low.inp) v(t3) v(xtrip1high.inp) v(t5) v(xtrip2low.inp) v(xtrip2high.inp) v(xtrip3low.inp) v(xtrip3high.inp) v(xtripf0.inp) v(t2) v(xtripf1.inp) v(t4) v(xtripf2.inp) v(t6) v(q1low) v(q1high) v(q2low) v(q2high) v(q3low) v(q3high) v(qf0) v(qf1) v(qf2)
+save v(p1e) v(p2e) v(xtrip1low.inp) v(t3) v(xtrip1high.inp) v(t5) v(xtrip2low.inp) v(xtrip2high.inp) v(xtrip3low.inp) v(xtrip3high.inp) v(xtripf0.inp) v(t2) v(xtripf1.inp) v(t4) v(xtripf2.inp) v(t6) v(xtripflaghigh.inp) v(tvrefh) v(xtripflaglow.inp) v(tvrefl) v(q1low) v(q1high) v(q2low) v(q2high) v(q3low) v(q3high) v(qf0) v(qf1) v(qf2) v(qflaghigh) v(qflaglow)
 run
-wrdata trips.txt v(p1e) v(p2e) v(xtrip1low.inp,t3) v(xtrip1high.inp,t5) v(xtrip2low.inp,t3) v(xtrip2high.inp,t5) v(xtrip3low.inp,t3) v(xtrip3high.inp,t5) v(xtripf0.inp,t2) v(xtripf1.inp,t4) v(xtripf2.inp,t6) v(q1low) v(q1high) v(q2low) v(q2high) v(q3low) v(q3high) v(qf0) v(qf1) v(qf2)
+wrdata trips.txt v(p1e) v(p2e) v(xtrip1low.inp,t3) v(xtrip1high.inp,t5) v(xtrip2low.inp,t3) v(xtrip2high.inp,t5) v(xtrip3low.inp,t3) v(xtrip3high.inp,t5) v(xtripf0.inp,t2) v(xtripf1.inp,t4) v(xtripf2.inp,t6) v(xtripflaghigh.inp,tvrefh) v(xtripflaglow.inp,tvrefl) v(q1low) v(q1high) v(q2low) v(q2high) v(q3low) v(q3high) v(qf0) v(qf1) v(qf2) v(qflaghigh) v(qflaglow)
 .endc

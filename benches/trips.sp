@@ -35,6 +35,28 @@ xtripf0 vdda vddd 0 t2 qf0 p1eb tvbp rate servo
 xtripf1 vdda vddd 0 t4 qf1 p1eb tvbp rate servo
 xtripf2 vdda vddd 0 t6 qf2 p1eb tvbp rate servo
 
+* The restore's two flag latches, clocked as stage 1, each on a servo of its own. Each latch is wired as
+* in the restore, the upper one with its reference on inp and the lower one with its input there, so the
+* lower servo pushes the other way.
+.subckt flag_servo_high vddd vss tap q lat rate
+bpush vss trim i = v(rate)*(1 - 2*v(q, vss)/v(vddd, vss))
+ctrim trim vss 1p
+rtrim trim vss 1g
+etarget target vss vol = 'v(tap, vss) + v(trim, vss)'
+rtarget target inp 500
+xlatch vddd vss tap inp q lat flag_latch
+.ends flag_servo_high
+.subckt flag_servo_low vddd vss tap q lat rate
+bpush vss trim i = -v(rate)*(1 - 2*v(q, vss)/v(vddd, vss))
+ctrim trim vss 1p
+rtrim trim vss 1g
+etarget target vss vol = 'v(tap, vss) + v(trim, vss)'
+rtarget target inp 500
+xlatch vddd vss inp tap q lat flag_latch
+.ends flag_servo_low
+xtripflaghigh vddd 0 tvrefh qflaghigh p2eb rate flag_servo_high
+xtripflaglow vddd 0 tvrefl qflaglow p2eb rate flag_servo_low
+
 * clock load of the pipeline's comparators
 * These clock lines carried that load while both circuits were one. A comparator's clock takes 7.2 fC at tt for a 1.2 V edge, about 6 fF, so the pipeline's four on p2eb
 * and five on p1eb load them with about 24 and 30 fF.

@@ -45,6 +45,9 @@ TRIPS = {
     "trip_flash_0": ("v(xtripf0.inp,t2)", "v(qf0)", "v(p1e)"),
     "trip_flash_1": ("v(xtripf1.inp,t4)", "v(qf1)", "v(p1e)"),
     "trip_flash_2": ("v(xtripf2.inp,t6)", "v(qf2)", "v(p1e)"),
+    # the restore's flags, the S/H output less vrefh or vrefl where each latch trips
+    "trip_flag_high": ("v(xtripflaghigh.inp,tvrefh)", "v(qflaghigh)", "v(p2e)"),
+    "trip_flag_low": ("v(xtripflaglow.inp,tvrefl)", "v(qflaglow)", "v(p2e)"),
 }
 # A servo whose comparator decides the same way in all of its last decisions has run out of reach without
 # crossing the trip point, since its steps shrink whether it crosses or not.

@@ -15,6 +15,7 @@ def main():
         for name, value in found.items():
             print(f"{name} = {value:.6g}")
         result, _ = emmpipe.linearity(found)
+        levels = emmpipe.flag_levels(found)
     except KeyError as error:
         print(f"linearity: {error} is not set", file=sys.stderr)
         return 1
@@ -23,6 +24,8 @@ def main():
         return 1
     print(f"dnl_lsb = {result['dnl_lsb']:.4f}")
     print(f"inl_lsb = {result['inl_lsb']:.4f}")
+    for name, value in levels.items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 

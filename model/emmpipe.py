@@ -43,6 +43,7 @@ class Channel(NamedTuple):
     sh_offset: float
     stages: tuple
     flash: np.ndarray  # thresholds (V above vrefl)
+    flags: np.ndarray  # low and high restore flag thresholds (V above vrefl)
 
 
 class Noise(NamedTuple):
@@ -71,6 +72,7 @@ def figure_names():
     for k in STAGES:
         names += [f"trip_{k}_low_mv", f"trip_{k}_high_mv"]
     names += [f"trip_flash_{index}_mv" for index in range(len(FLASH_TAPS))]
+    names += ["trip_flag_low_mv", "trip_flag_high_mv"]
     return names
 
 
@@ -135,8 +137,9 @@ def build(figures):
         stages.append(Stage(np.array([low, high]), values[f"stage{k}_gain"], np.array(offsets)))
     flash_thresholds = [tap[number] + values[f"trip_flash_{index}_mv"] * 1e-3
                         for index, number in enumerate(FLASH_TAPS)]
+    flags = [values["trip_flag_low_mv"] * 1e-3, span + values["trip_flag_high_mv"] * 1e-3]
     return Channel(span, values["sh_gain"], values["sh_step"], values["sh_offset_mv"] * 1e-3, tuple(stages),
-                   np.array(flash_thresholds))
+                   np.array(flash_thresholds), np.array(flags))
 
 
 def sample_and_hold(delta, previous, channel):
@@ -145,7 +148,15 @@ def sample_and_hold(delta, previous, channel):
 
 def flagged(x, channel):
     """The flag comparators' verdict on the S/H output x (V above vrefl) at the end of p2."""
-    return (x > channel.span) | (x < 0)
+    return (x > channel.flags[1]) | (x < channel.flags[0])
+
+
+def flag_levels(figures):
+    """Input (LSB) at which each flag trips on a slow input, where a sample follows one of its own level."""
+    channel = build(figures)
+    lsb = channel.span / STEPS
+    low, high = (channel.flags - channel.sh_offset) / channel.sh_gain / lsb
+    return {"flag_low_lsb": float(low), "flag_high_lsb": float(high)}
 
 
 def restored(delta, previous, previous_x, channel):

@@ -274,6 +274,29 @@ def test_sample_after_a_flagged_one_has_no_memory(before):
     assert unflagged.residues[0][1] == pytest.approx(63.428e-3)
 
 
+def test_flag_thresholds_come_from_the_trips():
+    # the upper flag 6 mV inside the range trips at 122 mV, so a sample after 31 mV, 122.14 mV, is restored
+    model = emmpipe.build(emmpipe.ideal() | {"sh_gain": 3.94, "sh_step": 0.08, "trip_flag_high_mv": -6.0})
+    assert emmpipe.flagged(np.array([120.17e-3, 121.9e-3, 122.1e-3]), model).tolist() == [False, False, True]
+    after = emmpipe.codes(model, [30.9e-3], previous=[31.0e-3])
+    assert after.residues[0][0] == pytest.approx(3.94 * 30.9e-3 - 0.08 * 0.8 * 30.9e-3)
+    low = emmpipe.build(emmpipe.ideal() | {"trip_flag_low_mv": 3.0})
+    assert emmpipe.flagged(np.array([2.9e-3, 3.1e-3]), low).tolist() == [True, False]
+
+
+def test_flag_levels_are_referred_to_the_input():
+    # (128 + 8 - 0.8) mV / 3.9 and (-8 - 0.8) mV / 3.9 at 1 mV a LSB
+    figures = emmpipe.ideal() | {"sh_gain": 3.9, "sh_offset_mv": 0.8, "trip_flag_high_mv": 8.0, "trip_flag_low_mv": -8.0}
+    found = emmpipe.flag_levels(figures)
+    assert found["flag_high_lsb"] == pytest.approx(135.2 / 3.9)
+    assert found["flag_low_lsb"] == pytest.approx(-8.8 / 3.9)
+    # a wider span makes the LSB wider in the same proportion
+    wider = emmpipe.flag_levels(figures | {"span_mv": 256.0})
+    assert wider["flag_low_lsb"] == pytest.approx(-8.8 / 3.9 / 2)
+    with pytest.raises(emmpipe.ModelError, match="trip_flag_high_mv is missing"):
+        emmpipe.flag_levels({name: value for name, value in figures.items() if name != "trip_flag_high_mv"})
+
+
 def test_restore_follows_the_record():
     # -10 mV is flagged, so 15.8 mV follows it as if from 3.16 mV, and 20 mV follows 15.8 mV as it is
     model = channel(sh_step=0.08, sh_gain=3.94)
