@@ -3,10 +3,7 @@
 xbias vdda 0 en vbp vcp vcn bias
 xladder vrefh vrefl l2 l3 l4 l5 l6 en 0 ladder
 xsh vdda 0 vinp vinn vrefl sh p1 p1e p2 p2e hold vbp vcp vcn sh_core
-xrestore vddd 0 sh flagh flagl p1 p2 p2eb run hold restore
-* flag references, each the bench's flag_shift beyond its end of the range
-vflagh flagh vrefh {flag_shift}
-vflagl vrefl flagl {flag_shift}
+xrestore vdda vddd 0 sh vrefh vrefl l2 l6 p1 p2 p2eb run hold vbp restore
 xstage1 vdda vddd 0 sh r1 vrefh vrefl l3 l5 t1 t0 p2 p2e p1 p2eb vbp vcp vcn stage
 xwsh sh 0 cparasitic c=15f
 xwr1 r1 0 cparasitic c=40f

@@ -1,9 +1,5 @@
 * emmpipe sample-and-hold gain and offset, alternate full-scale samples
-.param vrefl_level=0.3 period=50n ncycles=1000 low=1m high=31m change=60n flag_shift=50m
-* The flags' references sit 50 mV beyond the range here. The latches can flag an in-range sample within
-* their offset of either end, and the next sample then starts from the restored S/H in place of the
-* fivefold step of the previous one, as the design note "Samples beyond full scale read wrong codes and
-* corrupt the next one" describes.
+.param vrefl_level=0.3 period=50n ncycles=1000 low=1m high=31m change=60n
 .include board.inc
 .include column.inc
 ven en 0 PWL(0 0 20n {vddd})

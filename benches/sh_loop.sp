@@ -42,10 +42,8 @@ Vcoln columnn 0 0.3
 * Its comparators sit latched, because with the latch clock low their set-reset latches settle at
 * the metastable point, whose gain feeds back to the inputs and corrupts the loop gain.
 Xstage vdda vddd 0 out r1 vrefh vrefl l3 l5 t1 t0 p2 vdda 0 vddd vbp vcp vcn stage
-* The flag latches load the output in both phases and sit latched like the comparators. Their low
-* reference sits 50 mV under vrefl here, so that the latch has decided at the operating point.
-Vflag flaglow 0 0.25
-Xrestore vddd 0 out vrefh flaglow p1 p2 vddd run restored restore
+* The restore's flags load the output in both phases and sit latched like the comparators.
+Xrestore vdda vddd 0 out vrefh vrefl l2 l6 p1 p2 vddd run restored vbp restore
 .ends
 
 * With the restore cell's latches and the restore loop in place, the operating point at ss_cold was

@@ -1,9 +1,5 @@
 * emmpipe sample-and-hold offset, alternate full-scale samples from a settled start
-.param vrefl_level=0.3 period=50n low=1m high=31m start=5n change={start + period} edge=35p flag_shift=50m
-* The flags' references sit 50 mV beyond the range here. The latches can flag an in-range sample within
-* their offset of either end, and the next sample then starts from the restored S/H in place of the
-* fivefold step of the previous one, as the design note "Samples beyond full scale read wrong codes and
-* corrupt the next one" describes.
+.param vrefl_level=0.3 period=50n low=1m high=31m start=5n change={start + period} edge=35p
 * The clock generator's drivers give edges of about 35 ps from 10 to 90%. With the 0.1 ns edges of the
 * block bench, the stored offset read 0.02 mV higher at tt.
 .include settled.inc

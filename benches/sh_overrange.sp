@@ -1,5 +1,5 @@
 * emmpipe sample-and-hold after samples beyond full scale, from a settled start
-.param vrefl_level=0.3 period=50n start=5n change={start + period} edge=35p flag_shift=0
+.param vrefl_level=0.3 period=50n start=5n change={start + period} edge=35p
 .include settled.inc
 .include column.inc
 

@@ -1,4 +1,4 @@
-* emmpipe comparator trips for the model, nine comparators on servo loops under bench phases
+* emmpipe comparator trips for the model, the comparators and the restore's flags on servo loops under bench phases
 * measure.blocks writes this body as the second circuit of the block run.
 .param vrefl_level=0.3 period=50n start=5n edge=0.1n
 
@@ -35,33 +35,23 @@ xtripf0 vdda vddd 0 t2 qf0 p1eb tvbp rate servo
 xtripf1 vdda vddd 0 t4 qf1 p1eb tvbp rate servo
 xtripf2 vdda vddd 0 t6 qf2 p1eb tvbp rate servo
 
-* The restore's two flag latches, clocked as stage 1, each on a servo of its own. Each latch is wired as
-* in the restore, the upper one with its reference on inp and the lower one with its input there, so the
-* lower servo pushes the other way.
-.subckt flag_servo_high vddd vss tap q lat rate
+* the restore's two flags, clocked as stage 1, each on the same servo from its end of the range
+.subckt flag_servo vdda vddd vss end near q lat vbp rate
 bpush vss trim i = v(rate)*(1 - 2*v(q, vss)/v(vddd, vss))
 ctrim trim vss 1p
 rtrim trim vss 1g
-etarget target vss vol = 'v(tap, vss) + v(trim, vss)'
+etarget target vss vol = 'v(end, vss) + v(trim, vss)'
 rtarget target inp 500
-xlatch vddd vss tap inp q lat flag_latch
-.ends flag_servo_high
-.subckt flag_servo_low vddd vss tap q lat rate
-bpush vss trim i = -v(rate)*(1 - 2*v(q, vss)/v(vddd, vss))
-ctrim trim vss 1p
-rtrim trim vss 1g
-etarget target vss vol = 'v(tap, vss) + v(trim, vss)'
-rtarget target inp 500
-xlatch vddd vss inp tap q lat flag_latch
-.ends flag_servo_low
-xtripflaghigh vddd 0 tvrefh qflaghigh p2eb rate flag_servo_high
-xtripflaglow vddd 0 tvrefl qflaglow p2eb rate flag_servo_low
+xflag vdda vddd vss inp end near q lat vbp flag
+.ends flag_servo
+xtripflaghigh vdda vddd 0 tvrefh t6 qflaghigh p2eb tvbp rate flag_servo
+xtripflaglow vdda vddd 0 tvrefl t2 qflaglow p2eb tvbp rate flag_servo
 
 * clock load of the pipeline's comparators
-* These clock lines carried that load while both circuits were one. A comparator's clock takes 7.2 fC at tt for a 1.2 V edge, about 6 fF, so the pipeline's four on p2eb
-* and five on p1eb load them with about 24 and 30 fF.
-cp1eb p1eb 0 25f
-cp2eb p2eb 0 25f
+* These clock lines carried that load while both circuits were one. A comparator's clock takes 7.2 fC at tt for a 1.2 V edge, about 6 fF, so the pipeline's six on p2eb,
+* four in the stages and two in the flags, and five on p1eb load them with about 36 and 30 fF.
+cp1eb p1eb 0 30f
+cp2eb p2eb 0 36f
 
 * At the pipeline's reltol of 3e-4 this circuit alone stopped with too small a time step at a latch in 2 of
 * the 30 draws, even with the clock load. At 1e-4 both of them ran through, in about 40 s of processor

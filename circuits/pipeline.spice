@@ -16,7 +16,7 @@ xstage3 vdda vddd vss r2 r3 vrefh vrefl l3 l5 s3_1 s3_0 p2 p2e p1 p2eb vbp vcp v
 xflash vdda vddd vss r3 l2 l4 l6 f2 f1 f0 p1eb vbp flash
 
 * restore after a sample beyond full scale
-xrestore vddd vss sh vrefh vrefl p1 p2 p2eb run hold restore
+xrestore vdda vddd vss sh vrefh vrefl l2 l6 p1 p2 p2eb run hold vbp restore
 
 * estimated wiring along the column foot
 xwsh sh vss cparasitic c=15f

@@ -1,10 +1,10 @@
 * restore
-.subckt restore vddd vss sh vrefh vrefl p1 p2 p2eb run hold
+.subckt restore vdda vddd vss sh vrefh vrefl l2 l6 p1 p2 p2eb run hold vbp
 
-* flags on the S/H output, decided with stage 1 at the end of p2
-xabove vddd vss vrefh sh above p2eb flag_latch
-xbelow vddd vss sh vrefl below p2eb flag_latch
-xbeyond beyond above below vddd vss sg13g2_or2_1
+* flags on the S/H output, decided with stage 1 at the end of p2, half the guard band beyond each end
+xabove vdda vddd vss sh vrefh l6 above p2eb vbp flag
+xinside vdda vddd vss sh vrefl l2 inside p2eb vbp flag
+xbeyond beyond above inside vddd vss sg13g2_nand2b_1
 
 * window from the rise of p1, about 7 ns at every corner
 xdelay p1 slow vss rppd w=0.5u l=65u b=2  $ about 100 kOhm, with the capacitor sets the window
@@ -18,22 +18,20 @@ xclear clearb beyond p1 early vddd vss sg13g2_nand3_1
 xrun hold run clearb vddd vss sg13g2_and2_1
 .ends restore
 
-* small dynamic latch; q is high while inp sat below inn at the last rise of lat
-.subckt flag_latch vddd vss inp inn q lat
-xclock latchb lat vddd vss sg13g2_inv_1
-xtail top latchb vddd vddd sg13_lv_pmos w=1u l=0.13u
-xinp sidep inp top vddd sg13_lv_pmos w=4u l=0.2u  $ a few fF on the S/H output, about 10 mV of offset is enough here
-xinn siden inn top vddd sg13_lv_pmos w=4u l=0.2u  $ matches xinp
-xupperp setn resetn sidep vddd sg13_lv_pmos w=1u l=0.13u
-xuppern resetn setn siden vddd sg13_lv_pmos w=1u l=0.13u
-xlowerp setn resetn vss vss sg13_lv_nmos w=0.5u l=0.13u
-xlowern resetn setn vss vss sg13_lv_nmos w=0.5u l=0.13u
-xclearp setn latchb vss vss sg13_lv_nmos w=0.3u l=0.13u
-xclearn resetn latchb vss vss sg13_lv_nmos w=0.3u l=0.13u
-xclearsp sidep latchb vss vss sg13_lv_nmos w=0.3u l=0.13u
-xclearsn siden latchb vss vss sg13_lv_nmos w=0.3u l=0.13u
+* q is high while in sits above end by about a quarter of the way from near to end
+.subckt flag vdda vddd vss in end near q lat vbp
+* first stage, whose second pair moves the threshold
+xtail tail vbp vdda vdda sg13_lv_pmos w=2u l=1u  $ twice the bias unit gives 4 uA
+xin drainn in tail tail sg13_lv_pmos w=8u l=0.5u  $ 4 um2 for 1.4 to 1.8 mV of offset, while its 18 fF on the S/H output cost gain at ss_cold
+xend drainp end tail tail sg13_lv_pmos w=8u l=0.5u  $ matches xin
+xshift_tail shift vbp vdda vdda sg13_lv_pmos w=0.45u l=1u  $ 0.225 of xtail, where a quarter put the trips about 1 mV further out than the guard band's middle
+xnear drainn near shift shift sg13_lv_pmos w=8u l=2u  $ the pair's current density at a quarter of its width over length, large so that its offset counts little
+xfar drainp end shift shift sg13_lv_pmos w=8u l=2u  $ matches xnear
+xcascoden outn vss drainn drainn sg13_lv_pmos w=8u l=0.5u  $ wide, so the pair's drains sit low enough for an input at vrefl
+xcascodep outp vss drainp drainp sg13_lv_pmos w=8u l=0.5u  $ matches xcascoden
+xloadn outn vss vss rppd w=0.5u l=78u b=2  $ about 120 kOhm, a gain near 5 that a lower load halved
+xloadp outp vss vss rppd w=0.5u l=78u b=2  $ matches xloadn
 
-* set-reset latch of nor gates holds the decision while the latch resets
-xset q resetn qb vddd vss sg13g2_nor2_1
-xreset qb setn q vddd vss sg13g2_nor2_1
-.ends flag_latch
+* decision
+xdecide vdda vddd vss outp outn q lat vbp comparator
+.ends flag

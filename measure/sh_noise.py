@@ -209,11 +209,9 @@ def loads(phase, stage_ports):
             f"xstage1 {' '.join(STAGE_PORTS[port] for port in stage_ports)} stage",
             "* column-foot wiring",
             "xwsh sh 0 cparasitic c=15f",
-            # The flag latches sit latched like the comparators, with their low reference 50 mV under vrefl as
-            # in the loop bench, so that the latch has decided at the operating point.
-            "* flag latches of the restore",
-            "vflag flaglow 0 0.25",
-            "xrestore vddd 0 sh vrefh flaglow p1 p2 latch vdda restored restore",
+            # the restore's flags sit latched like the comparators, as in the loop bench
+            "* flags of the restore",
+            "xrestore vdda vddd 0 sh vrefh vrefl l2 l6 p1 p2 latch vdda restored vbp restore",
             ".ends channel_loads"]
 
 

@@ -86,6 +86,9 @@ def ideal(span_mv=128.0):
             figures[f"stage{k}_offset_{d}_mv"] = -d * span_mv / 2
     for tap in range(2, 7):
         figures[f"ladder_{tap}"] = tap / LADDER_SEGMENTS
+    # each flag trips a quarter of the two ladder segments from its end of the range beyond it
+    figures["trip_flag_high_mv"] = span_mv / LADDER_SEGMENTS / 2
+    figures["trip_flag_low_mv"] = -span_mv / LADDER_SEGMENTS / 2
     return figures
 
 
