@@ -35,17 +35,26 @@ xtripf0 vdda vddd 0 t2 qf0 p1eb tvbp rate servo
 xtripf1 vdda vddd 0 t4 qf1 p1eb tvbp rate servo
 xtripf2 vdda vddd 0 t6 qf2 p1eb tvbp rate servo
 
-* the restore's two flags, clocked as stage 1, each on the same servo from its end of the range
-.subckt flag_servo vdda vddd vss end near q lat vbp rate
+* The restore's two flags, clocked as stage 1, each on a servo that starts from the flag's nominal
+* threshold, a quarter of the way from near to end beyond end, so that the servo's reach is centred there.
+.subckt flag_servo_high vdda vddd vss end near q lat vbp rate
 bpush vss trim i = v(rate)*(1 - 2*v(q, vss)/v(vddd, vss))
 ctrim trim vss 1p
 rtrim trim vss 1g
-etarget target vss vol = 'v(end, vss) + v(trim, vss)'
+etarget target vss vol = 'v(end, vss) + (v(end, vss) - v(near, vss))/4 + v(trim, vss)'
 rtarget target inp 500
-xflag vdda vddd vss inp end near q lat vbp flag
-.ends flag_servo
-xtripflaghigh vdda vddd 0 tvrefh t6 qflaghigh p2eb tvbp rate flag_servo
-xtripflaglow vdda vddd 0 tvrefl t2 qflaglow p2eb tvbp rate flag_servo
+xflag vdda vddd vss inp end near q lat vbp flag_high
+.ends flag_servo_high
+.subckt flag_servo_low vdda vddd vss end near q lat vbp rate
+bpush vss trim i = v(rate)*(1 - 2*v(q, vss)/v(vddd, vss))
+ctrim trim vss 1p
+rtrim trim vss 1g
+etarget target vss vol = 'v(end, vss) + (v(end, vss) - v(near, vss))/4 + v(trim, vss)'
+rtarget target inp 500
+xflag vdda vddd vss inp end near q lat vbp flag_low
+.ends flag_servo_low
+xtripflaghigh vdda vddd 0 tvrefh t6 qflaghigh p2eb tvbp rate flag_servo_high
+xtripflaglow vdda vddd 0 tvrefl t2 qflaglow p2eb tvbp rate flag_servo_low
 
 * clock load of the pipeline's comparators
 * These clock lines carried that load while both circuits were one. A comparator's clock takes 7.2 fC at tt for a 1.2 V edge, about 6 fF, so the pipeline's six on p2eb,

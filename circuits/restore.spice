@@ -2,8 +2,8 @@
 .subckt restore vdda vddd vss sh vrefh vrefl l2 l6 p1 p2 p2eb run hold vbp
 
 * flags on the S/H output, decided with stage 1 at the end of p2, half the guard band beyond each end
-xabove vdda vddd vss sh vrefh l6 above p2eb vbp flag
-xinside vdda vddd vss sh vrefl l2 inside p2eb vbp flag
+xabove vdda vddd vss sh vrefh l6 above p2eb vbp flag_high
+xinside vdda vddd vss sh vrefl l2 inside p2eb vbp flag_low
 xbeyond beyond above inside vddd vss sg13g2_nand2b_1
 
 * window from the rise of p1, about 7 ns at every corner
@@ -18,19 +18,28 @@ xclear clearb beyond p1 early vddd vss sg13g2_nand3_1
 xrun hold run clearb vddd vss sg13g2_and2_1
 .ends restore
 
+* The S/H output sits about 0.8 mV high in every draw, which moves both trips down at the input, so the
+* upper flag's threshold is set a little further out and the lower one's a little further in.
+.subckt flag_high vdda vddd vss in end near q lat vbp
+xflag vdda vddd vss in end near q lat vbp flag shift_width=1.96u
+.ends flag_high
+.subckt flag_low vdda vddd vss in end near q lat vbp
+xflag vdda vddd vss in end near q lat vbp flag shift_width=1.64u
+.ends flag_low
+
 * q is high while in sits above end by about a quarter of the way from near to end
-.subckt flag vdda vddd vss in end near q lat vbp
+.subckt flag vdda vddd vss in end near q lat vbp shift_width=1.8u
 * first stage, whose second pair moves the threshold
-xtail tail vbp vdda vdda sg13_lv_pmos w=2u l=1u  $ twice the bias unit gives 4 uA
-xin drainn in tail tail sg13_lv_pmos w=8u l=0.5u  $ 4 um2 for 1.4 to 1.8 mV of offset, while its 18 fF on the S/H output cost gain at ss_cold
+xtail tail vbp vdda vdda sg13_lv_pmos w=8u l=1u  $ four bias units, 16 uA, settle the outputs within p2
+xin drainn in tail tail sg13_lv_pmos w=8u l=0.5u  $ 4 um2 for 1.3 to 1.9 mV of offset, while its 20 fF on the S/H output cost gain at ss_cold
 xend drainp end tail tail sg13_lv_pmos w=8u l=0.5u  $ matches xin
-xshift_tail shift vbp vdda vdda sg13_lv_pmos w=0.45u l=1u  $ 0.225 of xtail, where a quarter put the trips about 1 mV further out than the guard band's middle
+xshift_tail shift vbp vdda vdda sg13_lv_pmos w={shift_width} l=1u  $ each flag's width sets its threshold, near a quarter of xtail
 xnear drainn near shift shift sg13_lv_pmos w=8u l=2u  $ the pair's current density at a quarter of its width over length, large so that its offset counts little
 xfar drainp end shift shift sg13_lv_pmos w=8u l=2u  $ matches xnear
 xcascoden outn vss drainn drainn sg13_lv_pmos w=8u l=0.5u  $ wide, so the pair's drains sit low enough for an input at vrefl
 xcascodep outp vss drainp drainp sg13_lv_pmos w=8u l=0.5u  $ matches xcascoden
-xloadn outn vss vss rppd w=0.5u l=78u b=2  $ about 120 kOhm, a gain near 5 that a lower load halved
-xloadp outp vss vss rppd w=0.5u l=78u b=2  $ matches xloadn
+xloadn outn vss vss rppd w=0.5u l=22u b=2  $ about 33 kOhm with the comparator's 150 fF of input gives 30 MHz, and outputs near 0.3 V, where its input pair stays saturated
+xloadp outp vss vss rppd w=0.5u l=22u b=2  $ matches xloadn
 
 * decision
 xdecide vdda vddd vss outp outn q lat vbp comparator

@@ -31,8 +31,8 @@ STAGES = {
     3: ("v(xpipeline.r2)", "v(xpipeline.r3)", ("v(s3_1)", "v(s3_0)"), "v(p2e)"),
 }
 TAPS = {tap: f"v(xpipeline.l{tap})" for tap in (2, 3, 4, 5, 6)}
-# The restore's flag, high from the end of a flagged p2 to the next, so it is read at the next sample. The
-# latches compare the S/H output with vrefh and vrefl, so an in-range level near either end can set it.
+# The restore's flag, high from the end of a flagged p2 to the next, so it is read at the next sample. An
+# in-range level sets it only in a draw whose flag offset reaches past half the guard band.
 FLAG = "v(xpipeline.xrestore.beyond)"
 # servo comparator, the voltage from its input to its tap, its decision, and the phase whose fall starts its latch
 TRIPS = {
@@ -45,7 +45,7 @@ TRIPS = {
     "trip_flash_0": ("v(xtripf0.inp,t2)", "v(qf0)", "v(p1e)"),
     "trip_flash_1": ("v(xtripf1.inp,t4)", "v(qf1)", "v(p1e)"),
     "trip_flash_2": ("v(xtripf2.inp,t6)", "v(qf2)", "v(p1e)"),
-    # the restore's flags, the S/H output less vrefh or vrefl where each latch trips
+    # the restore's flags, the S/H output less vrefh or vrefl where each trips
     "trip_flag_high": ("v(xtripflaghigh.inp,tvrefh)", "v(qflaghigh)", "v(p2e)"),
     "trip_flag_low": ("v(xtripflaglow.inp,tvrefl)", "v(qflaglow)", "v(p2e)"),
 }

@@ -100,7 +100,7 @@ def test_sample_and_hold_fit_recovers_gain_step_and_offset():
 
 
 def test_sample_and_hold_fit_leaves_out_the_samples_after_a_flag():
-    # levels 3 and 5 are 0.9 and 31.5 mV, which the latches can flag within their offset of the ends
+    # levels 3 and 5 are 0.9 and 31.5 mV, the levels nearest the ends
     found = blocks.sample_and_hold(table(sh=(3.97, 0.015, 0.4e-3), flagged=(3, 5)))
     assert found["sh_gain"] == pytest.approx(3.97, abs=1e-6)
     assert found["sh_step"] == pytest.approx(0.015, abs=1e-6)

@@ -15,18 +15,12 @@ Once the S/H was restored, the sample after -0.2 V still read 5 LSB high at ff_h
 ## Fixes
 
 - A PMOS, xsfop, closes the feedback path beside xsfo on p2b, with its twin xsfdop on the dark side, so that the p2 loop closes from any output level. It is off in the residue window.
-- The restore cell flags a sample beyond full scale with two small latches on the S/H output, against vrefh and vrefl at the end of p2, when stage 1 decides. Each latch loads the output with a few femtofarads, which sh_gain and sh_loop count. After a flagged sample, a window of about 7 ns from the rise of p1, set by an rppd resistor and a 100 fF capacitor, puts the S/H in its wake state: the ties hold xm and xp at vrefl, xshort empties Ch, and ota_sh's boosters are reset, gate_n to a local diode replica and gate_p to vcp. When the window closes, the normal p1 loop stores the amplifier's offset on Cf again, so the next sample starts with no memory of the one beyond full scale. The island switch stays closed in the window, so the short, the island switch and the ties close a resistive loop round ota_sh that brings its output near vrefl whatever Ch held. The ties are about 1 kOhm at ss_cold, which keeps that loop's feedback near 0.2, where the design review's hand estimate for ota_sh in unity gain on the whole island through the two switches gave about 46 degrees. sh_loop judges it as its restore case at every corner.
+- The restore cell flags a sample beyond the guard band with two flag comparators on the S/H output, which decide at the end of p2 with stage 1 and trip about half the guard band beyond vrefh and vrefl, as the design note "In-range samples near either end were restored" describes. Each loads the output with about 18 fF, which sh_gain, sh_loop and the noise deck count. After a flagged sample, a window of about 7 ns from the rise of p1, set by an rppd resistor and a 100 fF capacitor, puts the S/H in its wake state: the ties hold xm and xp at vrefl, xshort empties Ch, and ota_sh's boosters are reset, gate_n to a local diode replica and gate_p to vcp. When the window closes, the normal p1 loop stores the amplifier's offset on Cf again, so the next sample starts with no memory of the one beyond full scale. The island switch stays closed in the window, so the short, the island switch and the ties close a resistive loop round ota_sh that brings its output near vrefl whatever Ch held. The ties are about 1 kOhm at ss_cold, which keeps that loop's feedback near 0.2, where the design review's hand estimate for ota_sh in unity gain on the whole island through the two switches gave about 46 degrees. sh_loop judges it as its restore case at every corner.
 - A clamp PMOS, XCL, holds ota_st's gate_n within a threshold of vcn. It is off in operation, and moved the stage loop's phase margins by no more than 0.3 degrees.
 
 Fifteen ways of resetting ota_sh's boosters were simulated with the S/H alone. Resetting gate_n to vcn itself pumped the shared bias up by 0.2 V, and no reset left 16.7 mV of error at tt. A faster slew of the boosters, transmission gates, an exact replica of vcn through rppd, gate_p to ground, no reset of gate_p, a local replica for gate_p, shorts across the boosters' inputs and cuts of their tails each left 0.55 mV to 4.3 mV where the run finished, or moved vcn. The local diode for gate_n with gate_p to vcp moved the S/H's figure after a sample beyond full scale by -0.17 to 0.13 mV at tt, -0.22 to -0.09 mV at ss_cold and -0.30 to 0.23 mV at ff_hot, input-referred.
 
 The reset of gate_p pulls vcp by 45 to 60 mV at ff_hot, which recovers in about 50 ns, before the next transfer.
-
-The latches compare the S/H output with vrefh and vrefl themselves, so their threshold is the end of the range, not the edge of the guard band, within an offset that their sizing allows to be about 10 mV at the output, 2.5 LSB at the input. They flag every sample beyond the guard band, and can also flag an in-range sample near 0 or 32 mV, whose next sample is then read after a restore. In the clean-clone run at commit 2ff8699, sh_gain's 31 mV sample, about 3 mV below vrefh at the S/H output, was flagged at tt and ff_hot and not at ss_cold, and over sh_offset's 30 draws at tt the same sample was flagged in 3 draws and the 1 mV sample, 3.7 to 5.4 mV above vrefl, in 4. Those benches then read every other sample after a restore in place of the fivefold step that their rows are about, and now hold the flags' references 50 mV beyond the range. Their gain at tt fell from 3.995 to 3.997 to 3.968 and at ff_hot from 3.997 to 3.998 to 3.955, and the offset's span went from 0.025 to 0.528 mV to 0.176 to 0.422 mV, in the clean-clone run at commit f80eff8. ss_cold, where nothing was flagged, kept 3.929 to 3.934.
-
-The block runs of the linearity bench showed more. In the run at commit f80eff8 the latches tripped on levels of 1.2 to 4.9 mV, with the S/H output up to 21.7 mV above vrefl, and of 29.6 to 31.3 mV, up to 8.1 mV below vrefh, in 23 of the 30 draws, so the lower latch trips well beyond the offset its sizing allows. The cause was not traced. The S/H fit had taken the conversion after each such level as following the previous sample's step, and now leaves it out. Its largest misfit over the 30 draws fell from 1106 uV in the run at commit 2ff8699 to 321 uV, and the datasheet's memory from the 0.317, 0.633 and 0.143 LSB of the run at commit e9ec7f7 to 0.227, 0.529 and 0.142 LSB at tt, ss_cold and ff_hot in the mean of 10 draws. The model flags a sample only beyond the range, without the latches' trips.
-
-The gain bench's flagged sample at tt was traced once, at commit 08b7868, where the sample after the restore sat 0.12 mV below an unrestored one at the S/H output, as the design note "The noise estimate held the S/H away from its operating point" describes. No run of the project measured that shift at another corner, or the code of the sample after a restored in-range sample against its code without a restore. Thresholds set inside the guard band, beyond the latches' trips, would restore no in-range sample, and are not built.
 
 ## Result
 

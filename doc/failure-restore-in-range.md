@@ -1,0 +1,26 @@
+# In-range samples near either end were restored
+
+The restore after a sample beyond full scale erases the S/H's memory of the previous sample, as the design note "Samples beyond full scale read wrong codes and corrupt the next one" describes. On a slow input a restored sample therefore reads lower than an unrestored one, by about the memory of a full-scale step near full scale and by almost nothing near zero. No in-range sample may be restored, and every sample beyond the guard band must be.
+
+## Cause
+
+The first restore flagged with two small dynamic latches that compared the S/H output with vrefh and vrefl themselves, so their threshold was the end of the range within their offset. Their 4/0.2 um inputs and 1/0.13 um regenerative pairs allowed offsets of tens of millivolts at the output. In the clean-clone run at commit f80eff8 they flagged levels of 1.2 to 4.9 mV and of 29.6 to 31.3 mV in 23 of the 30 block runs. On a slow ramp every sample past a latch's trip was read after a restore, which widened the code that held the trip and moved each transition beyond it. The model flagged only beyond the range, so its DNL and INL left that shift out, and no bench read a slow input across a trip.
+
+## Bench
+
+The trip circuit of the linearity bench runs each flag on a servo loop beside the comparators, with the product's bias cell and ladder. The model takes the two trips as the flags' thresholds and restores the sample after every level beyond them. measure.linearity prints each trip referred to the input on a slow ramp, with the draw's own S/H gain and offset, and the rows flag_high_trip and flag_low_trip hold the mean and 3 sigma of the 10 draws at each corner within the guard band, 32 to 36 LSB and -4 to 0 LSB. On the latches, a `signoff sim` run of linearity over two draws at tt on the circuits of commit e3de5e6 put the upper trip at 30.3 and 30.5 LSB and the lower one at -4.3 and -4.0 LSB, and the model's DNL of those draws rose to 0.167 and 0.185 LSB.
+
+## Fix
+
+Each flag is now the channel's comparator behind a first stage of two PMOS pairs into one pair of resistor loads. The first pair compares the S/H output with vrefh or vrefl. The second pair sits on that reference and on the ladder tap l6 or l2, 32 mV inside the range, at the first pair's current density and near a quarter of its current, so it moves the threshold about 8 mV beyond the range at the output, the middle of the guard band. Only the first pair's gate loads the S/H output.
+
+The first pair's area sets the offset, and its gate costs S/H gain at ss_cold, where sh_gain had 0.009 of margin. With 40 fF more on the S/H output, sh_gain at ss_cold fell from 3.929 to 3.915. A servo bench of the two flags alone, run outside the project over 24 draws at each corner, gave the offsets below.
+
+| First pair (um) | Load on the S/H output at tt (fF) | Offset rms, upper and lower flag, tt (mV) |
+|---|---|---|
+| 4/0.5 | 9.7 | 1.9 and 2.4 |
+| 8/0.5 | 17.6 | 1.4 and 1.7 |
+
+With the comparator's own 1/1 um cascodes, the pair's drains sat at 0.57 V, so the lower flag's pair, with its gate at vrefl, ran in triode at ff_hot and its offset was 3.2 mV rms. Cascodes of 8/0.5 um bring the drains to about 0.4 V. Loads of 52 um in place of 78 um lowered the first stage's gain and doubled the offsets. The 8/0.5 um pair brought sh_gain at ss_cold to 3.924 in a `signoff sim` run on the circuits of commit 1c6fab9.
+
+In the block runs of that commit, over 10 draws at each corner, the trips referred to the input had a spread of 0.47 to 0.52 LSB rms, more than the servo bench of the flags alone gave, and means of 33.65 to 33.98 LSB and -1.97 to -2.34 LSB, since the S/H output sits about 0.8 mV high in every draw. The upper flag's second pair now has a tail of 0.245 of the first pair's and the lower flag's 0.205, in place of 0.225 for both, to centre the trips in the guard band.
