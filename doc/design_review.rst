@@ -145,7 +145,7 @@ The plan was reviewed before any circuit was designed, and a second review of th
    * - R26
      - medium
      - After a sample beyond full scale the S/H output in p1 left the OTA's range, and the next sample read up to 4 LSB low.
-     - A restore flags a sample beyond full scale with two small latches on the S/H output and puts the S/H in its wake state for about 7 ns from the rise of the next p1, after which the p1 loop stores the amplifier's offset again, as the design note "Samples beyond full scale read wrong codes and corrupt the next one" describes.
+     - A restore flags a sample beyond full scale with two flags on the S/H output and puts the S/H in its wake state for about 7 ns from the rise of the next p1, after which the p1 loop stores the amplifier's offset again, as the design note "Samples beyond full scale read wrong codes and corrupt the next one" describes.
      - The staircase at every corner ends with samples of -0.3 V to +0.3 V between in-range ones and prints after_overrange_error_lsb, judged by the project's own row overrange_recovery. In the clean-clone run at commit 089782c it was 1 LSB at tt, ss_cold and ff_hot.
    * - R27
      - high
@@ -170,8 +170,8 @@ The plan was reviewed before any circuit was designed, and a second review of th
    * - R32
      - high
      - Flag comparators on the S/H output load it, and sh_gain at ss_cold had 0.017 of margin.
-     - The flag latches have 4/0.2 um input devices, a few femtofarads on the output. The S/H benches place them with stage 1 as the output's load, and sh_loop and the noise deck load the output with them too.
-     - sh_gain at every corner. In the clean-clone run at commit 089782c it was 3.931 to 3.934 at ss_cold, 0.011 above its limit, with the flag latches, the feedback PMOS and the redrawn core.
+     - Each flag's input pair is 8/0.5 um, about 20 fF on the output, the least that holds its trip within the guard band (R48). The S/H benches place the flags with stage 1 as the output's load, and sh_loop and the noise deck load the output with them too.
+     - sh_gain at every corner. In the clean-clone run at commit @@ it was @@ at ss_cold, @@ above its limit.
    * - R33
      - medium
      - The comparator budget allowed 2 mV of systematic offset with a 4 mV sigma, so mean plus 3 sigma could reach 14 mV against 12 mV, and a bench on comparator_check would bias from an ideal source rather than the bias cell.
@@ -205,7 +205,7 @@ The plan was reviewed before any circuit was designed, and a second review of th
    * - R41
      - medium
      - sh_noise's deck loaded the S/H output with stage 1's 150 fF in both phases, where stage 1 samples in p2 only.
-     - The noise deck loads the output with stage 1 frozen in the state of each phase, its comparators, the flag latches and the column-foot wiring, as sh_loop loads it, and leaves the loads' own devices out of the noise.
+     - The noise deck loads the output with stage 1 frozen in the state of each phase, its comparators, the restore's flags and the column-foot wiring, as sh_loop loads it, and leaves the loads' own devices out of the noise.
      - sh_noise at every corner prints load_p1_ff and load_p2_ff, the channel's loads without the core's own.
    * - R44
      - high
@@ -215,10 +215,15 @@ The plan was reviewed before any circuit was designed, and a second review of th
    * - R46
      - low
      - The datasheet put the flags' threshold at the guard band, but the latches compare the S/H output with vrefh and vrefl, so in-range samples near 0 and 32 mV are restored.
-     - The documents state the latches' threshold.
+     - The flags now trip beyond the range (R48).
      - linearity prints how many levels each draw flagged as sh_restored.
    * - R47
      - medium
      - The latches flagged in-range samples in sh_gain, sh_offset and the block runs, whose S/H fit took the sample after each as a normal step.
-     - Both benches hold the flags' references 50 mV beyond the range, and the fit leaves those samples out.
+     - The flags now trip beyond the range (R48), and the fit leaves out the samples after a flag.
      - sh_gain and sh_offset, and linearity at every corner.
+   * - R48
+     - medium
+     - Latches restored in-range samples near either end, which then read low, and the model left that out.
+     - Flags trip half the guard band beyond each end, and the model restores at their trips.
+     - flag_high_trip, flag_low_trip, dnl and inl.

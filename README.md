@@ -61,7 +61,7 @@ The noise estimate holds the S/H output and both islands at the channel's levels
 | stage amplify and reset crossovers (MHz) | 33.5, 104.3 | 37.7, 99.6 | 31.9, 101.6 |
 | ota_sh and ota_st supply currents (uA) | 206.0, 25.5 | 146.7, 17.9 | 287.7, 36.0 |
 
-Samples beyond full scale follow the staircase's 70 conversions in the same run, from 4135 ns: -0.3 V to +0.3 V in both directions, each after an in-range sample near one end and followed by one near either end or the middle. Two small latches compare the S/H output with vrefh and vrefl at the end of p2. They flag every such sample, and can also flag an in-range sample within their offset of 0 or 32 mV, so the sample after it is read after a restore too. After a flagged sample the restore cell puts the S/H in its wake state for about 7 ns at the start of the next p1, with Ch and the p1 load emptied, as the design note "Samples beyond full scale read wrong codes and corrupt the next one" describes. `make overrange` runs the S/H alone after samples of +0.3 V and -0.3 V over five mismatch draws at tt, since a restore that stored the wrong level shows only under mismatch, and records the shift of the next sample in "Sample-and-hold after samples beyond full scale, under mismatch", 0.512 mV at most at commit 2fc7dcc, where the core without the p1 load gave 0.163 mV. The transfer curve at tt, the DNL and INL of every draw and the S/H settling at tt are drawn by doc/plots.py from the same run, into doc/ beside the datasheet. doc/crossings.md holds each block's shortest bench at six crossings of the ranges, from the `make crossings` run recorded at commit 79ec5e5 with the extracted core, where all 48 runs worked and met their rows.
+Samples beyond full scale follow the staircase's 70 conversions in the same run, from 4135 ns: -0.3 V to +0.3 V in both directions, each after an in-range sample near one end and followed by one near either end or the middle. Two flags compare the S/H output at the end of p2 with thresholds about 8 mV beyond vrefh and vrefl, the middle of the guard band at the output, and flag every such sample. On a slow ramp they trip within the guard band at every corner over the 10 draws, which the project's own rows flag_high_trip and flag_low_trip hold, so no in-range sample is restored. After a flagged sample the restore cell puts the S/H in its wake state for about 7 ns at the start of the next p1, with Ch and the p1 load emptied, as the design note "Samples beyond full scale read wrong codes and corrupt the next one" describes. `make overrange` runs the S/H alone after samples of +0.3 V and -0.3 V over five mismatch draws at tt, since a restore that stored the wrong level shows only under mismatch, and records the shift of the next sample in "Sample-and-hold after samples beyond full scale, under mismatch", 0.512 mV at most at commit 2fc7dcc, where the core without the p1 load gave 0.163 mV. The transfer curve at tt, the DNL and INL of every draw and the S/H settling at tt are drawn by doc/plots.py from the same run, into doc/ beside the datasheet. doc/crossings.md holds each block's shortest bench at six crossings of the ranges, from the `make crossings` run recorded at commit 79ec5e5 with the extracted core, where all 48 runs worked and met their rows.
 
 The sample-and-hold's offset under mismatch has a bench of its own, benches/sh_offset.sp. It starts at full supply from an operating point under bench phases with the clock generator's delays and 35 ps edges at tt, and counts six samples from the third conversion, so a sample took about 23 s of one core in place of the gain bench's 125 s before the core's fingers were merged. Its 30 samples gave 0.239 to 0.383 mV where the gain bench gave 0.232 to 0.376 mV, as the design note "Offset bench phases with slow edges" describes.
 
@@ -98,7 +98,7 @@ The staircase at tt took 923 s of processor time in `make cputime` at commit 79e
 
 model/emmpipe.py gives the code of each input from the figures of the blocks. The sample-and-hold gives x1 = G·Δ − k·(Δ − Δprevious) + offset, where the step term k carries the finite-gain and settling error that follows the p2 step. Each stage decides d = (x > low) + (x > high) against its ladder tap plus its comparator's trip offset, and gives the residue g·x + offset(d), with one gain for the stage and one offset for each decision, as the design note "Stage gain fitted at each decision" explains. The flash counts its three comparators, and the code is 8 d1 + 4 d2 + 2 d3 + f, as in the RTL. Transition levels come from a ramp of 1000 points an LSB by the histogram method, and DNL and INL from them with an endpoint fit. Noise enters only the long records.
 
-The linearity bench (measure.linearity) simulates the blocks of its run's corner and mismatch draw in one ngspice run of two circuits. The first, benches/blocks.sp, places the product's pipeline cell, which is the channel without its clock generator, and drives the phases from sources with the clock generator's edges and delays at tt, so that no wake is simulated. Its levels give every decision of every stage, and two of stage 1's middle inputs follow a level near them, since its comparators decide with part of the previous sample. The restore's latches can flag a level within their offset of either end of the range, and the conversion after a flagged level starts from the restored S/H, so the S/H fit leaves it out and each draw prints how many it left out as sh_restored. In the run at commit f80eff8 they were 0 to 5 of 12, in 23 of the 30 draws, and the fit's largest misfit at the S/H output fell from 1106 uV to 321 uV over the 30 draws against the run at commit 2ff8699, which took those conversions as following the previous sample's step. The model flags a sample only beyond the range, without the latches' offset. The second, benches/trips.sp, holds nine more comparators on servo loops under the same phases, which give the trip offsets. It sets no seed of its own, so its mismatch draws follow the pipeline's as if both were one circuit, as the design note "New mismatch draws after the core's fingers were merged" describes. The agreement bench (measure.agreement) runs the whole channel, clock generator and correction RTL included, on a 0.25 mV staircase from -1.125 mV in two segments side by side, beside the same block simulations, and compares the two sets of transition levels in the channel's LSB. The 0.25 mV step places each transistor level within 0.13 LSB.
+The linearity bench (measure.linearity) simulates the blocks of its run's corner and mismatch draw in one ngspice run of two circuits. The first, benches/blocks.sp, places the product's pipeline cell, which is the channel without its clock generator, and drives the phases from sources with the clock generator's edges and delays at tt, so that no wake is simulated. Its levels give every decision of every stage, and two of stage 1's middle inputs follow a level near them, since its comparators decide with part of the previous sample. The conversion after a flagged level starts from the restored S/H, so the S/H fit leaves it out and each draw prints how many it left out as sh_restored, @@ in every draw of the run named above. The second, benches/trips.sp, holds nine more comparators and the restore's two flags on servo loops under the same phases, which give the trip offsets and the flags' thresholds. The model restores the sample after every level beyond a flag's threshold, as if from vrefl, and measure.linearity prints each flag's trip referred to the input on a slow ramp as flag_high_lsb and flag_low_lsb. It sets no seed of its own, so its mismatch draws follow the pipeline's as if both were one circuit, as the design note "New mismatch draws after the core's fingers were merged" describes. The agreement bench (measure.agreement) runs the whole channel, clock generator and correction RTL included, on a 0.25 mV staircase from -1.125 mV in two segments side by side, beside the same block simulations, and compares the two sets of transition levels in the channel's LSB. The 0.25 mV step places each transistor level within 0.13 LSB.
 
 The dnl and inl figures in the table are the worst of the 10 draws at each corner in the clean-clone run at commit f80eff8, and the worst figures at ff_hot come from draws 10 and 1. The p1 load's devices in the core change every mismatch draw from those of earlier runs. Each comparator now has a second resistor-loaded gain stage between its preamplifier and its latch, which takes the latch kick and divides the latch's offset by the gain of both stages. The nine servo comparators' trips of the same run have an rms of 0.85 mV in the stages and 0.86 mV in the flash at tt, and 1.36 mV and 1.29 mV at ff_hot, where both kinds together had 4.0 mV at tt and 7.4 mV at ff_hot before the second stage. The design note "Comparator offsets under mismatch far above the plan's budget" gives the trials and the offset of each device group. Each comparator's trip has a row of the project's own over the 10 draws at every corner, and the table gives the worst mean plus or minus 3 sigma of each kind. One row over all 60 stage trips and one over the 30 flash trips of a corner were planned, but signoff judges a statistic over one value a draw, so that item stays on the pending list with a reason that starts with 'tool:'. model_agreement comes from the same run. It was 0.125 LSB before the second stage, 0.294 LSB in the clean-clone run at commit 709a8be, before the restore and the block bench's new order of levels, 0.337 LSB in the one at commit 089782c, before the p1 load, and 0.291 LSB in the one at commit e9ec7f7, before the S/H fit left out the conversions after a flagged level. doc/model-records.md holds `make records` at commit a5ac2d7, 20 draws at each corner with noisy histograms and a sine test, made on the netlist before the core's fingers were merged and before the second stage, so its figures are not those of the present comparator. A `make records` run on the comparator with its second stage, made before the block runs' shunt was raised to 100 Gohm, lost draws to a line that the bench printed twice at the time and one to a lost operating point, and was not repeated.
 

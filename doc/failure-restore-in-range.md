@@ -12,15 +12,17 @@ The trip circuit of the linearity bench runs each flag on a servo loop beside th
 
 ## Fix
 
-Each flag is now the channel's comparator behind a first stage of two PMOS pairs into one pair of resistor loads. The first pair compares the S/H output with vrefh or vrefl. The second pair sits on that reference and on the ladder tap l6 or l2, 32 mV inside the range, at the first pair's current density and near a quarter of its current, so it moves the threshold about 8 mV beyond the range at the output, the middle of the guard band. Only the first pair's gate loads the S/H output.
+Each flag is now a first stage of two PMOS pairs into one pair of resistor loads, a second resistor-loaded stage and the channel's comparator. The first pair compares the S/H output with vrefh or vrefl. The second pair sits on that reference and on the ladder tap l6 or l2, 32 mV inside the range, at the first pair's current density and about a quarter of its current, so it moves the threshold about 8 mV beyond the range at the output, the middle of the guard band. Only the first pair's gate loads the S/H output.
 
-The first pair's area sets the offset, and its gate costs S/H gain at ss_cold, where sh_gain had 0.009 of margin. With 40 fF more on the S/H output, sh_gain at ss_cold fell from 3.929 to 3.915. A servo bench of the two flags alone, run outside the project over 24 draws at each corner, gave the offsets below.
+The first pair's area sets the offset, and its gate costs S/H gain at ss_cold, where sh_gain had 0.009 of margin. With 40 fF more on the S/H output, sh_gain at ss_cold fell from 3.929 to 3.915. A servo bench of the two flags alone, run outside the project over 24 draws at each corner, gave the offsets below with the first stage driving the comparator directly.
 
-| First pair (um) | Load on the S/H output at tt (fF) | Offset rms, upper and lower flag, tt (mV) |
+| First pair (um) | Load on the S/H output at tt (fF) | Offset rms at tt, upper and lower flag (mV) |
 |---|---|---|
 | 4/0.5 | 9.7 | 1.9 and 2.4 |
 | 8/0.5 | 17.6 | 1.4 and 1.7 |
 
-With the comparator's own 1/1 um cascodes, the pair's drains sat at 0.57 V, so the lower flag's pair, with its gate at vrefl, ran in triode at ff_hot and its offset was 3.2 mV rms. Cascodes of 8/0.5 um bring the drains to about 0.4 V. Loads of 52 um in place of 78 um lowered the first stage's gain and doubled the offsets. The 8/0.5 um pair brought sh_gain at ss_cold to 3.924 in a `signoff sim` run on the circuits of commit 1c6fab9.
+With the comparator's own 1/1 um cascodes, the pair's drains sat at 0.57 V, so the lower flag's pair, with its gate at vrefl, ran in triode at ff_hot and its offset was 3.2 mV rms. Cascodes of 8/0.5 um bring the drains to about 0.4 V. Loads of 52 um in place of 78 um put the comparator's inputs near 0.15 V, where its own input pair leaves saturation, and doubled the offsets.
 
-In the block runs of that commit, over 10 draws at each corner, the trips referred to the input had a spread of 0.47 to 0.52 LSB rms, more than the servo bench of the flags alone gave, and means of 33.65 to 33.98 LSB and -1.97 to -2.34 LSB, since the S/H output sits about 0.8 mV high in every draw. The upper flag's second pair now has a tail of 0.245 of the first pair's and the lower flag's 0.205, in place of 0.225 for both, to centre the trips in the guard band.
+In the block runs of that design at commit 1c6fab9, over 10 draws at each corner, the trips referred to the input had a spread of 0.47 to 0.52 LSB rms and means of 33.65 to 33.98 LSB and -1.97 to -2.34 LSB, since the S/H output sits about 0.8 mV high in every draw. The upper flag's second pair now has a tail of 0.245 of the first pair's and the lower flag's 0.205, in place of 0.225 for both. The servo of one ss_cold draw ran out of reach from its start at vrefh, and the servo now starts at the flag's nominal threshold.
+
+With that centring, three ss_cold draws still failed the servo's check, whose last five decisions were alike. The first stage's 120 kOhm loads into the comparator's input of about 150 fF gave it a bandwidth of 8 MHz, so its output lagged the servo's ramp by about 0.4 mV, and in the channel its decision at the end of p2 still followed the S/H output of p1. Loads of 33 kOhm with four times the current brought it to 30 MHz at a gain of 3.5 and held the offsets, but the pair's gate charge at 8 uA a side took sh_gain at ss_cold to 3.921. A second stage of 4/0.5 um at 16 uA now drives the comparator, and the first stage keeps its 4 uA and its 120 kOhm loads.
