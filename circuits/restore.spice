@@ -18,22 +18,22 @@ xclear clearb beyond p1 early vddd vss sg13g2_nand3_1
 xrun hold run clearb vddd vss sg13g2_and2_1
 .ends restore
 
-* The S/H output sits about 0.8 mV high in every draw, which moves both trips down at the input, so the
-* upper flag's threshold is set a little further out and the lower one's a little further in.
+* The S/H output sits about 0.8 mV high in every draw, which moves both trips down at the input. Each
+* flag's shift width centres its trip in the guard band over the sign-off's draws at every corner.
 .subckt flag_high vdda vddd vss in end near q lat vbp
-xflag vdda vddd vss in end near q lat vbp flag shift_width=0.49u
+xflag vdda vddd vss in end near q lat vbp flag shift_width=0.46u
 .ends flag_high
 .subckt flag_low vdda vddd vss in end near q lat vbp
-xflag vdda vddd vss in end near q lat vbp flag shift_width=0.41u
+xflag vdda vddd vss in end near q lat vbp flag shift_width=0.36u
 .ends flag_low
 
 * q is high while in sits above end by about a quarter of the way from near to end
-.subckt flag vdda vddd vss in end near q lat vbp shift_width=0.45u
+.subckt flag vdda vddd vss in end near q lat vbp shift_width=0.5u
 * first stage, whose second pair moves the threshold
 xtail tail vbp vdda vdda sg13_lv_pmos w=2u l=1u  $ twice the bias unit gives 4 uA
-xin drainn in tail tail sg13_lv_pmos w=8u l=0.5u  $ 4 um2 for 1.4 to 1.8 mV of offset, while its 17 fF on the S/H output cost gain at ss_cold
+xin drainn in tail tail sg13_lv_pmos w=8u l=0.5u  $ 4 um2 for 1.2 to 1.7 mV of offset, while its 17 fF on the S/H output cost gain at ss_cold
 xend drainp end tail tail sg13_lv_pmos w=8u l=0.5u  $ matches xin
-xshift_tail shift vbp vdda vdda sg13_lv_pmos w={shift_width} l=1u  $ each flag's width sets its threshold, near a quarter of xtail
+xshift_tail shift vbp vdda vdda sg13_lv_pmos w={shift_width} l=1u  $ a quarter of xtail puts the threshold a quarter of the way from near to end beyond end
 xnear drainn near shift shift sg13_lv_pmos w=8u l=2u  $ the pair's current density at a quarter of its width over length, large so that its offset counts little
 xfar drainp end shift shift sg13_lv_pmos w=8u l=2u  $ matches xnear
 xcascoden firstn vss drainn drainn sg13_lv_pmos w=8u l=0.5u  $ wide, so the pair's drains sit low enough for an input at vrefl
@@ -43,7 +43,7 @@ xloadp firstp vss vss rppd w=0.5u l=78u b=2  $ matches xloadn
 
 * The comparator's input is about 150 fF, which the first stage's loads alone filtered at 8 MHz, so
 * that its decision at the end of p2 still followed the S/H output of p1. A second stage drives it.
-xtail2 tail2 vbp vdda vdda sg13_lv_pmos w=8u l=1u  $ four bias units, 16 uA, for about 30 MHz into the comparator
+xtail2 tail2 vbp vdda vdda sg13_lv_pmos w=8u l=1u  $ four bias units, 16 uA, bring both stages to 14 to 20 MHz
 xsecondn drain2n firstp tail2 tail2 sg13_lv_pmos w=4u l=0.5u  $ its offset counts a fifth
 xsecondp drain2p firstn tail2 tail2 sg13_lv_pmos w=4u l=0.5u  $ matches xsecondn
 xcascode2n outn vss drain2n drain2n sg13_lv_pmos w=8u l=0.5u  $ as the first stage's

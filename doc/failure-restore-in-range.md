@@ -23,6 +23,8 @@ The first pair's area sets the offset, and its gate costs S/H gain at ss_cold, w
 
 With the comparator's own 1/1 um cascodes, the pair's drains sat at 0.57 V, so the lower flag's pair, with its gate at vrefl, ran in triode at ff_hot and its offset was 3.2 mV rms. Cascodes of 8/0.5 um bring the drains to about 0.4 V. Loads of 52 um in place of 78 um put the comparator's inputs near 0.15 V, where its own input pair leaves saturation, and doubled the offsets.
 
-In the block runs of that design at commit 1c6fab9, over 10 draws at each corner, the trips referred to the input had a spread of 0.47 to 0.52 LSB rms and means of 33.65 to 33.98 LSB and -1.97 to -2.34 LSB, since the S/H output sits about 0.8 mV high in every draw. The upper flag's second pair now has a tail of 0.245 of the first pair's and the lower flag's 0.205, in place of 0.225 for both. The servo of one ss_cold draw ran out of reach from its start at vrefh, and the servo now starts at the flag's nominal threshold.
+In the block runs of that design at commit 1c6fab9, over 10 draws at each corner, the trips referred to the input had a spread of 0.47 to 0.52 LSB rms and means of 33.65 to 33.98 LSB and -1.97 to -2.34 LSB, since the S/H output sits about 0.8 mV high in every draw. The upper flag's second pair was given a tail of 0.245 of the first pair's and the lower flag's 0.205, in place of 0.225 for both. The servo of one ss_cold draw ran out of reach from its start at vrefh, and the servo now starts at the flag's nominal threshold.
 
 With that centring, three ss_cold draws still failed the servo's check, whose last five decisions were alike. The first stage's 120 kOhm loads into the comparator's input of about 150 fF gave it a bandwidth of 8 MHz, so its output lagged the servo's ramp by about 0.4 mV, and in the channel its decision at the end of p2 still followed the S/H output of p1. Loads of 33 kOhm with four times the current brought it to 30 MHz at a gain of 3.5 and held the offsets, but the pair's gate charge at 8 uA a side took sh_gain at ss_cold to 3.921. A second stage of 4/0.5 um at 16 uA now drives the comparator, and the first stage keeps its 4 uA and its 120 kOhm loads.
+
+With the second stage, at commit cd9c967, sh_gain at ss_cold was 3.925 and the block runs gave trips of 33.17 to 35.19 LSB and -3.83 to -0.90 LSB over mean and 3 sigma at the three corners, with a spread of 0.28 to 0.30 LSB rms for the upper flag and 0.40 to 0.42 LSB for the lower one, where the first stage's lag had added to both. The tails are now 0.23 and 0.18 of the first pair's, which centre both trips at ff_hot, the corner nearest a limit.
