@@ -41,16 +41,36 @@ xcascodep firstp vss drainp drainp sg13_lv_pmos w=8u l=0.5u  $ matches xcascoden
 xloadn firstn vss vss rppd w=0.5u l=78u b=2  $ about 120 kOhm for a gain near 5, into the small second stage
 xloadp firstp vss vss rppd w=0.5u l=78u b=2  $ matches xloadn
 
-* The comparator's input is about 150 fF, which the first stage's loads alone filtered at 8 MHz, so
-* that its decision at the end of p2 still followed the S/H output of p1. A second stage drives it.
-xtail2 tail2 vbp vdda vdda sg13_lv_pmos w=8u l=1u  $ four bias units, 16 uA, bring both stages to 14 to 20 MHz
+* The channel's comparator was too slow here: its two stages behind these still held the previous
+* decision when the S/H output crossed the threshold late in p2. A small dynamic latch decides instead.
+xtail2 tail2 vbp vdda vdda sg13_lv_pmos w=2u l=1u  $ twice the bias unit gives 4 uA
 xsecondn drain2n firstp tail2 tail2 sg13_lv_pmos w=4u l=0.5u  $ its offset counts a fifth
 xsecondp drain2p firstn tail2 tail2 sg13_lv_pmos w=4u l=0.5u  $ matches xsecondn
 xcascode2n outn vss drain2n drain2n sg13_lv_pmos w=8u l=0.5u  $ as the first stage's
 xcascode2p outp vss drain2p drain2p sg13_lv_pmos w=8u l=0.5u  $ matches xcascode2n
-xload2n outn vss vss rppd w=0.5u l=22u b=2  $ about 33 kOhm, outputs near 0.25 V
-xload2p outp vss vss rppd w=0.5u l=22u b=2  $ matches xload2n
+xload2n outn vss vss rppd w=0.5u l=78u b=2  $ about 120 kOhm, a gain near 5 into the latch
+xload2p outp vss vss rppd w=0.5u l=78u b=2  $ matches xload2n
 
-* decision
-xdecide vdda vddd vss outp outn q lat vbp comparator
+* decision, whose offset the two stages divide by about 25
+xdecide vddd vss outn outp q lat flag_latch
 .ends flag
+
+* small dynamic latch; q is high while inp sat below inn at the last rise of lat
+.subckt flag_latch vddd vss inp inn q lat
+xclock latchb lat vddd vss sg13g2_inv_1
+xtail top latchb vddd vddd sg13_lv_pmos w=1u l=0.13u
+xinp sidep inp top vddd sg13_lv_pmos w=4u l=0.2u  $ a few fF, so the second stage settles fast, and the stages divide its offset
+xinn siden inn top vddd sg13_lv_pmos w=4u l=0.2u  $ matches xinp
+xupperp setn resetn sidep vddd sg13_lv_pmos w=1u l=0.13u
+xuppern resetn setn siden vddd sg13_lv_pmos w=1u l=0.13u
+xlowerp setn resetn vss vss sg13_lv_nmos w=0.5u l=0.13u
+xlowern resetn setn vss vss sg13_lv_nmos w=0.5u l=0.13u
+xclearp setn latchb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xclearn resetn latchb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xclearsp sidep latchb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xclearsn siden latchb vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* set-reset latch of nor gates holds the decision while the latch resets
+xset q resetn qb vddd vss sg13g2_nor2_1
+xreset qb setn q vddd vss sg13g2_nor2_1
+.ends flag_latch

@@ -64,7 +64,7 @@ The comparators' trip offsets have an rms of 0.85 mV in the stages and 0.86 mV i
 
 ## Power by block
 
-The channel's power at tt is the sign-off's 527.8 uW, counted at the pins of vdda, vddd and both references. The split below comes from each block's own bench at tt, with the block alone and its bench's loads, so its sum differs from the channel's. The sign-off's benches give the amplifiers, the bias cell and the clock generator. The restore's two flags, each a first stage and a comparator, and its gates have no bench of their own and are left out of the split. The comparator comes from a `signoff sim` run of comparator_check at tt on the circuits of commit 709a8be and the ladder from one of ladder_check at tt on those of commit 65358c0, whose comparator bench makes its bias from a diode-connected PMOS rather than the product's bias cell.
+The channel's power at tt is the sign-off's 527.8 uW, counted at the pins of vdda, vddd and both references. The split below comes from each block's own bench at tt, with the block alone and its bench's loads, so its sum differs from the channel's. The sign-off's benches give the amplifiers, the bias cell and the clock generator. The restore's two flags, each two resistor-loaded stages of about 4 uA and a latch, and its gates have no bench of their own and are left out of the split. The comparator comes from a `signoff sim` run of comparator_check at tt on the circuits of commit 709a8be and the ladder from one of ladder_check at tt on those of commit 65358c0, whose comparator bench makes its bias from a diode-connected PMOS rather than the product's bias cell.
 
 | Block | Count | Current each (uA) | Power at 1.2 V (uW) |
 |---|---|---|---|
@@ -91,7 +91,7 @@ The stages, comparators, ladder, clock generator and bias cell are not drawn, so
 
 With en low and clk stopped, the bias cell, the amplifiers and the ladder are off, and the analog current is the standby row above. That figure is the mean over the last 200 ns of a 1.2 us standby, and it was still falling, most of it drawn from vrefl, which the restore's shorts join to the S/H output while the amplifier's bias decays. When en rises with clk running, the clock generator holds p1 and the summing-node ties for about 480 ns while the bias settles, and codes are within 1 LSB from the wake figure above.
 
-The input range is a difference vinp − vinn of -0.3 V to +0.3 V with the dark level at 0.3 V. Within 4 LSB of full scale, from -4 mV to 0 and from 32 mV to 36 mV, the code error row applies. Beyond that guard band a sample reads 0 below zero and 31 above full scale. Two flags compare the S/H output at the end of p2 with thresholds about 8 mV beyond vrefh and vrefl, the middle of the guard band at the output. Each is the channel's comparator behind a first stage whose second input pair, on vrefh and the ladder tap l6 or on vrefl and l2, sets the threshold. Referred to the input on a slow ramp, they trip within the guard band as the table below gives, so they restore no in-range sample and every sample beyond the guard band. After a flagged sample the S/H is restored for about 7 ns at the start of the next p1, with Ch and the p1 load emptied, so the next sample starts with no memory of the flagged one and reads within the overdrive recovery below. The design notes "Samples beyond full scale read wrong codes and corrupt the next one" and "In-range samples near either end were restored" give the causes and the fix. The memory is the shift of a sample's reading after a full-scale previous sample against a zero one, from the S/H step term of the sign-off's 10 block runs at each corner (`python -m model.memory`), whose fit leaves out the conversions after a flagged level.
+The input range is a difference vinp − vinn of -0.3 V to +0.3 V with the dark level at 0.3 V. Within 4 LSB of full scale, from -4 mV to 0 and from 32 mV to 36 mV, the code error row applies. Beyond that guard band a sample reads 0 below zero and 31 above full scale. Two flags compare the S/H output at the end of p2 with thresholds about 8 mV beyond vrefh and vrefl, the middle of the guard band at the output. Each is a first stage, whose second input pair on vrefh and the ladder tap l6 or on vrefl and l2 sets the threshold, a second stage and a small dynamic latch. Referred to the input on a slow ramp, they trip within the guard band as the table below gives, so they restore no in-range sample and every sample beyond the guard band. After a flagged sample the S/H is restored for about 7 ns at the start of the next p1, with Ch and the p1 load emptied, so the next sample starts with no memory of the flagged one and reads within the overdrive recovery below. The design notes "Samples beyond full scale read wrong codes and corrupt the next one" and "In-range samples near either end were restored" give the causes and the fix. The memory is the shift of a sample's reading after a full-scale previous sample against a zero one, from the S/H step term of the sign-off's 10 block runs at each corner (`python -m model.memory`), whose fit leaves out the conversions after a flagged level.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|

@@ -12,9 +12,9 @@ The trip circuit of the linearity bench runs each flag on a servo loop beside th
 
 ## Fix
 
-Each flag is now a first stage of two PMOS pairs into one pair of resistor loads, a second resistor-loaded stage and the channel's comparator. The first pair compares the S/H output with vrefh or vrefl. The second pair sits on that reference and on the ladder tap l6 or l2, 32 mV inside the range, at the first pair's current density and about a quarter of its current, so it moves the threshold about 8 mV beyond the range at the output, the middle of the guard band. Only the first pair's gate loads the S/H output.
+Each flag is now a first stage of two PMOS pairs into one pair of resistor loads, a second resistor-loaded stage and a small dynamic latch. The first pair compares the S/H output with vrefh or vrefl. The second pair sits on that reference and on the ladder tap l6 or l2, 32 mV inside the range, at the first pair's current density and about a quarter of its current, so it moves the threshold about 8 mV beyond the range at the output, the middle of the guard band. Only the first pair's gate loads the S/H output.
 
-The first pair's area sets the offset, and its gate costs S/H gain at ss_cold, where sh_gain had 0.009 of margin. With 40 fF more on the S/H output, sh_gain at ss_cold fell from 3.929 to 3.915. A servo bench of the two flags alone, run outside the project over 24 draws at each corner, gave the offsets below with the first stage driving the comparator directly.
+The first pair's area sets the offset, and its gate costs S/H gain at ss_cold, where sh_gain had 0.009 of margin. With 40 fF more on the S/H output, sh_gain at ss_cold fell from 3.929 to 3.915. A servo bench of the two flags alone, run outside the project over 24 draws at each corner, gave the offsets below, with the first stage driving the channel's comparator directly, as the first cut did.
 
 | First pair (um) | Load on the S/H output at tt (fF) | Offset rms at tt, upper and lower flag (mV) |
 |---|---|---|
@@ -25,6 +25,8 @@ With the comparator's own 1/1 um cascodes, the pair's drains sat at 0.57 V, so t
 
 In the block runs of that design at commit 1c6fab9, over 10 draws at each corner, the trips referred to the input had a spread of 0.47 to 0.52 LSB rms and means of 33.65 to 33.98 LSB and -1.97 to -2.34 LSB, since the S/H output sits about 0.8 mV high in every draw. The upper flag's second pair was given a tail of 0.245 of the first pair's and the lower flag's 0.205, in place of 0.225 for both. The servo of one ss_cold draw ran out of reach from its start at vrefh, and the servo now starts at the flag's nominal threshold.
 
-With that centring, three ss_cold draws still failed the servo's check, whose last five decisions were alike. The first stage's 120 kOhm loads into the comparator's input of about 150 fF gave it a bandwidth of 8 MHz, so its output lagged the servo's ramp by about 0.4 mV, and in the channel its decision at the end of p2 still followed the S/H output of p1. Loads of 33 kOhm with four times the current brought it to 30 MHz at a gain of 3.5 and held the offsets, but the pair's gate charge at 8 uA a side took sh_gain at ss_cold to 3.921. A second stage of 4/0.5 um at 16 uA now drives the comparator, and the first stage keeps its 4 uA and its 120 kOhm loads.
+With that centring, three ss_cold draws still failed the servo's check, whose last five decisions were alike. The first stage's 120 kOhm loads into the comparator's input of about 150 fF gave it a bandwidth of 8 MHz, so its output lagged the servo's ramp by about 0.4 mV, and in the channel its decision at the end of p2 still followed the S/H output of p1. Loads of 33 kOhm with four times the current brought it to 30 MHz at a gain of 3.5 and held the offsets, but the pair's gate charge at 8 uA a side took sh_gain at ss_cold to 3.921. A second stage of 4/0.5 um at 16 uA then drove the comparator, and the first stage kept its 4 uA and its 120 kOhm loads.
 
-With the second stage, at commit cd9c967, sh_gain at ss_cold was 3.925 and the block runs gave trips of 33.17 to 35.19 LSB and -3.83 to -0.90 LSB over mean and 3 sigma at the three corners, with a spread of 0.28 to 0.30 LSB rms for the upper flag and 0.40 to 0.42 LSB for the lower one, where the first stage's lag had added to both. The tails are now 0.23 and 0.18 of the first pair's, which centre both trips at ff_hot, the corner nearest a limit.
+With the second stage, at commit cd9c967, sh_gain at ss_cold was 3.925 and the block runs gave trips of 33.17 to 35.19 LSB and -3.83 to -0.90 LSB over mean and 3 sigma at the three corners, with a spread of 0.28 to 0.30 LSB rms for the upper flag and 0.40 to 0.42 LSB for the lower one, where the first stage's lag had added to both. Tails of 0.23 and 0.18 of the first pair's centred both trips at ff_hot, the corner nearest a limit.
+
+In the clean-clone run at commit 4e62730 that design missed overrange_recovery at ss_cold, where the sample of 30 mV after one of -300 mV read 0. Traced in the channel, the S/H output fell from 0.71 V to the bottom rail late in p2, and the lower flag's second stage reached -345 mV, the right sign, about 10 ns before the latch clock. The comparator behind it, whose own two stages still held the previous decision, decided inside, so the S/H was not restored. The second stage now drives a small dynamic latch, the first restore's, at 4 uA into 120 kOhm loads, which decides at the clock edge from what the stages hold, and the two stages divide its offset by about 25.
