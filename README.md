@@ -22,26 +22,28 @@ Every figure below comes from the `signoff run` that `.ci/run` made on a clean c
 | all_codes | at least 32 codes | extracted core | 32 | | | met |
 | monotonic | no reversal | extracted core | 0 | | | met |
 | code_error | at most 1 LSB | extracted core | 1 | 1 | 1 | met, 0 LSB to spare |
-| power | at most 900 uW | extracted core | 528 | | | 372 uW |
-| standby | at most 1.0 uA | extracted core | 0.310 | 0.271 | 0.237 | 0.690 uA at tt |
+| power | at most 900 uW | extracted core | 548 | | | 352 uW |
+| standby | at most 1.0 uA | extracted core | 0.317 | 0.276 | 0.247 | 0.683 uA at tt |
 | wake, settling time | at most 1000 ns | extracted core | 660 | 660 | 660 | 340 ns |
-| sh_gain | 3.92 to 4.08 | extracted core | 3.968 | 3.929 to 3.934 | 3.955 | 0.009 at ss_cold |
+| sh_gain | 3.92 to 4.08 | extracted core | 3.958 to 3.961 | 3.923 to 3.929 | 3.943 | 0.003 at ss_cold |
 | sh_noise at 85 C | at most 300 uV | extracted core | 255.1 | 237.1 | 276.8 | 23.2 uV at ff_hot |
-| sh_offset, 30 samples at tt | within 3 mV, mean and 3 sigma | extracted core | 0.176 to 0.422 mV | | | 2.6 mV |
-| sh_phase_margin | at least 60 deg | extracted cells and joint | 79.7 | 80.1 | 78.5 | 18.5 deg at ff_hot |
+| sh_offset, 30 samples at tt | within 3 mV, mean and 3 sigma | extracted core | 0.221 to 0.467 mV | | | 2.5 mV |
+| sh_phase_margin | at least 60 deg | extracted cells and joint | 79.6 | 80.0 | 78.7 | 18.7 deg at ff_hot |
 | stage_phase_margin | at least 60 deg | schematic | 80.7 | 65.3 | 86.2 | 5.3 deg at ss_cold |
 | bias_start | started | schematic | yes | yes | yes | met |
-| code_error_25msps, stretch | at most 1 LSB | extracted core | 0 | 1 | 1 | met |
+| code_error_25msps, stretch | at most 1 LSB | extracted core | 0 | 0 | 1 | met |
 | sh_noise_low, stretch | at most 200 uV | extracted core | 255.1 | 237.1 | 276.8 | missed by 76.8 uV |
 | overrange_recovery, own row | at most 1 LSB | extracted core | 1 | 0 | 1 | met, 0 LSB to spare |
 | overrange_code, own row | at most 0 LSB | extracted core | 0 | 0 | 0 | met |
 | residue_error, own row | within 2 mV | schematic | 0.36 | 0.45 | 0.55 | 1.45 mV at ff_hot |
 | latch_after_early_p1 and p2, own rows | at least 100 ps | schematic | 206.7 | 285.8 | 153.0 | 53 ps at ff_hot |
-| dnl, 10 draws at each corner | within 0.5 LSB | model, see below | 0.130 | 0.103 | 0.265 | 0.235 LSB at ff_hot |
-| inl, 10 draws at each corner | within 0.5 LSB | model, see below | 0.127 | 0.119 | 0.190 | 0.310 LSB at ff_hot |
+| dnl, 10 draws at each corner | within 0.5 LSB | model, see below | 0.139 | 0.109 | 0.231 | 0.269 LSB at ff_hot |
+| inl, 10 draws at each corner | within 0.5 LSB | model, see below | 0.108 | 0.091 | 0.210 | 0.290 LSB at ff_hot |
 | model_agreement | within 0.5 LSB | model against the extracted core | 0.309 | | | 0.191 LSB |
-| stage comparator offsets, six own rows | mean and 3 sigma within 12 mV | schematic, 10 draws | 3.30 | 3.29 | 5.63 | 6.37 mV at ff_hot |
-| flash comparator offsets, three own rows | mean and 3 sigma within 6 mV | schematic, 10 draws | 2.99 | 2.86 | 4.88 | 1.12 mV at ff_hot |
+| stage comparator offsets, six own rows | mean and 3 sigma within 12 mV | schematic, 10 draws | 3.98 | 4.09 | 5.58 | 6.42 mV at ff_hot |
+| flash comparator offsets, three own rows | mean and 3 sigma within 6 mV | schematic, 10 draws | 2.71 | 2.83 | 4.98 | 1.02 mV at ff_hot |
+| flag_high_trip, own row | 32 to 36 LSB, mean and 3 sigma | schematic flags, extracted core's S/H, 10 draws | 32.44 to 35.58 | 32.33 to 35.39 | 32.46 to 35.88 | 0.12 LSB at ff_hot |
+| flag_low_trip, own row | -4 to 0 LSB, mean and 3 sigma | schematic flags, extracted core's S/H, 10 draws | -3.37 to -1.01 | -3.13 to -0.85 | -3.65 to -1.19 | 0.35 LSB at ff_hot |
 | logic_bench | no mismatch | Icarus, RTL | 0 | | | met |
 | logic_reset | no unknown output | Icarus, RTL | 0 | | | met |
 | logic_setup_slack, slow and fast | at least 0 ns | routed netlist | 13.957 | | | 13.957 ns |
@@ -50,13 +52,13 @@ Every figure below comes from the `signoff run` that `.ci/run` made on a clean c
 
 The stage residue offsets of the same run are 0.21, 0.16 and -0.16 mV at tt, 0.25, 0.31 and -0.04 mV at ss_cold and 0.26, 0.13 and -0.49 mV at ff_hot, for stages 1 to 3. The latest decision of stage 1, from an input stepped across its upper threshold in 0.2 mV steps, comes 0.56 ns before the amplify phase begins at ss_cold, and that sample's residue is 0.14 mV from the ideal. Stage 1's comparators decide with part of the previous sample, within the stage's redundancy, as the design note "Stage 1's comparators decide with part of the previous sample" describes.
 
-The noise estimate holds the S/H output and both islands at the channel's levels through noiseless inductors, and takes the worse of two p1 states, with the output at vrefl and 0.16 V above it. At ff_hot, the worst corner, it is made of a p1 charge term of 243.5 uV, a p2 term of 126.1 uV, flicker after the double sampling of 37.0 uV and gate leakage of 3.9 uV, with the output at vrefl in p1 and 333.7 fF of the channel's loads on it in p1 and 458.9 fF in p2. The core's own load of ten cap_cmim units on the output in p1 alone brought it there from 312.5 uV, as the design note "The noise estimate held the S/H away from its operating point" describes. The amplifiers in the loop benches of the same run give the following. The restore loop of sh_loop, the S/H in the restore window, keeps a gain below 1 at every frequency at every corner, peaking at -8.69, -5.52 and -9.95 dB at tt, ss_cold and ff_hot.
+The noise estimate holds the S/H output and both islands at the channel's levels through noiseless inductors, and takes the worse of two p1 states, with the output at vrefl and 0.16 V above it. At ff_hot, the worst corner, it is made of a p1 charge term of 243.2 uV, a p2 term of 124.5 uV, flicker after the double sampling of 36.7 uV and gate leakage of 3.9 uV, with the output at vrefl in p1 and 370.8 fF of the channel's loads on it in p1 and 496.0 fF in p2. The core's own load of ten cap_cmim units on the output in p1 alone brought it there from 312.5 uV, as the design note "The noise estimate held the S/H away from its operating point" describes. The amplifiers in the loop benches of the same run give the following. The restore loop of sh_loop, the S/H in the restore window, keeps a gain below 1 at every frequency at every corner, peaking at -8.69, -5.52 and -9.95 dB at tt, ss_cold and ff_hot.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | ota_sh DC gain with the output at 0.47 V (dB) | 76.9 | 80.3 | 65.3 |
 | ota_sh unity-gain frequency into 630 fF (MHz) | 302.8 | 275.2 | 322.6 |
-| S/H p2 and p1 crossovers (MHz) | 33.6, 65.4 | 33.2, 60.3 | 33.6, 68.7 |
+| S/H p2 and p1 crossovers (MHz) | 33.5, 65.3 | 33.2, 60.3 | 33.0, 68.1 |
 | ota_st DC gain with the output at 0.47 V (dB) | 64.6 | 65.0 | 58.9 |
 | stage amplify and reset crossovers (MHz) | 33.5, 104.3 | 37.7, 99.6 | 31.9, 101.6 |
 | ota_sh and ota_st supply currents (uA) | 206.0, 25.5 | 146.7, 17.9 | 287.7, 36.0 |
@@ -98,9 +100,9 @@ The staircase at tt took 923 s of processor time in `make cputime` at commit 79e
 
 model/emmpipe.py gives the code of each input from the figures of the blocks. The sample-and-hold gives x1 = G·Δ − k·(Δ − Δprevious) + offset, where the step term k carries the finite-gain and settling error that follows the p2 step. Each stage decides d = (x > low) + (x > high) against its ladder tap plus its comparator's trip offset, and gives the residue g·x + offset(d), with one gain for the stage and one offset for each decision, as the design note "Stage gain fitted at each decision" explains. The flash counts its three comparators, and the code is 8 d1 + 4 d2 + 2 d3 + f, as in the RTL. Transition levels come from a ramp of 1000 points an LSB by the histogram method, and DNL and INL from them with an endpoint fit. Noise enters only the long records.
 
-The linearity bench (measure.linearity) simulates the blocks of its run's corner and mismatch draw in one ngspice run of two circuits. The first, benches/blocks.sp, places the product's pipeline cell, which is the channel without its clock generator, and drives the phases from sources with the clock generator's edges and delays at tt, so that no wake is simulated. Its levels give every decision of every stage, and two of stage 1's middle inputs follow a level near them, since its comparators decide with part of the previous sample. The conversion after a flagged level starts from the restored S/H, so the S/H fit leaves it out and each draw prints how many it left out as sh_restored, @@ in every draw of the run named above. The second, benches/trips.sp, holds nine more comparators and the restore's two flags on servo loops under the same phases, which give the trip offsets and the flags' thresholds. The model restores the sample after every level beyond a flag's threshold, as if from vrefl, and measure.linearity prints each flag's trip referred to the input on a slow ramp as flag_high_lsb and flag_low_lsb. It sets no seed of its own, so its mismatch draws follow the pipeline's as if both were one circuit, as the design note "New mismatch draws after the core's fingers were merged" describes. The agreement bench (measure.agreement) runs the whole channel, clock generator and correction RTL included, on a 0.25 mV staircase from -1.125 mV in two segments side by side, beside the same block simulations, and compares the two sets of transition levels in the channel's LSB. The 0.25 mV step places each transistor level within 0.13 LSB.
+The linearity bench (measure.linearity) simulates the blocks of its run's corner and mismatch draw in one ngspice run of two circuits. The first, benches/blocks.sp, places the product's pipeline cell, which is the channel without its clock generator, and drives the phases from sources with the clock generator's edges and delays at tt, so that no wake is simulated. Its levels give every decision of every stage, and two of stage 1's middle inputs follow a level near them, since its comparators decide with part of the previous sample. The conversion after a flagged level starts from the restored S/H, so the S/H fit leaves it out and each draw prints how many it left out as sh_restored, 0 in every draw of the run named above. The second, benches/trips.sp, holds nine more comparators and the restore's two flags on servo loops under the same phases, which give the trip offsets and the flags' thresholds. The model restores the sample after every level beyond a flag's threshold, as if from vrefl, and measure.linearity prints each flag's trip referred to the input on a slow ramp as flag_high_lsb and flag_low_lsb. It sets no seed of its own, so its mismatch draws follow the pipeline's as if both were one circuit, as the design note "New mismatch draws after the core's fingers were merged" describes. The agreement bench (measure.agreement) runs the whole channel, clock generator and correction RTL included, on a 0.25 mV staircase from -1.125 mV in two segments side by side, beside the same block simulations, and compares the two sets of transition levels in the channel's LSB. The 0.25 mV step places each transistor level within 0.13 LSB.
 
-The dnl and inl figures in the table are the worst of the 10 draws at each corner in the clean-clone run at commit f80eff8, and the worst figures at ff_hot come from draws 10 and 1. The p1 load's devices in the core change every mismatch draw from those of earlier runs. Each comparator now has a second resistor-loaded gain stage between its preamplifier and its latch, which takes the latch kick and divides the latch's offset by the gain of both stages. The nine servo comparators' trips of the same run have an rms of 0.85 mV in the stages and 0.86 mV in the flash at tt, and 1.36 mV and 1.29 mV at ff_hot, where both kinds together had 4.0 mV at tt and 7.4 mV at ff_hot before the second stage. The design note "Comparator offsets under mismatch far above the plan's budget" gives the trials and the offset of each device group. Each comparator's trip has a row of the project's own over the 10 draws at every corner, and the table gives the worst mean plus or minus 3 sigma of each kind. One row over all 60 stage trips and one over the 30 flash trips of a corner were planned, but signoff judges a statistic over one value a draw, so that item stays on the pending list with a reason that starts with 'tool:'. model_agreement comes from the same run. It was 0.125 LSB before the second stage, 0.294 LSB in the clean-clone run at commit 709a8be, before the restore and the block bench's new order of levels, 0.337 LSB in the one at commit 089782c, before the p1 load, and 0.291 LSB in the one at commit e9ec7f7, before the S/H fit left out the conversions after a flagged level. doc/model-records.md holds `make records` at commit a5ac2d7, 20 draws at each corner with noisy histograms and a sine test, made on the netlist before the core's fingers were merged and before the second stage, so its figures are not those of the present comparator. A `make records` run on the comparator with its second stage, made before the block runs' shunt was raised to 100 Gohm, lost draws to a line that the bench printed twice at the time and one to a lost operating point, and was not repeated.
+The dnl and inl figures in the table are the worst of the 10 draws at each corner in the clean-clone run at commit 8cd67a9, and the worst figures at ff_hot come from draws 3 and 1. The restore's flags change every mismatch draw from those of earlier runs. Each comparator now has a second resistor-loaded gain stage between its preamplifier and its latch, which takes the latch kick and divides the latch's offset by the gain of both stages. The nine servo comparators' trips of the same run have an rms of 0.92 mV in the stages and 0.83 mV in the flash at tt, and 1.41 mV and 1.25 mV at ff_hot, where both kinds together had 4.0 mV at tt and 7.4 mV at ff_hot before the second stage. The design note "Comparator offsets under mismatch far above the plan's budget" gives the trials and the offset of each device group. Each comparator's trip has a row of the project's own over the 10 draws at every corner, and the table gives the worst mean plus or minus 3 sigma of each kind. One row over all 60 stage trips and one over the 30 flash trips of a corner were planned, but signoff judges a statistic over one value a draw, so that item stays on the pending list with a reason that starts with 'tool:'. model_agreement comes from the same run. It was 0.125 LSB before the second stage, 0.294 LSB in the clean-clone run at commit 709a8be, before the restore and the block bench's new order of levels, 0.337 LSB in the one at commit 089782c, before the p1 load, and 0.291 LSB in the one at commit e9ec7f7, before the S/H fit left out the conversions after a flagged level. doc/model-records.md holds `make records` at commit a5ac2d7, 20 draws at each corner with noisy histograms and a sine test, made on the netlist before the core's fingers were merged and before the second stage, so its figures are not those of the present comparator. A `make records` run on the comparator with its second stage, made before the block runs' shunt was raised to 100 Gohm, lost draws to a line that the bench printed twice at the time and one to a lost operating point, and was not repeated.
 
 The planted stage capacitor fault, one Cf unit drawn 4.63 um square in place of 4.03 um, moves the stage gain and reference step that the model uses, and with them its linearity. The unit was 4.43 um square until the restore changed the mismatch draws, when its two draws at tt gave an INL of only 0.48 LSB. In the faults check of the clean-clone run at commit f80eff8, its two draws at tt gave a worst DNL of 0.464 LSB and INL of 0.742 LSB, where the sign-off's same draws gave 0.109 and 0.127 LSB, so the fault is aimed at inl, which it misses by 0.242 LSB. A row fault would rerun all 30 draws, so its entry runs those two draws through signoff sim on signoff/emmpipe.benches.toml, the cells, benches and specification rows without the project's own, since the comparator offset rows' 3 sigma over two draws says nothing and missed there. signoff sim exits non-zero on a missed row, and the faults check of that run caught it.
 

@@ -39,20 +39,20 @@ Rows marked with a limit are the specification's. The noise is an estimate from 
 | distinct codes on a 0.5 mV staircase | at least 32 | extracted | 32 | | |
 | code reversals on the staircase | none | extracted | 0 | | |
 | largest code error at 20 MS/s (LSB) | at most 1 | extracted | 1 | 1 | 1 |
-| largest code error at 25 MS/s, 2 mV steps to 34.5 mV (LSB) | at most 1, stretch | extracted | 0 | 1 | 1 |
-| power at 20 MS/s (uW) | at most 900 | extracted | 528 | | |
-| analog standby current (uA) | at most 1 | extracted | 0.310 | 0.271 | 0.237 |
+| largest code error at 25 MS/s, 2 mV steps to 34.5 mV (LSB) | at most 1, stretch | extracted | 0 | 0 | 1 |
+| power at 20 MS/s (uW) | at most 900 | extracted | 548 | | |
+| analog standby current (uA) | at most 1 | extracted | 0.317 | 0.276 | 0.247 |
 | wake, en rising to codes within 1 LSB (ns) | at most 1000 | extracted | 660 | 660 | 660 |
-| S/H gain | 3.92 to 4.08 | extracted | 3.968 | 3.929 to 3.934 | 3.955 |
+| S/H gain | 3.92 to 4.08 | extracted | 3.958 to 3.961 | 3.923 to 3.929 | 3.943 |
 | S/H input noise at 85 C (uV rms) | at most 300, stretch 200 | extracted | 255.1 | 237.1 | 276.8 |
-| S/H offset, mean and 3 sigma of 30 samples (mV) | within 3 | extracted | 0.176 to 0.422 | | |
-| S/H amplifier phase margin (deg) | at least 60 | extracted cells and joint | 79.7 | 80.1 | 78.5 |
+| S/H offset, mean and 3 sigma of 30 samples (mV) | within 3 | extracted | 0.221 to 0.467 | | |
+| S/H amplifier phase margin (deg) | at least 60 | extracted cells and joint | 79.6 | 80.0 | 78.7 |
 | stage amplifier phase margin (deg) | at least 60 | schematic | 80.7 | 65.3 | 86.2 |
 | bias cell starts | started | schematic | yes | yes | yes |
-| DNL, worst of 10 draws (LSB) | within 0.5 | model | 0.130 | 0.103 | 0.265 |
-| INL, worst of 10 draws (LSB) | within 0.5 | model | 0.127 | 0.119 | 0.190 |
-| stage comparator offset, worst mean and 3 sigma of 10 draws (mV) | within 12 | schematic | 3.30 | 3.29 | 5.63 |
-| flash comparator offset, worst mean and 3 sigma of 10 draws (mV) | within 6 | schematic | 2.99 | 2.86 | 4.88 |
+| DNL, worst of 10 draws (LSB) | within 0.5 | model | 0.139 | 0.109 | 0.231 |
+| INL, worst of 10 draws (LSB) | within 0.5 | model | 0.108 | 0.091 | 0.210 |
+| stage comparator offset, worst mean and 3 sigma of 10 draws (mV) | within 12 | schematic | 3.98 | 4.09 | 5.58 |
+| flash comparator offset, worst mean and 3 sigma of 10 draws (mV) | within 6 | schematic | 2.71 | 2.83 | 4.98 |
 | model against transistors on a 0.25 mV staircase (LSB) | within 0.5 | model and extracted | 0.309 | | |
 | logic against the model, mismatches | none | Icarus | 0 | | |
 | unknown logic outputs after reset | none | Icarus | 0 | | |
@@ -60,11 +60,11 @@ Rows marked with a limit are the specification's. The noise is an estimate from 
 | logic hold slack, slow and fast (ns) | at least 0 | routed | 0.157 | | |
 | logic route violations | none | routed | 0 | | |
 
-The comparators' trip offsets have an rms of 0.85 mV in the stages and 0.86 mV in the flash at tt, and 1.36 mV and 1.29 mV at ff_hot, over the linearity bench's servo comparators, which are biased by the product's bias cell. The logic figures come from the logic bench's Icarus runs and the stock OpenROAD flow in the sign-off, whose slow and fast corners are the kit's cell libraries at 1.08 V and 125 C and at 1.32 V and -40 C.
+The comparators' trip offsets have an rms of 0.92 mV in the stages and 0.83 mV in the flash at tt, and 1.41 mV and 1.25 mV at ff_hot, over the linearity bench's servo comparators, which are biased by the product's bias cell. The logic figures come from the logic bench's Icarus runs and the stock OpenROAD flow in the sign-off, whose slow and fast corners are the kit's cell libraries at 1.08 V and 125 C and at 1.32 V and -40 C.
 
 ## Power by block
 
-The channel's power at tt is the sign-off's 527.8 uW, counted at the pins of vdda, vddd and both references. The split below comes from each block's own bench at tt, with the block alone and its bench's loads, so its sum differs from the channel's. The sign-off's benches give the amplifiers, the bias cell and the clock generator. The restore's two flags, each two resistor-loaded stages of about 4 uA and a latch, and its gates have no bench of their own and are left out of the split. The comparator comes from a `signoff sim` run of comparator_check at tt on the circuits of commit 709a8be and the ladder from one of ladder_check at tt on those of commit 65358c0, whose comparator bench makes its bias from a diode-connected PMOS rather than the product's bias cell.
+The channel's power at tt is the sign-off's 548.2 uW, counted at the pins of vdda, vddd and both references. The split below comes from each block's own bench at tt, with the block alone and its bench's loads, so its sum differs from the channel's. The sign-off's benches give the amplifiers, the bias cell and the clock generator. The restore's two flags, each two resistor-loaded stages of about 4 uA and a latch, and its gates have no bench of their own and are left out of the split. The comparator comes from a `signoff sim` run of comparator_check at tt on the circuits of commit 709a8be and the ladder from one of ladder_check at tt on those of commit 65358c0, whose comparator bench makes its bias from a diode-connected PMOS rather than the product's bias cell.
 
 | Block | Count | Current each (uA) | Power at 1.2 V (uW) |
 |---|---|---|---|
@@ -96,11 +96,11 @@ The input range is a difference vinp − vinn of -0.3 V to +0.3 V with the dark 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | end code error beyond the guard band, samples of -0.3 V to +0.3 V (LSB) | 0 | 0 | 0 |
-| upper flag's trip on a slow input, mean and 3 sigma of 10 draws (LSB) | @@ | @@ | @@ |
-| lower flag's trip on a slow input, mean and 3 sigma of 10 draws (LSB) | @@ | @@ | @@ |
+| upper flag's trip on a slow input, mean and 3 sigma of 10 draws (LSB) | 32.44 to 35.58 | 32.33 to 35.39 | 32.46 to 35.88 |
+| lower flag's trip on a slow input, mean and 3 sigma of 10 draws (LSB) | -3.37 to -1.01 | -3.13 to -0.85 | -3.65 to -1.19 |
 | overdrive recovery, code error of the sample after one beyond full scale (LSB) | 1 | 0 | 1 |
-| memory of a full-scale previous sample, mean of 10 draws (LSB) | 0.227 | 0.529 | 0.142 |
-| memory of a full-scale previous sample, worst of 10 draws (LSB) | 0.271 | 0.648 | 0.206 |
+| memory of a full-scale previous sample, mean of 10 draws (LSB) | 0.281 | 0.572 | 0.173 |
+| memory of a full-scale previous sample, worst of 10 draws (LSB) | 0.311 | 0.693 | 0.266 |
 
 ## Curves
 

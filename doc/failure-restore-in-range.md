@@ -30,3 +30,7 @@ With that centring, three ss_cold draws still failed the servo's check, whose la
 With the second stage, at commit cd9c967, sh_gain at ss_cold was 3.925 and the block runs gave trips of 33.17 to 35.19 LSB and -3.83 to -0.90 LSB over mean and 3 sigma at the three corners, with a spread of 0.28 to 0.30 LSB rms for the upper flag and 0.40 to 0.42 LSB for the lower one, where the first stage's lag had added to both. Tails of 0.23 and 0.18 of the first pair's centred both trips at ff_hot, the corner nearest a limit.
 
 In the clean-clone run at commit 4e62730 that design missed overrange_recovery at ss_cold, where the sample of 30 mV after one of -300 mV read 0. Traced in the channel, the S/H output fell from 0.71 V to the bottom rail late in p2, and the lower flag's second stage reached -345 mV, the right sign, about 10 ns before the latch clock. The comparator behind it, whose own two stages still held the previous decision, decided inside, so the S/H was not restored. The second stage now drives a small dynamic latch, the first restore's, at 4 uA into 120 kOhm loads, which decides at the clock edge from what the stages hold, and the two stages divide its offset by about 25.
+
+## Result
+
+In the clean-clone run at commit 8cd67a9 the upper flag trips at 32.33 to 35.88 LSB and the lower one at -3.65 to -0.85 LSB over mean and 3 sigma at the three corners, no block run flagged an in-range level, and the sample after -300 mV reads within 1 LSB at every corner. The flags' gates on the S/H output took sh_gain at ss_cold from 3.929 to 3.923, 0.003 above its limit, and the S/H's memory of a full-scale previous sample from 0.227, 0.529 and 0.142 LSB to 0.281, 0.572 and 0.173 LSB at tt, ss_cold and ff_hot in the mean of 10 draws. The model restores no in-range sample in any draw, and its DNL and INL are those of the datasheet.
