@@ -15,7 +15,7 @@ Each stage is pseudo-differential like the sample-and-hold: ota_st's other input
 
 ## Results
 
-Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone at commit f80eff8, at the corner each column names (tt at 1.2 V and 27 C, ss_cold at 1.14 V and -20 C, ff_hot at 1.26 V and 85 C). The netlist column says what each row's benches simulate. "Extracted core" means the flat extraction of the drawn sample-and-hold core, capacitance only, with every other block on its schematic. layout/merge_parallel.py merges the parallel fingers of that extraction into one device each, with their junctions and every wiring capacitance kept, which the sign-off's LVS matches to the schematic. The loop bench of the sample-and-hold uses the extractions of its two cells with the joint's extracted wiring added. The correction logic runs in Icarus through d_cosim and draws no simulated power, so the power figure leaves it out. The noise is an estimate from .noise of each phase frozen, at 85 C, with the S/H output and both islands held at their channel levels and the output loaded as the channel loads it in each phase. The verdict of both configurations was SIGNOFF PASS. signoff/pending holds the pooled comparator row that signoff cannot judge and CI's processor time, which misses its aim and its cap on a machine that ran far slower, as the section on processor time gives.
+Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone at commit 8cd67a9, except sh_noise at ss_cold, at the corner each column names (tt at 1.2 V and 27 C, ss_cold at 1.14 V and -20 C, ff_hot at 1.26 V and 85 C). The netlist column says what each row's benches simulate. "Extracted core" means the flat extraction of the drawn sample-and-hold core, capacitance only, with every other block on its schematic. layout/merge_parallel.py merges the parallel fingers of that extraction into one device each, with their junctions and every wiring capacitance kept, which the sign-off's LVS matches to the schematic. The loop bench of the sample-and-hold uses the extractions of its two cells with the joint's extracted wiring added. The correction logic runs in Icarus through d_cosim and draws no simulated power, so the power figure leaves it out. The noise is an estimate from .noise of each phase frozen, at 85 C, with the S/H output and both islands held at their channel levels and the output loaded as the channel loads it in each phase. That run ended in SIGNOFF ERROR on signoff/emmpipe.toml, because the p2 deck of sh_noise at ss_cold found no operating point with the restore's flag latches held latched, and every other row passed. The noise deck now holds those latches in reset, as they sit in most of p2, and a `signoff sim` run of sh_noise at the three corners on the circuits of commit 189becc gave the noise figures below, with tt and ff_hot equal to the clean-clone run's. The whole of .ci/run has not been run on that commit. signoff/pending holds the pooled comparator row that signoff cannot judge and CI's processor time, which misses its aim and its cap on a machine that ran far slower, as the section on processor time gives.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot | Margin at the worst corner |
 |---|---|---|---|---|---|---|
@@ -26,20 +26,20 @@ Every figure below comes from the `signoff run` that `.ci/run` made on a clean c
 | standby | at most 1.0 uA | extracted core | 0.317 | 0.276 | 0.247 | 0.683 uA at tt |
 | wake, settling time | at most 1000 ns | extracted core | 660 | 660 | 660 | 340 ns |
 | sh_gain | 3.92 to 4.08 | extracted core | 3.958 to 3.961 | 3.923 to 3.929 | 3.943 | 0.003 at ss_cold |
-| sh_noise at 85 C | at most 300 uV | extracted core | 255.1 | 237.1 | 276.8 | 23.2 uV at ff_hot |
+| sh_noise at 85 C | at most 300 uV | extracted core | 254.5 | 236.7 | 275.7 | 24.3 uV at ff_hot |
 | sh_offset, 30 samples at tt | within 3 mV, mean and 3 sigma | extracted core | 0.221 to 0.467 mV | | | 2.5 mV |
 | sh_phase_margin | at least 60 deg | extracted cells and joint | 79.6 | 80.0 | 78.7 | 18.7 deg at ff_hot |
 | stage_phase_margin | at least 60 deg | schematic | 80.7 | 65.3 | 86.2 | 5.3 deg at ss_cold |
 | bias_start | started | schematic | yes | yes | yes | met |
 | code_error_25msps, stretch | at most 1 LSB | extracted core | 0 | 0 | 1 | met |
-| sh_noise_low, stretch | at most 200 uV | extracted core | 255.1 | 237.1 | 276.8 | missed by 76.8 uV |
+| sh_noise_low, stretch | at most 200 uV | extracted core | 254.5 | 236.7 | 275.7 | missed by 75.7 uV |
 | overrange_recovery, own row | at most 1 LSB | extracted core | 1 | 0 | 1 | met, 0 LSB to spare |
 | overrange_code, own row | at most 0 LSB | extracted core | 0 | 0 | 0 | met |
 | residue_error, own row | within 2 mV | schematic | 0.36 | 0.45 | 0.55 | 1.45 mV at ff_hot |
 | latch_after_early_p1 and p2, own rows | at least 100 ps | schematic | 206.7 | 285.8 | 153.0 | 53 ps at ff_hot |
 | dnl, 10 draws at each corner | within 0.5 LSB | model, see below | 0.139 | 0.109 | 0.231 | 0.269 LSB at ff_hot |
 | inl, 10 draws at each corner | within 0.5 LSB | model, see below | 0.108 | 0.091 | 0.210 | 0.290 LSB at ff_hot |
-| model_agreement | within 0.5 LSB | model against the extracted core | 0.309 | | | 0.191 LSB |
+| model_agreement | within 0.5 LSB | model against the extracted core | 0.320 | | | 0.180 LSB |
 | stage comparator offsets, six own rows | mean and 3 sigma within 12 mV | schematic, 10 draws | 3.98 | 4.09 | 5.58 | 6.42 mV at ff_hot |
 | flash comparator offsets, three own rows | mean and 3 sigma within 6 mV | schematic, 10 draws | 2.71 | 2.83 | 4.98 | 1.02 mV at ff_hot |
 | flag_high_trip, own row | 32 to 36 LSB, mean and 3 sigma | schematic flags, extracted core's S/H, 10 draws | 32.44 to 35.58 | 32.33 to 35.39 | 32.46 to 35.88 | 0.12 LSB at ff_hot |

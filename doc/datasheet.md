@@ -2,7 +2,7 @@
 
 emmpipe is one column channel of a 5-bit, 20 MS/s pipelined ADC for the column foot of a monolithic active pixel sensor, on IHP SG13G2 sg13_lv devices. It converts the correlated-double-sampled difference vinp − vinn, with a 1 mV LSB and a 32 mV full scale, through a gain-4 non-resetting pseudo-differential sample-and-hold, three 1.5-bit stages and a 2-bit flash. Its correction logic, emmpipe_correct, aligns the decisions and gives code = 8·d1 + 4·d2 + 2·d3 + f. The analog part sleeps while en is low, and its bias cell restarts it within 1 us.
 
-Every figure below names the run that made it. "The sign-off" is the `signoff run` that `.ci/run` made on a clean clone at commit f80eff8. "Extracted" means the drawn sample-and-hold core simulated from its extraction, capacitance only, with every other block on its schematic. "Schematic" means that no drawn block is in the bench, and "model" means model/emmpipe.py fed from block simulations of the same run.
+Every figure below names the run that made it. "The sign-off" is the `signoff run` that `.ci/run` made on a clean clone at commit 8cd67a9, which ended in SIGNOFF ERROR on the noise deck at ss_cold alone, and the noise at ss_cold comes from a `signoff sim` run of sh_noise on the circuits of commit 189becc, as the README gives. "Extracted" means the drawn sample-and-hold core simulated from its extraction, capacitance only, with every other block on its schematic. "Schematic" means that no drawn block is in the bench, and "model" means model/emmpipe.py fed from block simulations of the same run.
 
 ## Pins
 
@@ -44,7 +44,7 @@ Rows marked with a limit are the specification's. The noise is an estimate from 
 | analog standby current (uA) | at most 1 | extracted | 0.317 | 0.276 | 0.247 |
 | wake, en rising to codes within 1 LSB (ns) | at most 1000 | extracted | 660 | 660 | 660 |
 | S/H gain | 3.92 to 4.08 | extracted | 3.958 to 3.961 | 3.923 to 3.929 | 3.943 |
-| S/H input noise at 85 C (uV rms) | at most 300, stretch 200 | extracted | 255.1 | 237.1 | 276.8 |
+| S/H input noise at 85 C (uV rms) | at most 300, stretch 200 | extracted | 254.5 | 236.7 | 275.7 |
 | S/H offset, mean and 3 sigma of 30 samples (mV) | within 3 | extracted | 0.221 to 0.467 | | |
 | S/H amplifier phase margin (deg) | at least 60 | extracted cells and joint | 79.6 | 80.0 | 78.7 |
 | stage amplifier phase margin (deg) | at least 60 | schematic | 80.7 | 65.3 | 86.2 |
@@ -53,7 +53,7 @@ Rows marked with a limit are the specification's. The noise is an estimate from 
 | INL, worst of 10 draws (LSB) | within 0.5 | model | 0.108 | 0.091 | 0.210 |
 | stage comparator offset, worst mean and 3 sigma of 10 draws (mV) | within 12 | schematic | 3.98 | 4.09 | 5.58 |
 | flash comparator offset, worst mean and 3 sigma of 10 draws (mV) | within 6 | schematic | 2.71 | 2.83 | 4.98 |
-| model against transistors on a 0.25 mV staircase (LSB) | within 0.5 | model and extracted | 0.309 | | |
+| model against transistors on a 0.25 mV staircase (LSB) | within 0.5 | model and extracted | 0.320 | | |
 | logic against the model, mismatches | none | Icarus | 0 | | |
 | unknown logic outputs after reset | none | Icarus | 0 | | |
 | logic setup slack, slow and fast, 25 MS/s, 5% derate (ns) | at least 0 | routed | 13.957 | | |

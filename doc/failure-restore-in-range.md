@@ -33,4 +33,4 @@ In the clean-clone run at commit 4e62730 that design missed overrange_recovery a
 
 ## Result
 
-In the clean-clone run at commit 8cd67a9 the upper flag trips at 32.33 to 35.88 LSB and the lower one at -3.65 to -0.85 LSB over mean and 3 sigma at the three corners, no block run flagged an in-range level, and the sample after -300 mV reads within 1 LSB at every corner. The flags' gates on the S/H output took sh_gain at ss_cold from 3.929 to 3.923, 0.003 above its limit, and the S/H's memory of a full-scale previous sample from 0.227, 0.529 and 0.142 LSB to 0.281, 0.572 and 0.173 LSB at tt, ss_cold and ff_hot in the mean of 10 draws. The model restores no in-range sample in any draw, and its DNL and INL are those of the datasheet.
+In the clean-clone run at commit 8cd67a9 the upper flag trips at 32.33 to 35.88 LSB and the lower one at -3.65 to -0.85 LSB over mean and 3 sigma at the three corners, no block run flagged an in-range level, and the sample after -300 mV reads within 1 LSB at every corner. The flags' gates on the S/H output took sh_gain at ss_cold from 3.929 to 3.923, 0.003 above its limit, and the S/H's memory of a full-scale previous sample from 0.227, 0.529 and 0.142 LSB to 0.281, 0.572 and 0.173 LSB at tt, ss_cold and ff_hot in the mean of 10 draws. The model restores no in-range sample in any draw, and its DNL and INL are those of the datasheet. In the same run the noise deck's p2 state at ss_cold found no operating point with the flags' latches held latched, and the deck now holds them in reset, as they sit in most of p2, where `signoff sim` of sh_noise on the circuits of commit 189becc gave 236.7 uV at ss_cold and the clean-clone run's 254.5 and 275.7 uV at tt and ff_hot.
