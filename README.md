@@ -15,7 +15,7 @@ Each stage is pseudo-differential like the sample-and-hold: ota_st's other input
 
 ## Results
 
-Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone at commit 8cd67a9, except sh_noise at ss_cold, at the corner each column names (tt at 1.2 V and 27 C, ss_cold at 1.14 V and -20 C, ff_hot at 1.26 V and 85 C). The netlist column says what each row's benches simulate. "Extracted core" means the flat extraction of the drawn sample-and-hold core, capacitance only, with every other block on its schematic. layout/merge_parallel.py merges the parallel fingers of that extraction into one device each, with their junctions and every wiring capacitance kept, which the sign-off's LVS matches to the schematic. The loop bench of the sample-and-hold uses the extractions of its two cells with the joint's extracted wiring added. The correction logic runs in Icarus through d_cosim and draws no simulated power, so the power figure leaves it out. The noise is an estimate from .noise of each phase frozen, at 85 C, with the S/H output and both islands held at their channel levels and the output loaded as the channel loads it in each phase. That run ended in SIGNOFF ERROR on signoff/emmpipe.toml, because the p2 deck of sh_noise at ss_cold found no operating point with the restore's flag latches held latched, and every other row passed. The noise deck now holds those latches in reset, as they sit in most of p2, and a `signoff sim` run of sh_noise at the three corners on the circuits of commit 189becc gave the noise figures below, with tt and ff_hot equal to the clean-clone run's. The whole of .ci/run has not been run on that commit. signoff/pending holds the pooled comparator row that signoff cannot judge and CI's processor time, which misses its aim and its cap on a machine that ran far slower, as the section on processor time gives.
+Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone at commit 8cd67a9, except sh_noise at ss_cold, at the corner each column names (tt at 1.2 V and 27 C, ss_cold at 1.14 V and -20 C, ff_hot at 1.26 V and 85 C). The netlist column says what each row's benches simulate. "Extracted core" means the flat extraction of the drawn sample-and-hold core, capacitance only, with every other block on its schematic. layout/merge_parallel.py merges the parallel fingers of that extraction into one device each, with their junctions and every wiring capacitance kept, which the sign-off's LVS matches to the schematic. The loop bench of the sample-and-hold uses the extractions of its two cells with the joint's extracted wiring added. The correction logic runs in Icarus through d_cosim and draws no simulated power, so the power figure leaves it out. The noise is an estimate from .noise of each phase frozen, at 85 C, with the S/H output and both islands held at their channel levels and the output loaded as the channel loads it in each phase. That run's verdict was SIGNOFF PASS for signoff/sh_core.toml and SIGNOFF FAIL for signoff/emmpipe.toml, whose spec check could not judge sh_noise at ss_cold because that bench's p2 deck found no operating point with the restore's flag latches held latched, while every other row passed. The noise deck now holds those latches in reset, as they sit in most of p2, and a `signoff sim` run of sh_noise at the three corners on the circuits of commit 189becc gave the noise figures below, with tt and ff_hot equal to the clean-clone run's. The whole of .ci/run has not been run on that commit. signoff/pending holds the pooled comparator row that signoff cannot judge and CI's processor time, which misses its aim and its cap on a machine that ran far slower, as the section on processor time gives.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot | Margin at the worst corner |
 |---|---|---|---|---|---|---|
@@ -69,16 +69,16 @@ The sample-and-hold's offset under mismatch has a bench of its own, benches/sh_o
 
 ## Processor time
 
-The clean-clone run of .ci/run at commit f80eff8 took 3076 s of wall time and 273.1 minutes of processor time (16309 s user, 76 s system), with the sign-off's simulations on 6 workers on 8 cores, over the cap of 240 minutes and the aim of 215 minutes that leaves room for the drawn MDAC. Its analog bench groups took 1.2 to 1.4 times as long as in the clean-clone run at commit 089782c, before the p1 load, and the correction logic's bench and flow, which no circuit change touches, 1.0 minutes as in that run. The one at commit 1ef6bb3, whose changes from it are in documents alone, gave every figure equal and printed 245.3 minutes (14648 s user, 71 s system) in 2801 s. The one at commit 2ff8699, on the same circuits without the benches' changes, printed 289.6 minutes in 3283 s, and those at commits e9ec7f7 and e17234a printed 397.3 and 409.7 minutes in 4351 s and 4604 s, when the machine ran far slower and the correction logic took 1.8 minutes. Run side by side on the same machine, the staircase at tt took 1790 s of processor time on the circuits of commit 08b7868 and 1778 s on those of commit 5f45488, before the p1 load (`make cputime`), and two linearity draws at tt 494 s and 485 s, so the load costs 1 to 2%. sh_noise runs three decks where it ran two. The restore cell runs in every bench that holds the pipeline. On two linearity draws at tt, run side by side on the circuits of commit 8e4dc0a, the pair took 254 s of processor time where a copy of the pipeline without the restore took 219 s. Those draws differ, since the restore's devices move the mismatch sequence, and single draws of one netlist spread by 20% in the sign-off, so the figure says only that the restore costs on the order of 10 to 20%. The 25 MS/s staircase then moved to 2 mV steps and the late-decision sweep of stage_residue to 0.2 mV steps, and `make test` runs at most six simulations side by side. The run time of each bench group in the run above, the time from the first to the last file of each run folder summed by doc/runtime.py, is given below. Each run is one ngspice process on a worker of its own, except the agreement bench, whose two segments and block run go side by side and are counted one at a time, and the flow, which runs Yosys and OpenROAD on one core. The planted inl fault's two runs of two linearity draws write outside the sign-off's folder and are not in the table.
+The clean-clone run of .ci/run at commit 8cd67a9 took 4203 s of wall time and 363.5 minutes of processor time (21712 s user, 96 s system), with the sign-off's simulations on 6 workers on 8 cores, over the cap of 240 minutes and the aim of 215 minutes that leaves room for the drawn MDAC. The restore's two flags, each two resistor-loaded stages and a latch where a small latch stood, and the two flag servos of the linearity bench run in every bench that holds the pipeline, and the model group took 153.0 minutes where it took 107.2. The run at commit f80eff8, before the flags, took 3076 s and 273.1 minutes (16309 s user, 76 s system). Its analog bench groups took 1.2 to 1.4 times as long as in the clean-clone run at commit 089782c, before the p1 load, and the correction logic's bench and flow, which no circuit change touches, 1.0 minutes as in that run. The one at commit 1ef6bb3, whose changes from it are in documents alone, gave every figure equal and printed 245.3 minutes (14648 s user, 71 s system) in 2801 s. The one at commit 2ff8699, on the same circuits without the benches' changes, printed 289.6 minutes in 3283 s, and those at commits e9ec7f7 and e17234a printed 397.3 and 409.7 minutes in 4351 s and 4604 s, when the machine ran far slower and the correction logic took 1.8 minutes. Run side by side on the same machine, the staircase at tt took 1790 s of processor time on the circuits of commit 08b7868 and 1778 s on those of commit 5f45488, before the p1 load (`make cputime`), and two linearity draws at tt 494 s and 485 s, so the load costs 1 to 2%. sh_noise runs three decks where it ran two. The restore cell runs in every bench that holds the pipeline. On two linearity draws at tt, run side by side on the circuits of commit 8e4dc0a, the pair took 254 s of processor time where a copy of the pipeline without the restore took 219 s. Those draws differ, since the restore's devices move the mismatch sequence, and single draws of one netlist spread by 20% in the sign-off, so the figure says only that the restore costs on the order of 10 to 20%. The 25 MS/s staircase then moved to 2 mV steps and the late-decision sweep of stage_residue to 0.2 mV steps, and `make test` runs at most six simulations side by side. The run time of each bench group in the run above, the time from the first to the last file of each run folder summed by doc/runtime.py, is given below. Each run is one ngspice process on a worker of its own, except the agreement bench, whose two segments and block run go side by side and are counted one at a time, and the flow, which runs Yosys and OpenROAD on one core. The planted inl fault's two runs of two linearity draws write outside the sign-off's folder and are not in the table.
 
 | Bench group | Runs | Run time (min) |
 |---|---|---|
-| whole channel (staircase, staircase_25, standby, wake) | 12 | 104.6 |
-| sample-and-hold (sh_gain, sh_offset, sh_noise) | 36 | 17.4 |
-| model (linearity, agreement) | 31 | 107.2 |
-| stability, start-up and block checks | 15 | 31.7 |
-| correction logic (logic, flow) | 2 | 1.0 |
-| planted faults | 5 | 2.8 |
+| whole channel (staircase, staircase_25, standby, wake) | 12 | 128.2 |
+| sample-and-hold (sh_gain, sh_offset, sh_noise) | 36 | 19.2 |
+| model (linearity, agreement) | 31 | 153.0 |
+| stability, start-up and block checks | 15 | 41.9 |
+| correction logic (logic, flow) | 2 | 1.2 |
+| planted faults | 5 | 5.5 |
 
 Before the p1 load, the clean-clone run at commit 089782c printed 224.8 minutes (13427 s user, 61 s system) in 2624 s on 6 workers, with bench groups of 86.8, 13.9, 88.6, 23.0, 1.0 and 2.9 minutes in the order of the table, and the one at commit c885d1f, whose 25 MS/s staircase counts three more steps, to 34.5 mV, printed 258.5 minutes (15442 s user, 70 s system) in 2956 s, with every figure equal and its staircase, linearity and agreement 11 to 15% slower. The clean-clone run at commit 7cc6a77 printed 264.7 minutes on 8 workers, with the 25 MS/s staircase still in 1 mV steps and a restore window gated by the flag, which lost sh_loop's operating point at tt and was taken back. Its staircase, 25 MS/s staircase, linearity and agreement took 11 to 18% longer than in the run at commit 8e4dc0a, which failed on a linearity draw, and stage_residue, which holds no restore, 11% longer than its shortened sweep would give, so the total also moves with the machine's state by about that much. The clean-clone run at commit 65358c0 took 193.3 minutes (11546 s user, 52 s system) in 2269 s of wall time on 8 workers. The clean-clone run at commit 709a8be, with the comparators' second stage, printed 206.5 minutes (12335 s user, 56 s system) in 1877 s of wall time, and one at a6dea6a with the same simulations 216.1 minutes. The same analog simulations as at 65358c0 took 174.7 minutes in the clean-clone run at commit 3713379 and 199.6 minutes in the one at commit 181764e, with every figure equal, so the total moves with the machine's load. The correction logic's bench, flow and planted fault add about one minute. The clean-clone run at commit ffaccfa had taken 334.0 minutes with the same analog rows, corners, samples and draws. Two changes made most of the difference.
 
