@@ -31,7 +31,7 @@ xflag vdda vddd vss in end near q lat vbp flag shift_width=0.36u
 .subckt flag vdda vddd vss in end near q lat vbp shift_width=0.5u
 * first stage, whose second pair moves the threshold
 xtail tail vbp vdda vdda sg13_lv_pmos w=2u l=1u  $ twice the bias unit gives 4 uA
-xin drainn in tail tail sg13_lv_pmos w=8u l=0.5u  $ 4 um2 for 1.2 to 1.7 mV of offset, while its 17 fF on the S/H output cost gain at ss_cold
+xin drainn in tail tail sg13_lv_pmos w=8u l=0.5u  $ 4 um2, while its 17 fF on the S/H output cost gain at ss_cold, and the flags' trips spread by 1.5 to 2.3 mV rms
 xend drainp end tail tail sg13_lv_pmos w=8u l=0.5u  $ matches xin
 xshift_tail shift vbp vdda vdda sg13_lv_pmos w={shift_width} l=1u  $ a quarter of xtail puts the threshold a quarter of the way from near to end beyond end
 xnear drainn near shift shift sg13_lv_pmos w=8u l=2u  $ the pair's current density at a quarter of its width over length, large so that its offset counts little
@@ -48,10 +48,10 @@ xsecondn drain2n firstp tail2 tail2 sg13_lv_pmos w=4u l=0.5u  $ its offset count
 xsecondp drain2p firstn tail2 tail2 sg13_lv_pmos w=4u l=0.5u  $ matches xsecondn
 xcascode2n outn vss drain2n drain2n sg13_lv_pmos w=8u l=0.5u  $ as the first stage's
 xcascode2p outp vss drain2p drain2p sg13_lv_pmos w=8u l=0.5u  $ matches xcascode2n
-xload2n outn vss vss rppd w=0.5u l=78u b=2  $ about 120 kOhm, a gain near 5 into the latch
+xload2n outn vss vss rppd w=0.5u l=78u b=2  $ about 120 kOhm, as the first stage's
 xload2p outp vss vss rppd w=0.5u l=78u b=2  $ matches xload2n
 
-* decision, whose offset the two stages divide by about 25
+* decision, whose offset the two stages divide
 xdecide vddd vss outn outp q lat flag_latch
 .ends flag
 
@@ -59,7 +59,7 @@ xdecide vddd vss outn outp q lat flag_latch
 .subckt flag_latch vddd vss inp inn q lat
 xclock latchb lat vddd vss sg13g2_inv_1
 xtail top latchb vddd vddd sg13_lv_pmos w=1u l=0.13u
-xinp sidep inp top vddd sg13_lv_pmos w=4u l=0.2u  $ a few fF, so the second stage settles fast, and the stages divide its offset
+xinp sidep inp top vddd sg13_lv_pmos w=4u l=0.2u  $ a few fF on the second stage's outputs, which the stages' gain divides
 xinn siden inn top vddd sg13_lv_pmos w=4u l=0.2u  $ matches xinp
 xupperp setn resetn sidep vddd sg13_lv_pmos w=1u l=0.13u
 xuppern resetn setn siden vddd sg13_lv_pmos w=1u l=0.13u

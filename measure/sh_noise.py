@@ -209,8 +209,9 @@ def loads(phase, stage_ports):
             f"xstage1 {' '.join(STAGE_PORTS[port] for port in stage_ports)} stage",
             "* column-foot wiring",
             "xwsh sh 0 cparasitic c=15f",
-            # The restore's flags sit with their latches in reset, as in most of p2. Latched, their regenerative
-            # pairs left the p2 deck at ss_cold without an operating point. Only the first stage's gate loads sh.
+            # The restore's flags sit with their latches in reset in both phases, as in most of p2. Latched, their
+            # regenerative pairs left the p2 deck at ss_cold without an operating point. Only the first stage's
+            # gate loads sh, whatever the latch holds.
             "* flags of the restore",
             "xrestore vdda vddd 0 sh vrefh vrefl l2 l6 p1 p2 0 vdda restored vbp restore",
             ".ends channel_loads"]
