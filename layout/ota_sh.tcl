@@ -48,15 +48,17 @@ proc ota_columns {instance parity} {
 # strap bands over the drain and source strips, relative to the device centre
 proc ota_band {instance which} {
   set w [ota_get $instance w]
-  set top [expr {$w / 2.0 - 0.19}]
+  # bands wider than 0.39 need 0.24 to their partner band and to the gate lane, not the plain 0.21
+  set inner [expr {$w >= 2 ? 0.12 : 0.105}]
+  set top [expr {$w / 2.0 - ($w >= 2 ? 0.22 : 0.19)}]
   if {[ota_get $instance cover] < 100} {
     set top [expr {min($top, [ota_get $instance cover] / 100.0 * ($w / 2.0 - 0.03) - 0.05)}]
   }
   # the pair's outer drain bands stop short of the strip ends, clear of the gate bar
   set outer [expr {min($top, 1.95)}]
   switch $which {
-    up {return [list 0.105 $top]}
-    down {return [list [expr {-$top}] -0.105]}
+    up {return [list $inner $top]}
+    down {return [list [expr {-$top}] [expr {-$inner}]]}
     top3 {return [list 1.05 $outer]}
     mid3 {return [list -0.6 0.6]}
     bottom3 {return [list [expr {-$outer}] -1.05]}
@@ -438,7 +440,7 @@ proc ota_draw {} {
   ota_strap XMA5 up even 51.6 53.0
   ota_strap XMA4 down odd 43.9 45.3
   ota_strap XMA6 down even 46.8 47.8
-  ota_strap XMA7 down even 49.2 50.2
+  ota_strap XMA7 down even 49.15 50.2
   ota_strap XMA5 down odd 51.7 53.0
   ota_gate XMA4 top 0
   ota_gate XMA5 top 0
@@ -470,7 +472,7 @@ proc ota_draw {} {
   ota_strap XMB2 up even 43.4 45.8
   ota_strap XMB2 down odd 43.4 45.6
   ota_gate XMB2 top 0
-  ota_rect metal3 43.4 [expr {$rowMirror + 0.105}] 45.8 [expr {[ota_lane XMB2 top] + 0.2}]
+  ota_rect metal3 43.4 [expr {$rowMirror + 0.12}] 45.8 [expr {[ota_lane XMB2 top] + 0.2}]
   set laneBias [ota_lane XM7 bottom]
   ota_metal3 1.7 44.0 $laneBias
 
@@ -501,7 +503,8 @@ proc ota_draw {} {
   ota_strap XRP up even 11.3
   ota_strap XRP down odd 12.4
   ota_drop 12.6 [list [ota_strap_height XRP down] 1.43]
-  ota_metal3 1.0 12.8 1.43
+  # thinner than a lane, as it runs between the vss rail and the bias lane
+  ota_metal3 1.0 12.8 1.43 0.34
   ota_via3 1.2 1.43
   lassign [ota_gate XRP bottom 0] switchX switchY
   ota_stack $switchX $switchY via3 via4
