@@ -171,7 +171,7 @@ The plan was reviewed before any circuit was designed, and a second review of th
      - high
      - Flag comparators on the S/H output load it, and sh_gain at ss_cold had 0.017 of margin.
      - Each flag's input pair is 8/0.5 um, about 20 fF on the output, the least that holds its trip within the guard band (R48). The S/H benches place the flags with stage 1 as the output's load, and sh_loop and the noise deck load the output with them too.
-     - sh_gain at every corner. In the clean-clone run at commit 8cd67a9 it was 3.923 to 3.929 at ss_cold, 0.003 above its limit.
+     - sh_gain at every corner. In the clean-clone run at commit bddc532 it was 3.924 to 3.930 at ss_cold, 0.004 above its limit.
    * - R33
      - medium
      - The comparator budget allowed 2 mV of systematic offset with a 4 mV sigma, so mean plus 3 sigma could reach 14 mV against 12 mV, and a bench on comparator_check would bias from an ideal source rather than the bias cell.

@@ -15,7 +15,7 @@ Each stage is pseudo-differential like the sample-and-hold: ota_st's other input
 
 ## Results
 
-Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone at commit 8cd67a9, except sh_noise at ss_cold, at the corner each column names (tt at 1.2 V and 27 C, ss_cold at 1.14 V and -20 C, ff_hot at 1.26 V and 85 C). The netlist column says what each row's benches simulate. "Extracted core" means the flat extraction of the drawn sample-and-hold core, capacitance only, with every other block on its schematic. layout/merge_parallel.py merges the parallel fingers of that extraction into one device each, with their junctions and every wiring capacitance kept, which the sign-off's LVS matches to the schematic. The loop bench of the sample-and-hold uses the extractions of its two cells with the joint's extracted wiring added. The correction logic runs in Icarus through d_cosim and draws no simulated power, so the power figure leaves it out. The noise is an estimate from .noise of each phase frozen, at 85 C, with the S/H output and both islands held at their channel levels and the output loaded as the channel loads it in each phase. That run's verdict was SIGNOFF PASS for signoff/sh_core.toml and SIGNOFF FAIL for signoff/emmpipe.toml, whose spec check could not judge sh_noise at ss_cold because that bench's p2 deck found no operating point with the restore's flag latches held latched, while every other row passed. The noise deck now holds those latches in reset, as they sit in most of p2, and a `signoff sim` run of sh_noise at the three corners on the circuits of commit 189becc gave the noise figures below, with tt and ff_hot equal to the clean-clone run's. The whole of .ci/run has not been run on that commit. signoff/pending holds the pooled comparator row that signoff cannot judge and CI's processor time, which misses its aim and its cap on a machine that ran far slower, as the section on processor time gives.
+Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone at commit bddc532, at the corner each column names (tt at 1.2 V and 27 C, ss_cold at 1.14 V and -20 C, ff_hot at 1.26 V and 85 C). The netlist column says what each row's benches simulate. "Extracted core" means the flat extraction of the drawn sample-and-hold core, capacitance only, with every other block on its schematic. layout/merge_parallel.py merges the parallel fingers of that extraction into one device each, with their junctions and every wiring capacitance kept, which the sign-off's LVS matches to the schematic. The loop bench of the sample-and-hold uses the extractions of its two cells with the joint's extracted wiring added. The correction logic runs in Icarus through d_cosim and draws no simulated power, so the power figure leaves it out. The noise is an estimate from .noise of each phase frozen, at 85 C, with the S/H output and both islands held at their channel levels and the output loaded as the channel loads it in each phase. That run's verdict was SIGNOFF PASS for signoff/emmpipe.toml and for signoff/sh_core.toml. signoff/pending holds the pooled comparator row that signoff cannot judge and CI's processor time, which misses its aim and its cap, as the section on processor time gives.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot | Margin at the worst corner |
 |---|---|---|---|---|---|---|
@@ -25,24 +25,24 @@ Every figure below comes from the `signoff run` that `.ci/run` made on a clean c
 | power | at most 900 uW | extracted core | 548 | | | 352 uW |
 | standby | at most 1.0 uA | extracted core | 0.317 | 0.276 | 0.247 | 0.683 uA at tt |
 | wake, settling time | at most 1000 ns | extracted core | 660 | 660 | 660 | 340 ns |
-| sh_gain | 3.92 to 4.08 | extracted core | 3.958 to 3.961 | 3.923 to 3.929 | 3.943 | 0.003 at ss_cold |
-| sh_noise at 85 C | at most 300 uV | extracted core | 254.5 | 236.7 | 275.7 | 24.3 uV at ff_hot |
-| sh_offset, 30 samples at tt | within 3 mV, mean and 3 sigma | extracted core | 0.221 to 0.467 mV | | | 2.5 mV |
-| sh_phase_margin | at least 60 deg | extracted cells and joint | 79.6 | 80.0 | 78.7 | 18.7 deg at ff_hot |
+| sh_gain | 3.92 to 4.08 | extracted core | 3.958 to 3.961 | 3.924 to 3.930 | 3.943 | 0.004 at ss_cold |
+| sh_noise at 85 C | at most 300 uV | extracted core | 254.7 | 236.8 | 275.9 | 24.1 uV at ff_hot |
+| sh_offset, 30 samples at tt | within 3 mV, mean and 3 sigma | extracted core | 0.221 to 0.464 mV | | | 2.5 mV |
+| sh_phase_margin | at least 60 deg | extracted cells and joint | 79.6 | 80.0 | 78.6 | 18.6 deg at ff_hot |
 | stage_phase_margin | at least 60 deg | schematic | 80.7 | 65.3 | 86.2 | 5.3 deg at ss_cold |
 | bias_start | started | schematic | yes | yes | yes | met |
 | code_error_25msps, stretch | at most 1 LSB | extracted core | 0 | 0 | 1 | met |
-| sh_noise_low, stretch | at most 200 uV | extracted core | 254.5 | 236.7 | 275.7 | missed by 75.7 uV |
+| sh_noise_low, stretch | at most 200 uV | extracted core | 254.7 | 236.8 | 275.9 | missed by 75.9 uV |
 | overrange_recovery, own row | at most 1 LSB | extracted core | 1 | 0 | 1 | met, 0 LSB to spare |
 | overrange_code, own row | at most 0 LSB | extracted core | 0 | 0 | 0 | met |
 | residue_error, own row | within 2 mV | schematic | 0.36 | 0.45 | 0.55 | 1.45 mV at ff_hot |
 | latch_after_early_p1 and p2, own rows | at least 100 ps | schematic | 206.7 | 285.8 | 153.0 | 53 ps at ff_hot |
-| dnl, 10 draws at each corner | within 0.5 LSB | model, see below | 0.139 | 0.109 | 0.231 | 0.269 LSB at ff_hot |
-| inl, 10 draws at each corner | within 0.5 LSB | model, see below | 0.108 | 0.091 | 0.210 | 0.290 LSB at ff_hot |
+| dnl, 10 draws at each corner | within 0.5 LSB | model, see below | 0.137 | 0.109 | 0.233 | 0.267 LSB at ff_hot |
+| inl, 10 draws at each corner | within 0.5 LSB | model, see below | 0.108 | 0.090 | 0.210 | 0.290 LSB at ff_hot |
 | model_agreement | within 0.5 LSB | model against the extracted core | 0.320 | | | 0.180 LSB |
 | stage comparator offsets, six own rows | mean and 3 sigma within 12 mV | schematic, 10 draws | 3.98 | 4.09 | 5.58 | 6.42 mV at ff_hot |
 | flash comparator offsets, three own rows | mean and 3 sigma within 6 mV | schematic, 10 draws | 2.71 | 2.83 | 4.98 | 1.02 mV at ff_hot |
-| flag_high_trip, own row | 32 to 36 LSB, mean and 3 sigma | schematic flags, extracted core's S/H, 10 draws | 32.44 to 35.58 | 32.33 to 35.39 | 32.46 to 35.88 | 0.12 LSB at ff_hot |
+| flag_high_trip, own row | 32 to 36 LSB, mean and 3 sigma | schematic flags, extracted core's S/H, 10 draws | 32.44 to 35.58 | 32.33 to 35.40 | 32.46 to 35.88 | 0.12 LSB at ff_hot |
 | flag_low_trip, own row | -4 to 0 LSB, mean and 3 sigma | schematic flags, extracted core's S/H, 10 draws | -3.37 to -1.01 | -3.13 to -0.85 | -3.65 to -1.19 | 0.35 LSB at ff_hot |
 | logic_bench | no mismatch | Icarus, RTL | 0 | | | met |
 | logic_reset | no unknown output | Icarus, RTL | 0 | | | met |
@@ -52,13 +52,13 @@ Every figure below comes from the `signoff run` that `.ci/run` made on a clean c
 
 The stage residue offsets of the same run are 0.21, 0.16 and -0.16 mV at tt, 0.25, 0.31 and -0.04 mV at ss_cold and 0.26, 0.13 and -0.49 mV at ff_hot, for stages 1 to 3. The latest decision of stage 1, from an input stepped across its upper threshold in 0.2 mV steps, comes 0.56 ns before the amplify phase begins at ss_cold, and that sample's residue is 0.14 mV from the ideal. Stage 1's comparators decide with part of the previous sample, within the stage's redundancy, as the design note "Stage 1's comparators decide with part of the previous sample" describes.
 
-The noise estimate holds the S/H output and both islands at the channel's levels through noiseless inductors, and takes the worse of two p1 states, with the output at vrefl and 0.16 V above it. At ff_hot, the worst corner, it is made of a p1 charge term of 243.2 uV, a p2 term of 124.5 uV, flicker after the double sampling of 36.7 uV and gate leakage of 3.9 uV, with the output at vrefl in p1 and 370.8 fF of the channel's loads on it in p1 and 496.0 fF in p2. The core's own load of ten cap_cmim units on the output in p1 alone brought it there from 312.5 uV, as the design note "The noise estimate held the S/H away from its operating point" describes. The amplifiers in the loop benches of the same run give the following. The restore loop of sh_loop, the S/H in the restore window, keeps a gain below 1 at every frequency at every corner, peaking at -8.69, -5.52 and -9.95 dB at tt, ss_cold and ff_hot.
+The noise estimate holds the S/H output and both islands at the channel's levels through noiseless inductors, and takes the worse of two p1 states, with the output at vrefl and 0.16 V above it. At ff_hot, the worst corner, it is made of a p1 charge term of 243.4 uV, a p2 term of 124.7 uV, flicker after the double sampling of 36.7 uV and gate leakage of 3.9 uV, with the output at vrefl in p1 and 370.8 fF of the channel's loads on it in p1 and 496.0 fF in p2. The core's own load of ten cap_cmim units on the output in p1 alone brought it there from 312.5 uV, as the design note "The noise estimate held the S/H away from its operating point" describes. The amplifiers in the loop benches of the same run give the following. The restore loop of sh_loop, the S/H in the restore window, keeps a gain below 1 at every frequency at every corner, peaking at -8.69, -5.52 and -9.95 dB at tt, ss_cold and ff_hot.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | ota_sh DC gain with the output at 0.47 V (dB) | 76.9 | 80.3 | 65.3 |
-| ota_sh unity-gain frequency into 630 fF (MHz) | 302.8 | 275.2 | 322.6 |
-| S/H p2 and p1 crossovers (MHz) | 33.5, 65.3 | 33.2, 60.3 | 33.0, 68.1 |
+| ota_sh unity-gain frequency into 630 fF (MHz) | 303.0 | 275.4 | 322.8 |
+| S/H p2 and p1 crossovers (MHz) | 33.5, 65.4 | 33.3, 60.4 | 33.0, 68.3 |
 | ota_st DC gain with the output at 0.47 V (dB) | 64.6 | 65.0 | 58.9 |
 | stage amplify and reset crossovers (MHz) | 33.5, 104.3 | 37.7, 99.6 | 31.9, 101.6 |
 | ota_sh and ota_st supply currents (uA) | 206.0, 25.5 | 146.7, 17.9 | 287.7, 36.0 |
@@ -69,16 +69,16 @@ The sample-and-hold's offset under mismatch has a bench of its own, benches/sh_o
 
 ## Processor time
 
-The clean-clone run of .ci/run at commit 8cd67a9 took 4203 s of wall time and 363.5 minutes of processor time (21712 s user, 96 s system), with the sign-off's simulations on 6 workers on 8 cores, over the cap of 240 minutes and the aim of 215 minutes that leaves room for the drawn MDAC. The restore's two flags, each two resistor-loaded stages and a latch where a small latch stood, and the two flag servos of the linearity bench run in every bench that holds the pipeline, and the model group took 153.0 minutes where it took 107.2. The run at commit f80eff8, before the flags, took 3076 s and 273.1 minutes (16309 s user, 76 s system). Its analog bench groups took 1.2 to 1.4 times as long as in the clean-clone run at commit 089782c, before the p1 load, and the correction logic's bench and flow, which no circuit change touches, 1.0 minutes as in that run. The one at commit 1ef6bb3, whose changes from it are in documents alone, gave every figure equal and printed 245.3 minutes (14648 s user, 71 s system) in 2801 s. The one at commit 2ff8699, on the same circuits without the benches' changes, printed 289.6 minutes in 3283 s, and those at commits e9ec7f7 and e17234a printed 397.3 and 409.7 minutes in 4351 s and 4604 s, when the machine ran far slower and the correction logic took 1.8 minutes. Run side by side on the same machine, the staircase at tt took 1790 s of processor time on the circuits of commit 08b7868 and 1778 s on those of commit 5f45488, before the p1 load (`make cputime`), and two linearity draws at tt 494 s and 485 s, so the load costs 1 to 2%. sh_noise runs three decks where it ran two. The restore cell runs in every bench that holds the pipeline. On two linearity draws at tt, run side by side on the circuits of commit 8e4dc0a, the pair took 254 s of processor time where a copy of the pipeline without the restore took 219 s. Those draws differ, since the restore's devices move the mismatch sequence, and single draws of one netlist spread by 20% in the sign-off, so the figure says only that the restore costs on the order of 10 to 20%. The 25 MS/s staircase then moved to 2 mV steps and the late-decision sweep of stage_residue to 0.2 mV steps, and `make test` runs at most six simulations side by side. The run time of each bench group in the run above, the time from the first to the last file of each run folder summed by doc/runtime.py, is given below. Each run is one ngspice process on a worker of its own, except the agreement bench, whose two segments and block run go side by side and are counted one at a time, and the flow, which runs Yosys and OpenROAD on one core. The planted inl fault's two runs of two linearity draws write outside the sign-off's folder and are not in the table.
+The clean-clone run of .ci/run at commit bddc532 took 4563 s of wall time and 396.0 minutes of processor time (23651 s user, 109 s system), with the sign-off's simulations on 6 workers on 8 cores, over the cap of 240 minutes and the aim of 215 minutes that leaves room for the drawn MDAC. The one at commit 8cd67a9, whose circuits differ only in the amplifier's strap widths, took 4203 s and 363.5 minutes (21712 s user, 96 s system), with the model group at 153.0 minutes, so the machine's state moves the total by about a tenth. The restore's two flags, each two resistor-loaded stages and a latch where a small latch stood, and the two flag servos of the linearity bench run in every bench that holds the pipeline, and the model group took 163.9 minutes where it took 107.2. The run at commit f80eff8, before the flags, took 3076 s and 273.1 minutes (16309 s user, 76 s system). Its analog bench groups took 1.2 to 1.4 times as long as in the clean-clone run at commit 089782c, before the p1 load, and the correction logic's bench and flow, which no circuit change touches, 1.0 minutes as in that run. The one at commit 1ef6bb3, whose changes from it are in documents alone, gave every figure equal and printed 245.3 minutes (14648 s user, 71 s system) in 2801 s. The one at commit 2ff8699, on the same circuits without the benches' changes, printed 289.6 minutes in 3283 s, and those at commits e9ec7f7 and e17234a printed 397.3 and 409.7 minutes in 4351 s and 4604 s, when the machine ran far slower and the correction logic took 1.8 minutes. Run side by side on the same machine, the staircase at tt took 1790 s of processor time on the circuits of commit 08b7868 and 1778 s on those of commit 5f45488, before the p1 load (`make cputime`), and two linearity draws at tt 494 s and 485 s, so the load costs 1 to 2%. sh_noise runs three decks where it ran two. The restore cell runs in every bench that holds the pipeline. On two linearity draws at tt, run side by side on the circuits of commit 8e4dc0a, the pair took 254 s of processor time where a copy of the pipeline without the restore took 219 s. Those draws differ, since the restore's devices move the mismatch sequence, and single draws of one netlist spread by 20% in the sign-off, so the figure says only that the restore costs on the order of 10 to 20%. The 25 MS/s staircase then moved to 2 mV steps and the late-decision sweep of stage_residue to 0.2 mV steps, and `make test` runs at most six simulations side by side. The run time of each bench group in the run above, the time from the first to the last file of each run folder summed by doc/runtime.py, is given below. Each run is one ngspice process on a worker of its own, except the agreement bench, whose two segments and block run go side by side and are counted one at a time, and the flow, which runs Yosys and OpenROAD on one core. The planted inl fault's two runs of two linearity draws write outside the sign-off's folder and are not in the table.
 
 | Bench group | Runs | Run time (min) |
 |---|---|---|
-| whole channel (staircase, staircase_25, standby, wake) | 12 | 128.2 |
-| sample-and-hold (sh_gain, sh_offset, sh_noise) | 36 | 19.2 |
-| model (linearity, agreement) | 31 | 153.0 |
-| stability, start-up and block checks | 15 | 41.9 |
-| correction logic (logic, flow) | 2 | 1.2 |
-| planted faults | 5 | 5.5 |
+| whole channel (staircase, staircase_25, standby, wake) | 12 | 143.0 |
+| sample-and-hold (sh_gain, sh_offset, sh_noise) | 36 | 25.3 |
+| model (linearity, agreement) | 31 | 163.9 |
+| stability, start-up and block checks | 15 | 43.0 |
+| correction logic (logic, flow) | 2 | 1.3 |
+| planted faults | 5 | 5.1 |
 
 Before the p1 load, the clean-clone run at commit 089782c printed 224.8 minutes (13427 s user, 61 s system) in 2624 s on 6 workers, with bench groups of 86.8, 13.9, 88.6, 23.0, 1.0 and 2.9 minutes in the order of the table, and the one at commit c885d1f, whose 25 MS/s staircase counts three more steps, to 34.5 mV, printed 258.5 minutes (15442 s user, 70 s system) in 2956 s, with every figure equal and its staircase, linearity and agreement 11 to 15% slower. The clean-clone run at commit 7cc6a77 printed 264.7 minutes on 8 workers, with the 25 MS/s staircase still in 1 mV steps and a restore window gated by the flag, which lost sh_loop's operating point at tt and was taken back. Its staircase, 25 MS/s staircase, linearity and agreement took 11 to 18% longer than in the run at commit 8e4dc0a, which failed on a linearity draw, and stage_residue, which holds no restore, 11% longer than its shortened sweep would give, so the total also moves with the machine's state by about that much. The clean-clone run at commit 65358c0 took 193.3 minutes (11546 s user, 52 s system) in 2269 s of wall time on 8 workers. The clean-clone run at commit 709a8be, with the comparators' second stage, printed 206.5 minutes (12335 s user, 56 s system) in 1877 s of wall time, and one at a6dea6a with the same simulations 216.1 minutes. The same analog simulations as at 65358c0 took 174.7 minutes in the clean-clone run at commit 3713379 and 199.6 minutes in the one at commit 181764e, with every figure equal, so the total moves with the machine's load. The correction logic's bench, flow and planted fault add about one minute. The clean-clone run at commit ffaccfa had taken 334.0 minutes with the same analog rows, corners, samples and draws. Two changes made most of the difference.
 
@@ -102,7 +102,7 @@ model/emmpipe.py gives the code of each input from the figures of the blocks. Th
 
 The linearity bench (measure.linearity) simulates the blocks of its run's corner and mismatch draw in one ngspice run of two circuits. The first, benches/blocks.sp, places the product's pipeline cell, which is the channel without its clock generator, and drives the phases from sources with the clock generator's edges and delays at tt, so that no wake is simulated. Its levels give every decision of every stage, and two of stage 1's middle inputs follow a level near them, since its comparators decide with part of the previous sample. The conversion after a flagged level starts from the restored S/H, so the S/H fit leaves it out and each draw prints how many it left out as sh_restored, 0 in every draw of the run named above. The second, benches/trips.sp, holds nine more comparators and the restore's two flags on servo loops under the same phases, which give the trip offsets and the flags' thresholds. The model restores the sample after every level beyond a flag's threshold, as if from vrefl, and measure.linearity prints each flag's trip referred to the input on a slow ramp as flag_high_lsb and flag_low_lsb. It sets no seed of its own, so its mismatch draws follow the pipeline's as if both were one circuit, as the design note "New mismatch draws after the core's fingers were merged" describes. The agreement bench (measure.agreement) runs the whole channel, clock generator and correction RTL included, on a 0.25 mV staircase from -1.125 mV in two segments side by side, beside the same block simulations, and compares the two sets of transition levels in the channel's LSB. The 0.25 mV step places each transistor level within 0.13 LSB.
 
-The dnl and inl figures in the table are the worst of the 10 draws at each corner in the clean-clone run at commit 8cd67a9, and the worst figures at ff_hot come from draws 3 and 1. The restore's flags change every mismatch draw from those of earlier runs. Each comparator now has a second resistor-loaded gain stage between its preamplifier and its latch, which takes the latch kick and divides the latch's offset by the gain of both stages. The nine servo comparators' trips of the same run have an rms of 0.92 mV in the stages and 0.83 mV in the flash at tt, and 1.41 mV and 1.25 mV at ff_hot, where both kinds together had 4.0 mV at tt and 7.4 mV at ff_hot before the second stage. The design note "Comparator offsets under mismatch far above the plan's budget" gives the trials and the offset of each device group. Each comparator's trip has a row of the project's own over the 10 draws at every corner, and the table gives the worst mean plus or minus 3 sigma of each kind. One row over all 60 stage trips and one over the 30 flash trips of a corner were planned, but signoff judges a statistic over one value a draw, so that item stays on the pending list with a reason that starts with 'tool:'. model_agreement comes from the same run. It was 0.125 LSB before the second stage, 0.294 LSB in the clean-clone run at commit 709a8be, before the restore and the block bench's new order of levels, 0.337 LSB in the one at commit 089782c, before the p1 load, and 0.291 LSB in the one at commit e9ec7f7, before the S/H fit left out the conversions after a flagged level. doc/model-records.md holds `make records` at commit a5ac2d7, 20 draws at each corner with noisy histograms and a sine test, made on the netlist before the core's fingers were merged and before the second stage, so its figures are not those of the present comparator. A `make records` run on the comparator with its second stage, made before the block runs' shunt was raised to 100 Gohm, lost draws to a line that the bench printed twice at the time and one to a lost operating point, and was not repeated.
+The dnl and inl figures in the table are the worst of the 10 draws at each corner in the clean-clone run at commit bddc532, and the worst figures at ff_hot come from draws 3 and 1. The restore's flags change every mismatch draw from those of earlier runs. Each comparator now has a second resistor-loaded gain stage between its preamplifier and its latch, which takes the latch kick and divides the latch's offset by the gain of both stages. The nine servo comparators' trips of the same run have an rms of 0.92 mV in the stages and 0.83 mV in the flash at tt, and 1.41 mV and 1.25 mV at ff_hot, where both kinds together had 4.0 mV at tt and 7.4 mV at ff_hot before the second stage. The design note "Comparator offsets under mismatch far above the plan's budget" gives the trials and the offset of each device group. Each comparator's trip has a row of the project's own over the 10 draws at every corner, and the table gives the worst mean plus or minus 3 sigma of each kind. One row over all 60 stage trips and one over the 30 flash trips of a corner were planned, but signoff judges a statistic over one value a draw, so that item stays on the pending list with a reason that starts with 'tool:'. model_agreement comes from the same run. It was 0.125 LSB before the second stage, 0.294 LSB in the clean-clone run at commit 709a8be, before the restore and the block bench's new order of levels, 0.337 LSB in the one at commit 089782c, before the p1 load, and 0.291 LSB in the one at commit e9ec7f7, before the S/H fit left out the conversions after a flagged level. doc/model-records.md holds `make records` at commit a5ac2d7, 20 draws at each corner with noisy histograms and a sine test, made on the netlist before the core's fingers were merged and before the second stage, so its figures are not those of the present comparator. A `make records` run on the comparator with its second stage, made before the block runs' shunt was raised to 100 Gohm, lost draws to a line that the bench printed twice at the time and one to a lost operating point, and was not repeated.
 
 The planted stage capacitor fault, one Cf unit drawn 4.63 um square in place of 4.03 um, moves the stage gain and reference step that the model uses, and with them its linearity. The unit was 4.43 um square until the restore changed the mismatch draws, when its two draws at tt gave an INL of only 0.48 LSB. In the faults check of the clean-clone run at commit f80eff8, its two draws at tt gave a worst DNL of 0.464 LSB and INL of 0.742 LSB, where the sign-off's same draws gave 0.109 and 0.127 LSB, so the fault is aimed at inl, which it misses by 0.242 LSB. A row fault would rerun all 30 draws, so its entry runs those two draws through signoff sim on signoff/emmpipe.benches.toml, the cells, benches and specification rows without the project's own, since the comparator offset rows' 3 sigma over two draws says nothing and missed there. signoff sim exits non-zero on a missed row, and the faults check of that run caught it.
 
@@ -118,7 +118,7 @@ flow/ takes the logic through the kit's stock OpenROAD flow scripts in one run (
 
 ![The drawn sample-and-hold core](doc/layout_sh_core.png)
 
-layout/sh_core.tcl draws the core from the kit's generators, by one Magic session that sources the drawing of each cell (`make layout`). The network sits above the amplifier. Its 36 cap_cmim units form a 6 x 6 array, whose inner 4 x 4 holds Cs, Cf and Ch of both sides in a common-centroid pattern inside a ring of dummies. The switches of the signal side mirror those of the dark side about the vertical axis, and the clock lines run on metal1 beyond the switch row, on the side away from the array. The ten units of the p1 load sit in two rows of five beyond the vdda rail, with their switch and short beside them on a vss strip of their own. The amplifier's input pair is an ABBA row of four 18-finger units with dummies at both ends. The joint between the cells crosses a 6 um gap on metal3 lanes, with a vss lane between the output and the dark island's lane. signoff/sh_core.toml runs the kit's DRC, LVS and extraction on the three drawn cells, all clean in the clean-clone run at commit f80eff8, whose verdict for it was SIGNOFF PASS, and judges the drawn network's capacitor ratio alone, 3.992 at tt, 3.993 at ss_cold and 3.992 at ff_hot against 3.98 to 4.02. The kit's deck runs the rules for space beside a wide metal line (M1.e and Mn.e) but reports nothing for a 0.21 um space beside a wide metal3 line in these cells, so tests/test_layout.py checks those rules on metal1 to metal5 of the three cells with KLayout's Python module and finds no such space. The picture is drawn by doc/layout.py from the GDS (`make picture`).
+layout/sh_core.tcl draws the core from the kit's generators, by one Magic session that sources the drawing of each cell (`make layout`). The network sits above the amplifier. Its 36 cap_cmim units form a 6 x 6 array, whose inner 4 x 4 holds Cs, Cf and Ch of both sides in a common-centroid pattern inside a ring of dummies. The switches of the signal side mirror those of the dark side about the vertical axis, and the clock lines run on metal1 beyond the switch row, on the side away from the array. The ten units of the p1 load sit in two rows of five beyond the vdda rail, with their switch and short beside them on a vss strip of their own. The amplifier's input pair is an ABBA row of four 18-finger units with dummies at both ends. The joint between the cells crosses a 6 um gap on metal3 lanes, with a vss lane between the output and the dark island's lane. signoff/sh_core.toml runs the kit's DRC, LVS and extraction on the three drawn cells, all clean in the clean-clone run at commit bddc532, whose verdict for it was SIGNOFF PASS, and judges the drawn network's capacitor ratio alone, 3.992 at tt, 3.993 at ss_cold and 3.992 at ff_hot against 3.98 to 4.02. The kit's deck runs the rules for space beside a wide metal line (M1.e and Mn.e) but reports nothing for a 0.21 um space beside a wide metal3 line in these cells, so tests/test_layout.py checks those rules on metal1 to metal5 of the three cells with KLayout's Python module and finds no such space. The picture is drawn by doc/layout.py from the GDS (`make picture`).
 
 | Cell | Size (um) | Area (um2) |
 |---|---|---|

@@ -2,7 +2,7 @@
 
 emmpipe is one column channel of a 5-bit, 20 MS/s pipelined ADC for the column foot of a monolithic active pixel sensor, on IHP SG13G2 sg13_lv devices. It converts the correlated-double-sampled difference vinp − vinn, with a 1 mV LSB and a 32 mV full scale, through a gain-4 non-resetting pseudo-differential sample-and-hold, three 1.5-bit stages and a 2-bit flash. Its correction logic, emmpipe_correct, aligns the decisions and gives code = 8·d1 + 4·d2 + 2·d3 + f. The analog part sleeps while en is low, and its bias cell restarts it within 1 us.
 
-Every figure below names the run that made it. "The sign-off" is the `signoff run` that `.ci/run` made on a clean clone at commit 8cd67a9, whose verdict was SIGNOFF FAIL because the noise deck at ss_cold alone found no operating point, and the noise at ss_cold comes from a `signoff sim` run of sh_noise on the circuits of commit 189becc, as the README gives. "Extracted" means the drawn sample-and-hold core simulated from its extraction, capacitance only, with every other block on its schematic. "Schematic" means that no drawn block is in the bench, and "model" means model/emmpipe.py fed from block simulations of the same run.
+Every figure below names the run that made it. "The sign-off" is the `signoff run` that `.ci/run` made on a clean clone at commit bddc532, whose verdict was SIGNOFF PASS. "Extracted" means the drawn sample-and-hold core simulated from its extraction, capacitance only, with every other block on its schematic. "Schematic" means that no drawn block is in the bench, and "model" means model/emmpipe.py fed from block simulations of the same run.
 
 ## Pins
 
@@ -43,14 +43,14 @@ Rows marked with a limit are the specification's. The noise is an estimate from 
 | power at 20 MS/s (uW) | at most 900 | extracted | 548 | | |
 | analog standby current (uA) | at most 1 | extracted | 0.317 | 0.276 | 0.247 |
 | wake, en rising to codes within 1 LSB (ns) | at most 1000 | extracted | 660 | 660 | 660 |
-| S/H gain | 3.92 to 4.08 | extracted | 3.958 to 3.961 | 3.923 to 3.929 | 3.943 |
-| S/H input noise at 85 C (uV rms) | at most 300, stretch 200 | extracted | 254.5 | 236.7 | 275.7 |
-| S/H offset, mean and 3 sigma of 30 samples (mV) | within 3 | extracted | 0.221 to 0.467 | | |
-| S/H amplifier phase margin (deg) | at least 60 | extracted cells and joint | 79.6 | 80.0 | 78.7 |
+| S/H gain | 3.92 to 4.08 | extracted | 3.958 to 3.961 | 3.924 to 3.930 | 3.943 |
+| S/H input noise at 85 C (uV rms) | at most 300, stretch 200 | extracted | 254.7 | 236.8 | 275.9 |
+| S/H offset, mean and 3 sigma of 30 samples (mV) | within 3 | extracted | 0.221 to 0.464 | | |
+| S/H amplifier phase margin (deg) | at least 60 | extracted cells and joint | 79.6 | 80.0 | 78.6 |
 | stage amplifier phase margin (deg) | at least 60 | schematic | 80.7 | 65.3 | 86.2 |
 | bias cell starts | started | schematic | yes | yes | yes |
-| DNL, worst of 10 draws (LSB) | within 0.5 | model | 0.139 | 0.109 | 0.231 |
-| INL, worst of 10 draws (LSB) | within 0.5 | model | 0.108 | 0.091 | 0.210 |
+| DNL, worst of 10 draws (LSB) | within 0.5 | model | 0.137 | 0.109 | 0.233 |
+| INL, worst of 10 draws (LSB) | within 0.5 | model | 0.108 | 0.090 | 0.210 |
 | stage comparator offset, worst mean and 3 sigma of 10 draws (mV) | within 12 | schematic | 3.98 | 4.09 | 5.58 |
 | flash comparator offset, worst mean and 3 sigma of 10 draws (mV) | within 6 | schematic | 2.71 | 2.83 | 4.98 |
 | model against transistors on a 0.25 mV staircase (LSB) | within 0.5 | model and extracted | 0.320 | | |
@@ -96,11 +96,11 @@ The input range is a difference vinp − vinn of -0.3 V to +0.3 V with the dark 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | end code error beyond the guard band, samples of -0.3 V to +0.3 V (LSB) | 0 | 0 | 0 |
-| upper flag's trip on a slow input, mean and 3 sigma of 10 draws (LSB) | 32.44 to 35.58 | 32.33 to 35.39 | 32.46 to 35.88 |
+| upper flag's trip on a slow input, mean and 3 sigma of 10 draws (LSB) | 32.44 to 35.58 | 32.33 to 35.40 | 32.46 to 35.88 |
 | lower flag's trip on a slow input, mean and 3 sigma of 10 draws (LSB) | -3.37 to -1.01 | -3.13 to -0.85 | -3.65 to -1.19 |
 | overdrive recovery, code error of the sample after one beyond full scale (LSB) | 1 | 0 | 1 |
-| memory of a full-scale previous sample, mean of 10 draws (LSB) | 0.281 | 0.572 | 0.173 |
-| memory of a full-scale previous sample, worst of 10 draws (LSB) | 0.311 | 0.693 | 0.266 |
+| memory of a full-scale previous sample, mean of 10 draws (LSB) | 0.284 | 0.572 | 0.174 |
+| memory of a full-scale previous sample, worst of 10 draws (LSB) | 0.313 | 0.693 | 0.266 |
 
 ## Curves
 
