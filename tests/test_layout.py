@@ -42,7 +42,7 @@ def test_the_check_finds_a_narrow_space_beside_a_wide_line_and_nothing_else():
     assert narrow_spaces(lines((0, 0, 0.9, 0.4), (0, 0.61, 0.9, 0.81)), space, width, run) == []
 
 
-# the kit's deck runs M1.e and Mn.e, yet reports nothing for a space of 0.21 beside a wide Metal3 line in these cells
+# the kit's deck runs M1.e and Mn.e, yet passes a wide Metal3 strap 0.21 um from its neighbours in these cells
 @pytest.mark.parametrize("cell", CELLS)
 def test_drawn_cells_keep_the_space_beside_wide_lines(cell):
     gds = ROOT / "build" / "gds" / f"{cell}.gds"

@@ -118,7 +118,7 @@ flow/ takes the logic through the kit's stock OpenROAD flow scripts in one run (
 
 ![The drawn sample-and-hold core](doc/layout_sh_core.png)
 
-layout/sh_core.tcl draws the core from the kit's generators, by one Magic session that sources the drawing of each cell (`make layout`). The network sits above the amplifier. Its 36 cap_cmim units form a 6 x 6 array, whose inner 4 x 4 holds Cs, Cf and Ch of both sides in a common-centroid pattern inside a ring of dummies. The switches of the signal side mirror those of the dark side about the vertical axis, and the clock lines run on metal1 beyond the switch row, on the side away from the array. The ten units of the p1 load sit in two rows of five beyond the vdda rail, with their switch and short beside them on a vss strip of their own. The amplifier's input pair is an ABBA row of four 18-finger units with dummies at both ends. The joint between the cells crosses a 6 um gap on metal3 lanes, with a vss lane between the output and the dark island's lane. signoff/sh_core.toml runs the kit's DRC, LVS and extraction on the three drawn cells, all clean in the clean-clone run at commit bddc532, whose verdict for it was SIGNOFF PASS, and judges the drawn network's capacitor ratio alone, 3.992 at tt, 3.993 at ss_cold and 3.992 at ff_hot against 3.98 to 4.02. The kit's deck runs the rules for space beside a wide metal line (M1.e and Mn.e) but reports nothing for a 0.21 um space beside a wide metal3 line in these cells, so tests/test_layout.py checks those rules on metal1 to metal5 of the three cells with KLayout's Python module and finds no such space. The picture is drawn by doc/layout.py from the GDS (`make picture`).
+layout/sh_core.tcl draws the core from the kit's generators, by one Magic session that sources the drawing of each cell (`make layout`). The network sits above the amplifier. Its 36 cap_cmim units form a 6 x 6 array, whose inner 4 x 4 holds Cs, Cf and Ch of both sides in a common-centroid pattern inside a ring of dummies. The switches of the signal side mirror those of the dark side about the vertical axis, and the clock lines run on metal1 beyond the switch row, on the side away from the array. The ten units of the p1 load sit in two rows of five beyond the vdda rail, with their switch and short beside them on a vss strip of their own. The amplifier's input pair is an ABBA row of four 18-finger units with dummies at both ends. The joint between the cells crosses a 6 um gap on metal3 lanes, with a vss lane between the output and the dark island's lane. signoff/sh_core.toml runs the kit's DRC, LVS and extraction on the three drawn cells, all clean in the clean-clone run at commit bddc532, whose verdict for it was SIGNOFF PASS, and judges the drawn network's capacitor ratio alone, 3.992 at tt, 3.993 at ss_cold and 3.992 at ff_hot against 3.98 to 4.02. The kit's deck runs the rules for space beside a wide metal line (M1.e and Mn.e), yet passes a wide metal3 strap 0.21 um from its neighbours in these cells, so tests/test_layout.py checks those rules on metal1 to metal5 of the three cells with KLayout's Python module and finds no such space. The picture is drawn by doc/layout.py from the GDS (`make picture`).
 
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
