@@ -23,10 +23,12 @@ def narrow_spaces(region, space, width, run, dbu=0.001):
     """Spaces under space, over a parallel run longer than run, beside a part of a line wider than width."""
     region = region.merged()
     half = round(width / 2 / dbu)
+    longest = round(run / dbu)
     wide = region.sized(-half).sized(half).sized(2)
-    pairs = region.space_check(round(space / dbu), False, db.Metrics.Projection, None, round(run / dbu) + 1)
+    pairs = region.space_check(round(space / dbu), False, db.Metrics.Projection, None, longest + 1)
+    # the run beside the wide part of a line counts, not the whole facing edge, so an edge partly along it is kept
     return [pair for pair in pairs.each()
-            if not db.Edges(pair.first).inside(wide).is_empty() or not db.Edges(pair.second).inside(wide).is_empty()]
+            if max(db.Edges(pair.first).inside_part(wide).length(), db.Edges(pair.second).inside_part(wide).length()) > longest]
 
 
 def lines(*boxes):
@@ -40,6 +42,9 @@ def test_the_check_finds_a_narrow_space_beside_a_wide_line_and_nothing_else():
     assert narrow_spaces(lines((0, 0, 2, 0.4), (0, 0.64, 2, 0.84)), space, width, run) == []
     assert narrow_spaces(lines((0, 0, 2, 0.38), (0, 0.59, 2, 0.97)), space, width, run) == []
     assert narrow_spaces(lines((0, 0, 0.9, 0.4), (0, 0.61, 0.9, 0.81)), space, width, run) == []
+    # a narrow line widened downwards over 1.2 um of its 3 um edge beside another narrow line, and over 0.8 um
+    assert len(narrow_spaces(lines((0, 0.2, 3, 0.4), (1, -0.2, 2.2, 0.4), (0, 0.61, 3, 0.81)), space, width, run)) == 1
+    assert narrow_spaces(lines((0, 0.2, 3, 0.4), (1, -0.2, 1.8, 0.4), (0, 0.61, 3, 0.81)), space, width, run) == []
 
 
 # the kit's deck runs M1.e and Mn.e, yet passes a wide Metal3 strap 0.21 um from its neighbours in these cells
