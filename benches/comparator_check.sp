@@ -3,9 +3,9 @@
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vsense vdda pre 0
-* bias stand-in
-ibias vbp 0 2u
-xmbias vbp vbp vdda vdda sg13_lv_pmos w=1u l=1u
+* the product's bias cell, enabled
+ven en 0 {vdd}
+xbias vdda 0 en vbp vcp vcn bias
 * latch clock, rising at 10 ns and every 50 ns
 vlat lat 0 pulse(0 {vddd} 10n 100p 100p 24.9n 50n)
 * first run: a rising ramp of -8 to +8 mV about vcl, then a falling one about vch, 0.2 mV a decision
