@@ -64,17 +64,17 @@ The comparators' trip offsets have an rms of 0.92 mV in the stages and 0.83 mV i
 
 ## Power by block
 
-The channel's power at tt is the sign-off's 548.2 uW, counted at the pins of vdda, vddd and both references. The split below comes from each block's own bench at tt, with the block alone and its bench's loads, so its sum differs from the channel's. The sign-off's benches give the amplifiers, the bias cell and the clock generator. The restore's two flags, each two resistor-loaded stages of about 4 uA and a latch, and its gates have no bench of their own and are left out of the split. The comparator comes from a `signoff sim` run of comparator_check at tt on the circuits of commit 709a8be and the ladder from one of ladder_check at tt on those of commit 65358c0, whose comparator bench makes its bias from a diode-connected PMOS rather than the product's bias cell.
+The channel's power at tt is the sign-off's 548.2 uW, counted at the pins of vdda, vddd and both references. The split below comes from each block's own bench at tt, with the block alone and its bench's loads, so its sum differs from the channel's. The sign-off's benches give the amplifiers, the bias cell and the clock generator. The restore's two flags, each two resistor-loaded stages of about 4 uA and a latch, and its gates have no bench of their own and are left out of the split. The comparator comes from a `signoff sim` run of comparator_check at tt on the circuits of commit 4eba4b0, with the product's bias cell, and the ladder from one of ladder_check at tt on those of commit 65358c0.
 
 | Block | Count | Current each (uA) | Power at 1.2 V (uW) |
 |---|---|---|---|
 | ota_sh | 1 | 206.0 | 247.2 |
 | ota_st | 3 | 25.5 | 91.7 |
-| comparator, two gain stages and latch | 9 | 11.45 | 123.7 |
+| comparator, two gain stages and latch | 9 | 11.46 | 123.8 |
 | clock generator and switch drivers on vddd | 1 | 40.7 | 48.9 |
 | bias cell | 1 | 10.2 | 12.2 |
 | ladder | 1 | 4.0 | 4.8 |
-| sum | | | 528.5 |
+| sum | | | 528.6 |
 
 The correction logic draws no power in the channel's benches, where it runs in Icarus. OpenROAD's report of the routed logic gives 38 uW at its default switching activity, which is not a measured figure.
 
