@@ -69,7 +69,7 @@ The sample-and-hold's offset under mismatch has a bench of its own, benches/sh_o
 
 ## Processor time
 
-The clean-clone run of .ci/run at commit bddc532 took 4563 s of wall time and 396.0 minutes of processor time (23651 s user, 109 s system), with the sign-off's simulations on 6 workers on 8 cores, over the cap of 240 minutes and the aim of 215 minutes that leaves room for the drawn MDAC. The one at commit 8cd67a9, whose circuits differ only in the amplifier's strap widths and whose noise deck then held the flags' latches latched, took 4203 s and 363.5 minutes (21712 s user, 96 s system), with the model group at 153.0 minutes and the whole channel at 128.2, where neither group's benches changed, so the machine's state moves the total by about a tenth. The restore's two flags, each two resistor-loaded stages and a latch where a small latch stood, and the two flag servos of the linearity bench run in every bench that holds the pipeline, and the model group took 163.9 minutes where it took 107.2. The run at commit f80eff8, before the flags, took 3076 s and 273.1 minutes (16309 s user, 76 s system). Its analog bench groups took 1.2 to 1.4 times as long as in the clean-clone run at commit 089782c, before the p1 load, and the correction logic's bench and flow, which no circuit change touches, 1.0 minutes as in that run. The one at commit 1ef6bb3, whose changes from it are in documents alone, gave every figure equal and printed 245.3 minutes (14648 s user, 71 s system) in 2801 s. The one at commit 2ff8699, on the same circuits without the benches' changes, printed 289.6 minutes in 3283 s, and those at commits e9ec7f7 and e17234a printed 397.3 and 409.7 minutes in 4351 s and 4604 s, when the machine ran far slower and the correction logic took 1.8 minutes. Run side by side on the same machine, the staircase at tt took 1790 s of processor time on the circuits of commit 08b7868 and 1778 s on those of commit 5f45488, before the p1 load (`make cputime`), and two linearity draws at tt 494 s and 485 s, so the load costs 1 to 2%. sh_noise runs three decks where it ran two. The restore cell runs in every bench that holds the pipeline. On two linearity draws at tt, run side by side on the circuits of commit 8e4dc0a, the pair took 254 s of processor time where a copy of the pipeline without the restore took 219 s. Those draws differ, since the restore's devices move the mismatch sequence, and single draws of one netlist spread by 20% in the sign-off, so the figure says only that the restore costs on the order of 10 to 20%. The 25 MS/s staircase then moved to 2 mV steps and the late-decision sweep of stage_residue to 0.2 mV steps, and `make test` runs at most six simulations side by side. The run time of each bench group in the run above, the time from the first to the last file of each run folder summed by doc/runtime.py, is given below. Each run is one ngspice process on a worker of its own, except the agreement bench, whose two segments and block run go side by side and are counted one at a time, and the flow, which runs Yosys and OpenROAD on one core. The planted inl fault's two runs of two linearity draws write outside the sign-off's folder and are not in the table.
+The clean-clone run of .ci/run at commit bddc532 took 4563 s of wall time and 396.0 minutes of processor time (23651 s user, 109 s system), with the sign-off's simulations on 6 workers on 8 cores, over the cap of 240 minutes and the aim of 215 minutes that leaves room for the drawn MDAC. The one at commit 8cd67a9, whose circuits differ only in the amplifier's strap widths and whose noise deck then held the flags' latches latched, took 4203 s and 363.5 minutes (21712 s user, 96 s system), with the model group at 153.0 minutes and the whole channel at 128.2, where neither group's benches changed, so the machine's state moves the total by about a tenth. The clean-clone run at commit 6c72558, which adds only a change to the layout test and to comparator_check, which no row runs, gave every figure of the table equal and printed 421.3 minutes (25171 s user, 109 s system) in 4798 s, with the model group at 180.1 minutes. The restore's two flags, each two resistor-loaded stages and a latch where a small latch stood, and the two flag servos of the linearity bench run in every bench that holds the pipeline, and the model group took 163.9 minutes where it took 107.2. The run at commit f80eff8, before the flags, took 3076 s and 273.1 minutes (16309 s user, 76 s system). Its analog bench groups took 1.2 to 1.4 times as long as in the clean-clone run at commit 089782c, before the p1 load, and the correction logic's bench and flow, which no circuit change touches, 1.0 minutes as in that run. The one at commit 1ef6bb3, whose changes from it are in documents alone, gave every figure equal and printed 245.3 minutes (14648 s user, 71 s system) in 2801 s. The one at commit 2ff8699, on the same circuits without the benches' changes, printed 289.6 minutes in 3283 s, and those at commits e9ec7f7 and e17234a printed 397.3 and 409.7 minutes in 4351 s and 4604 s, when the machine ran far slower and the correction logic took 1.8 minutes. Run side by side on the same machine, the staircase at tt took 1790 s of processor time on the circuits of commit 08b7868 and 1778 s on those of commit 5f45488, before the p1 load (`make cputime`), and two linearity draws at tt 494 s and 485 s, so the load costs 1 to 2%. sh_noise runs three decks where it ran two. The restore cell runs in every bench that holds the pipeline. On two linearity draws at tt, run side by side on the circuits of commit 8e4dc0a, the pair took 254 s of processor time where a copy of the pipeline without the restore took 219 s. Those draws differ, since the restore's devices move the mismatch sequence, and single draws of one netlist spread by 20% in the sign-off, so the figure says only that the restore costs on the order of 10 to 20%. The 25 MS/s staircase then moved to 2 mV steps and the late-decision sweep of stage_residue to 0.2 mV steps, and `make test` runs at most six simulations side by side. The run time of each bench group in the run above, the time from the first to the last file of each run folder summed by doc/runtime.py, is given below. Each run is one ngspice process on a worker of its own, except the agreement bench, whose two segments and block run go side by side and are counted one at a time, and the flow, which runs Yosys and OpenROAD on one core. The planted inl fault's two runs of two linearity draws write outside the sign-off's folder and are not in the table.
 
 | Bench group | Runs | Run time (min) |
 |---|---|---|
